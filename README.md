@@ -1,0 +1,3 @@
+# pamphasereadout
+
+Readout channel of a thermal-diffusivity temperature sensor on IHP SG13G2.
