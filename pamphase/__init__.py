@@ -1,0 +1,1 @@
+"""Phase-domain readout model"""

@@ -1,0 +1,77 @@
+"""pamphase command line"""
+
+import argparse
+import sys
+
+from . import deck, etf, loop, rtl
+
+
+def number(text):
+    try:
+        return etf.check_number(text, "value")
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def integer(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"length must be an integer, got {text!r}") from None
+
+
+def parser():
+    main = argparse.ArgumentParser(prog="python3 -m pamphase",
+                                   description="ETF model and decoder of the phase readout")
+    commands = main.add_subparsers(dest="command", required=True)
+
+    item = commands.add_parser("phase", help="ETF phase in degrees at a temperature in C")
+    item.add_argument("temperature", type=number)
+
+    item = commands.add_parser("balance", help="square-demodulator balance phase in degrees")
+    item.add_argument("temperature", type=number)
+
+    item = commands.add_parser("code", help="ideal code N mu at a temperature in C")
+    item.add_argument("temperature", type=number)
+    item.add_argument("--mv", type=number, default=0.8, help="fundamental in mV (0.8)")
+    item.add_argument("--length", type=integer, default=loop.DEFAULT_LENGTH)
+
+    item = commands.add_parser("decode", help="phase in degrees of a code")
+    item.add_argument("code", type=number)
+    item.add_argument("--length", type=integer, default=loop.DEFAULT_LENGTH)
+
+    commands.add_parser("gain", help="delay gain g of the calibration")
+    commands.add_parser("etf-deck", help="write the bench ETF subcircuit")
+    commands.add_parser("rtl-constants", help="write the controller's calibration constants")
+    return main
+
+
+def run(arguments):
+    if arguments.command == "phase":
+        return f"{etf.phase(etf.check_temperature(arguments.temperature)):.4f}"
+    if arguments.command == "balance":
+        return f"{etf.balance_phase(etf.check_temperature(arguments.temperature)):.4f}"
+    if arguments.command == "code":
+        return f"{loop.ideal_code(arguments.temperature, arguments.mv, arguments.length):.4f}"
+    if arguments.command == "decode":
+        return f"{loop.decode(arguments.code, arguments.length):.4f}"
+    if arguments.command == "gain":
+        return f"{loop.delay_gain():.6f}"
+    if arguments.command == "etf-deck":
+        return deck.etf_deck().rstrip("\n")
+    return rtl.calibration_header().rstrip("\n")
+
+
+def main(argv=None):
+    command_line = parser()
+    arguments = command_line.parse_args(argv)
+    try:
+        text = run(arguments)
+    except (ValueError, ArithmeticError) as error:
+        command_line.exit(2, f"{command_line.prog}: error: {error}\n")
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
