@@ -13,7 +13,7 @@ module controller (
   output logic               cal,
   output logic               heat_en,
   output logic         [3:0] dac_code,
-  // calibrated count in codes, two's complement with 8 fractional bits
+  // count - correction x N/128 in codes, two's complement Q14.8 (LSB 1/256 code)
   output logic signed [21:0] result,
   output logic               valid,
   output logic               ready,
@@ -36,7 +36,7 @@ module controller (
   logic [10:0] weighted, weighted_total;
   logic [10:0] last_count;
   logic signed [31:0] correction;
-  logic signed [23:0] result_offset;
+  logic signed [39:0] correction_sum, correction_total;
 
   logic converting, next_converting;
   logic counted, final_period;
@@ -50,6 +50,7 @@ module controller (
   assign final_period = converting && period == last_period;
   assign count_total = count + {10'd0, counted & sel};
   assign weighted_total = weighted + ((counted && sel) ? {7'd0, dac_code} : 11'd0);
+  assign correction_total = correction_sum + (counted ? 40'(correction) : 40'sd0);
 
   // Round the length input down to even, 0 selecting the default
   assign length_half = length[10:1] == 10'd0 ? 10'(DEFAULT_HALF) : length[10:1];
@@ -114,7 +115,7 @@ module controller (
       weighted <= 11'd0;
       last_count <= 11'd0;
       correction <= 32'sd0;
-      result_offset <= 24'sd0;
+      correction_sum <= 40'sd0;
     end else begin
       stage <= next_stage;
       period <= next_period;
@@ -129,13 +130,19 @@ module controller (
         weighted <= weighted_total;
       end
 
-      // Store the correction in codes of a 128-period conversion, Q.20
-      if (stage == CALIBRATE && final_period)
-        correction <= CORRECTION_SCALE_Q * ($signed({21'd0, weighted_total}) - CAL_WEIGHT_IDEAL);
+      // Accumulate g x 128 (W - 875) / 1750 in Q.20 during the calibration. This
+      // replaces a multiplier by the few weights that the DAC codes take.
+      if (next_stage == CALIBRATE && next_period == 11'd0)
+        correction <= -CORRECTION_SCALE_Q * CAL_WEIGHT_IDEAL;
+      else if (stage == CALIBRATE && counted && sel)
+        correction <= correction + CORRECTION_SCALE_Q * $signed({28'd0, dac_code});
 
-      // Scale it to this conversion's length, Q.8 with rounding
-      if (stage == CONVERT && period == 11'd0)
-        result_offset <= 24'((48'(correction) * $signed({38'd0, half}) + 48'sd131072) >>> 18);
+      // Add the correction in every counted period, so that the sum scaled by 1/128
+      // is correction x N/128 at the end of any length
+      if (next_converting && next_period == 11'd0)
+        correction_sum <= 40'sd0;
+      else
+        correction_sum <= correction_total;
 
       if (stage == CONVERT && final_period)
         last_count <= count_total;
@@ -173,7 +180,7 @@ module controller (
 
       valid <= stage == CONVERT && final_period;
       if (stage == CONVERT && final_period) begin
-        result <= 22'($signed({11'd0, count_total, 8'd0}) - result_offset);
+        result <= 22'($signed({11'd0, count_total, 8'd0}) - ((correction_total + 40'sd262144) >>> 19));
         overrange <= count_total <= 11'(OVERRANGE_CODES)
                   || count_total >= {half, 1'b0} - 11'(OVERRANGE_CODES);
       end

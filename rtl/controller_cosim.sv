@@ -4,23 +4,35 @@
 
 module controller_cosim (
   input  [13:0] din,
-  output [13:0] dout
+  output logic [13:0] dout
 );
 
+  logic [13:0] inputs, outputs;
   logic sel, chop, hold, int_rst, dac_on, cal, heat_en, valid, ready, overrange;
   logic [3:0] dac_code;
   logic signed [21:0] result;
 
+  // Read an unknown bit as 0. The adc_bridge passes through X on every edge, and
+  // 0 -> X -> 1 would clock the controller twice.
+  always_comb
+    for (int i = 0; i < 14; i++)
+      inputs[i] = din[i] === 1'b1;
+
   controller dut (
-    .clk(din[0]),
-    .rst_n(din[1]),
-    .comp(din[2]),
-    .length(din[13:3]),
+    .clk(inputs[0]),
+    .rst_n(inputs[1]),
+    .comp(inputs[2]),
+    .length(inputs[13:3]),
     .sel, .chop, .hold, .int_rst, .dac_on, .cal, .heat_en, .dac_code,
     .result, .valid, .ready, .overrange
   );
 
-  assign dout = {overrange, ready, valid, dac_code, heat_en, cal, dac_on, int_rst, hold, chop, sel};
+  // Pass only 0 or 1 to the output bridges
+  assign outputs = {overrange, ready, valid, dac_code, heat_en, cal, dac_on, int_rst, hold, chop, sel};
+
+  always_comb
+    for (int i = 0; i < 14; i++)
+      dout[i] = outputs[i] === 1'b1;
 
   // Record the calibration and each conversion for the bench's post script
   integer record;
@@ -31,7 +43,7 @@ module controller_cosim (
     logged = 1'b0;
   end
 
-  always @(negedge din[0]) begin
+  always @(negedge inputs[0]) begin
     if (ready && !logged) begin
       $fdisplay(record, "calibration weighted=%0d correction=%.6f", dut.weighted,
                 $itor(dut.correction) / 2.0 ** dut.CORRECTION_FRACTION_BITS);
