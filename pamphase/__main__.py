@@ -1,6 +1,7 @@
 """pamphase command line"""
 
 import argparse
+import math
 import sys
 
 from . import deck, etf, loop, rtl
@@ -31,8 +32,13 @@ def parser():
     item = commands.add_parser("balance", help="square-demodulator balance phase in degrees")
     item.add_argument("temperature", type=number)
 
+    item = commands.add_parser("harmonics", help="DC term and harmonics relative to the fundamental")
+    item.add_argument("temperature", type=number)
+
     item = commands.add_parser("code", help="ideal code N mu at a temperature in C")
     item.add_argument("temperature", type=number)
+    item.add_argument("--mean", action="store_true",
+                      help="mean count of the loop, (N - 1) mu + 1/2, instead")
     item.add_argument("--mv", type=number, default=0.8, help="fundamental in mV (0.8)")
     item.add_argument("--length", type=integer, default=loop.DEFAULT_LENGTH)
 
@@ -51,7 +57,16 @@ def run(arguments):
         return f"{etf.phase(etf.check_temperature(arguments.temperature)):.4f}"
     if arguments.command == "balance":
         return f"{etf.balance_phase(etf.check_temperature(arguments.temperature)):.4f}"
+    if arguments.command == "harmonics":
+        wave = etf.waveform(etf.check_temperature(arguments.temperature))
+        lines = [f"dc = {wave.dc:.4f}"]
+        for harmonic, ratio, angle in zip(wave.harmonics, wave.ratio, wave.angle):
+            lines.append(f"r{harmonic} = {ratio:.4f}  phi{harmonic} = {math.degrees(angle):.3f} deg")
+        return "\n".join(lines)
     if arguments.command == "code":
+        if arguments.mean:
+            etf.check_amplitude(arguments.mv)
+            return f"{loop.mean_count(arguments.temperature, arguments.length):.4f}"
         return f"{loop.ideal_code(arguments.temperature, arguments.mv, arguments.length):.4f}"
     if arguments.command == "decode":
         return f"{loop.decode(arguments.code, arguments.length):.4f}"

@@ -6,6 +6,9 @@ import numpy as np
 
 from . import etf
 
+# References placed at equation 2.15's mid-span phase plus 74 deg. The ETF's
+# square-demodulator balance lies about 5.4 deg later, so mid-span is near code 84
+# of 128 and the hot end near 120.
 REF0_RISE = 112.6
 REF1_RISE = 144.6
 DEFAULT_LENGTH = 128

@@ -18,12 +18,20 @@ class CommandTest(unittest.TestCase):
     def test_figures(self):
         cases = [(("phase", "0"), 29.886), (("phase", "62.5"), 38.603), (("phase", "125"), 47.297),
                  (("code", "62.5"), 83.736), (("code", "62.5", "--mv", "1.6", "--length", "256"), 167.471),
-                 (("decode", "83.5814"), 38.603), (("gain",), 2.0365)]
+                 (("code", "62.5", "--mean"), 83.581), (("decode", "83.5814"), 38.603),
+                 (("balance", "62.5"), 44.036), (("gain",), 2.0365)]
         for arguments, expected in cases:
             with self.subTest(arguments=arguments):
                 run = pamphase(*arguments)
                 self.assertEqual(run.returncode, 0, run.stderr)
                 self.assertAlmostEqual(float(run.stdout), expected, delta=0.001)
+
+    def test_harmonics(self):
+        run = pamphase("harmonics", "62.5")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        lines = run.stdout.splitlines()
+        self.assertEqual(lines[0], "dc = 1.2221")
+        self.assertTrue(lines[2].startswith("r3 = 0.1901"))
 
     def test_refusals(self):
         cases = [(("phase", "abc"), "must be a number"),
@@ -38,6 +46,8 @@ class CommandTest(unittest.TestCase):
                  (("decode", "-1"), "outside 0 to 128"),
                  (("decode", "NaN"), "must be finite"),
                  (("decode", "64", "--length", "4096"), "outside 0 to 2047"),
+                 (("code", "62.5", "--mean", "--mv", "0"), "must be positive"),
+                 (("harmonics", "-100"), "outside the model's range"),
                  (("frobnicate",), "invalid choice")]
         for arguments, message in cases:
             with self.subTest(arguments=arguments):
