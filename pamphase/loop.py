@@ -150,12 +150,6 @@ def convert(steps, length=DEFAULT_LENGTH, offset=0.0, swap=True, weights=None):
     return count, weighted, state
 
 
-def count_conversion(temperature, millivolts=0.8, length=DEFAULT_LENGTH, offset=0.0,
-                     delay=0.0, swap=True):
-    steps = etf_steps(temperature, millivolts, delay)
-    return convert(steps, length, offset, swap)[0]
-
-
 def calibrate(millivolts=1.4, offset=0.0, delay=0.0, gain=None):
     """Weighted calibration count and the stored correction in codes of 128 periods"""
     steps = dac_steps(1.0, delay)

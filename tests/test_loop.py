@@ -94,8 +94,6 @@ class DelayTest(unittest.TestCase):
             shifted = np.roll(voltage, int(round(delay * SAMPLES / 360)))
             expected = np.mean(shifted * square(loop.REF0_RISE))
             self.assertAlmostEqual(loop.demodulate(wave, loop.REF0_RISE, delay), expected, places=6)
-        self.assertGreater(loop.ideal_code(62.5, 0.8) + 1,
-                           loop.ideal_code(62.5, 0.8))
         later = loop.ratio(loop.etf_steps(62.5, 0.8, 1.0))
         self.assertGreater(later, loop.ratio(loop.etf_steps(62.5, 0.8)))
         self.assertGreater(loop.ratio(loop.dac_steps(1.0, 1.0)), 0.5)
