@@ -26,10 +26,7 @@ def parser():
                                    description="ETF model and decoder of the phase readout")
     commands = main.add_subparsers(dest="command", required=True)
 
-    item = commands.add_parser("phase", help="ETF phase in degrees at a temperature in C")
-    item.add_argument("temperature", type=number)
-
-    item = commands.add_parser("balance", help="square-demodulator balance phase in degrees")
+    item = commands.add_parser("phase", help="ETF phase in degrees (square-demodulator balance) at a temperature in C")
     item.add_argument("temperature", type=number)
 
     item = commands.add_parser("harmonics", help="DC term and harmonics relative to the fundamental")
@@ -55,8 +52,6 @@ def parser():
 def run(arguments):
     if arguments.command == "phase":
         return f"{etf.phase(etf.check_temperature(arguments.temperature)):.4f}"
-    if arguments.command == "balance":
-        return f"{etf.balance_phase(etf.check_temperature(arguments.temperature)):.4f}"
     if arguments.command == "harmonics":
         wave = etf.waveform(etf.check_temperature(arguments.temperature))
         lines = [f"dc = {wave.dc:.4f}"]

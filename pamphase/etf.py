@@ -148,13 +148,14 @@ def _solve_phase(function, guess):
     return math.degrees(0.5 * (low + high))
 
 
-def waveform_phase(wave, alternate=False):
+def waveform_phase(wave, alternate=True):
     """Balance phase of a waveform, as a lag in degrees
 
-    Without alternate this is equation 2.15 of the dissertation. With it each
-    harmonic carries (-1)^((K-1)/2), as the harmonics of a square shifted by a
+    Each harmonic carries (-1)^((K-1)/2), as the harmonics of a square shifted by a
     quarter period do, so the result is the lag at which a square reference rising
-    at lag + 90 deg demodulates the waveform to zero.
+    at lag + 90 deg demodulates the waveform to zero. Equation 2.15 of the
+    dissertation, as printed, lacks that sign; alternate=False evaluates it as
+    printed, which reads about 5.4 deg early for this ETF.
     """
     weight = wave.ratio / wave.harmonics
     if alternate:
@@ -167,10 +168,5 @@ def waveform_phase(wave, alternate=False):
 
 
 def phase(temperature):
-    """ETF phase in degrees (equation 2.15)"""
+    """ETF phase in degrees: the balance phase of a square-wave demodulator"""
     return waveform_phase(waveform(temperature))
-
-
-def balance_phase(temperature):
-    """Balance phase of a square-wave demodulator in degrees"""
-    return waveform_phase(waveform(temperature), alternate=True)

@@ -6,11 +6,10 @@ import numpy as np
 
 from . import etf
 
-# References placed at equation 2.15's mid-span phase plus 74 deg. The ETF's
-# square-demodulator balance lies about 5.4 deg later, so mid-span is near code 84
-# of 128 and the hot end near 120.
-REF0_RISE = 112.6
-REF1_RISE = 144.6
+# References 32 deg apart, placed so that the ETF's codes at 0 C and 125 C lie
+# equally far from the ends of the span (about 29 and 99 of 128)
+REF0_RISE = 117.5
+REF1_RISE = 149.5
 DEFAULT_LENGTH = 128
 MAX_LENGTH = 2047
 

@@ -16,10 +16,10 @@ def pamphase(*arguments):
 class CommandTest(unittest.TestCase):
 
     def test_figures(self):
-        cases = [(("phase", "0"), 29.886), (("phase", "62.5"), 38.603), (("phase", "125"), 47.297),
-                 (("code", "62.5"), 83.736), (("code", "62.5", "--mv", "1.6", "--length", "256"), 167.471),
-                 (("code", "62.5", "--mean"), 83.581), (("decode", "83.5814"), 38.603),
-                 (("balance", "62.5"), 44.036), (("gain",), 2.0365)]
+        cases = [(("phase", "0"), 35.032), (("phase", "62.5"), 44.036), (("phase", "125"), 52.695),
+                 (("code", "62.5"), 64.071), (("code", "62.5", "--mv", "1.6", "--length", "256"), 128.142),
+                 (("code", "62.5", "--mean"), 64.070), (("decode", "64.0704"), 44.036),
+                 (("gain",), 1.978)]
         for arguments, expected in cases:
             with self.subTest(arguments=arguments):
                 run = pamphase(*arguments)
@@ -41,7 +41,7 @@ class CommandTest(unittest.TestCase):
                  (("code", "62.5", "--mv", "0"), "must be positive"),
                  (("code", "62.5", "--mv", "-0.8"), "must be positive"),
                  (("code", "62.5", "--length", "x"), "must be an integer"),
-                 (("code", "150"), "outside the reference span"),
+                 (("code", "190"), "outside the reference span"),
                  (("decode", "129"), "outside 0 to 128"),
                  (("decode", "-1"), "outside 0 to 128"),
                  (("decode", "NaN"), "must be finite"),

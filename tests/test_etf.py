@@ -82,8 +82,14 @@ class ImpedanceTest(unittest.TestCase):
 class PhaseTest(unittest.TestCase):
 
     def test_phases(self):
+        for temperature, expected in ((0.0, 35.03), (62.5, 44.04), (125.0, 52.69)):
+            self.assertAlmostEqual(etf.phase(temperature), expected, delta=0.01)
+
+    def test_printed_equation_phases(self):
+        # Equation 2.15 as printed gives the figures of the first plan
         for temperature, expected in ((0.0, 29.9), (62.5, 38.6), (125.0, 47.3)):
-            self.assertAlmostEqual(etf.phase(temperature), expected, delta=0.05)
+            wave = etf.waveform(temperature)
+            self.assertAlmostEqual(etf.waveform_phase(wave, alternate=False), expected, delta=0.05)
 
     def test_phase_rises_with_temperature(self):
         phases = [etf.phase(t) for t in np.linspace(-5, 130, 28)]
@@ -115,12 +121,13 @@ class PhaseTest(unittest.TestCase):
                     low = middle
                 else:
                     high = middle
-            self.assertAlmostEqual(etf.balance_phase(temperature), low - 90, delta=0.01)
+            self.assertAlmostEqual(etf.phase(temperature), low - 90, delta=0.01)
 
     def test_equation_2_15_differs_from_square_balance(self):
         # The printed equation lacks the square's alternating harmonic signs
         for temperature in (0.0, 62.5, 125.0):
-            gap = etf.balance_phase(temperature) - etf.phase(temperature)
+            wave = etf.waveform(temperature)
+            gap = etf.phase(temperature) - etf.waveform_phase(wave, alternate=False)
             self.assertGreater(gap, 5.0)
             self.assertLess(gap, 5.6)
 

@@ -35,7 +35,10 @@ def sampled_dac(delay):
 class DemodulatorTest(unittest.TestCase):
 
     def test_references(self):
-        self.assertAlmostEqual(loop.REF0_RISE, etf.phase(62.5) + 74, delta=0.01)
+        # The ends of the ETF range lie equally far inside the span
+        low, high = loop.ideal_code(0.0), loop.ideal_code(125.0)
+        self.assertAlmostEqual(low, 128 - high, delta=0.1)
+        self.assertGreater(low, 25)
         self.assertAlmostEqual(loop.REF1_RISE - loop.REF0_RISE, 32.0)
 
     def test_sinusoid_balance(self):
@@ -64,7 +67,7 @@ class DemodulatorTest(unittest.TestCase):
             self.assertLess(step1, 0)
 
     def test_ideal_codes(self):
-        expected = {0.0: 47.950, 62.5: 83.736, 125.0: 119.766}
+        expected = {0.0: 28.873, 62.5: 64.071, 125.0: 99.115}
         for temperature, code in expected.items():
             self.assertAlmostEqual(loop.ideal_code(temperature, 0.8), code, delta=0.002)
         self.assertAlmostEqual(loop.ideal_code(62.5, 1.6, 256), 2 * expected[62.5], delta=0.004)
@@ -108,7 +111,7 @@ class DelayTest(unittest.TestCase):
         print(f"\n  g = {gain:.4f} (model), {etf_slope / dac_slope:.4f} (sampled)")
         self.assertAlmostEqual(dac_slope, 1 / 64, delta=1e-4)
         self.assertAlmostEqual(gain / (etf_slope / dac_slope), 1.0, delta=0.005)
-        self.assertAlmostEqual(gain, 2.0365, delta=0.001)
+        self.assertAlmostEqual(gain, 1.978, delta=0.001)
 
     def residual(self, etf_delay, dac_delay, temperature=62.5):
         count = loop.convert(loop.etf_steps(temperature, 0.8, etf_delay), 128)[0]
@@ -219,12 +222,12 @@ class DecoderTest(unittest.TestCase):
 
     def test_refused_input(self):
         cases = [(-1, 128), (129, 128), (float("nan"), 128), ("code", 128), (None, 128),
-                 (64, "abc"), (64, 3000), (64, -2), (64, 1.5), (3, 128)]
+                 (64, "abc"), (64, 3000), (64, -2), (64, 1.5), (0.2, 128)]
         for code, length in cases:
             with self.subTest(code=code, length=length):
                 with self.assertRaises(ValueError):
                     loop.decode(code, length)
-        for temperature, amplitude in ((62.5, 0.0), (62.5, -0.8), (150.0, 0.8), (float("nan"), 0.8)):
+        for temperature, amplitude in ((62.5, 0.0), (62.5, -0.8), (190.0, 0.8), (float("nan"), 0.8)):
             with self.subTest(temperature=temperature, amplitude=amplitude):
                 with self.assertRaises(ValueError):
                     loop.ideal_code(temperature, amplitude)

@@ -11,7 +11,7 @@ xetf inp inn centre heat vdd etf
 bdiff diff 0 v = v(inp) - v(inn)
 bsin psin 0 v = v(diff)*sin(2*pi*1e6*time)
 bcos pcos 0 v = v(diff)*cos(2*pi*1e6*time)
-bref ref0 0 v = (time*1e6 - floor(time*1e6) >= 112.6/360) && (time*1e6 - floor(time*1e6) < 292.6/360) ? 1 : -1
+bref ref0 0 v = (time*1e6 - floor(time*1e6) >= 117.5/360) && (time*1e6 - floor(time*1e6) < 297.5/360) ? 1 : -1
 bdem pdem 0 v = v(diff)*v(ref0)
 
 .tran 0.1n 3u 0 0.1n
