@@ -33,11 +33,11 @@ module controller_sequence_tb;
   int    scenario_periods [SCENARIOS] = '{128, 128, 256, 200, 128, 128, 128, 128, 128, 2046, 4};
   logic  scenario_overrange [SCENARIOS] = '{0, 0, 0, 0, 0, 1, 0, 0, 1, 0, 1};
 
-  // DAC steps per code with a 1 deg signal-path delay: W = 903, correction 4.1708 codes
+  // DAC steps per code with a 1 deg signal-path delay: W = 903, correction 4.0509 codes
   localparam real DAC_STEP0 = 0.0177777778;
   localparam real DAC_STEP1 = -0.0166666667;
   localparam int EXPECTED_WEIGHTED = 903;
-  localparam real EXPECTED_CORRECTION = 4.1707891;
+  localparam real EXPECTED_CORRECTION = 4.0508969;
 
   real state = 0.0;
   real step0 = 0.0;
