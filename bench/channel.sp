@@ -1,0 +1,63 @@
+* Channel calibration and conversion
+.param etf_temp=62.5 etf_mv=0.8
+.include circuit/channel.spice
+.include bench/etf.inc
+
+* supply and reference current
+vdd vdd 0 pwl(0 0 1u {vdd})
+ibias vdd ibias dc 10u
+
+* drive and phase references (ref0 at 117.5 deg, ref1 at 149.5 deg of 1 MHz)
+vref0 ref0_source 0 pulse(0 {vdd} 325.889n 1n 1n 499n 1u)
+vref1 ref1_source 0 pulse(0 {vdd} 414.778n 1n 1n 499n 1u)
+xref0 ref0 ref0_source vdd 0 sg13g2_buf_4
+xref1 ref1 ref1_source vdd 0 sg13g2_buf_4
+
+* electrothermal filter, heater gated by the controller
+xetf inp inn vcm_tp heat vdd etf
+
+* channel
+xchannel vdd 0 ibias inp inn vcm_tp ref0 ref1 sel chop hold int_rst dac_on cal code3 code2 code1 code0
++ comp clk_ctl outp outn channel
+
+* controller in Icarus, reset released between two of its clock edges
+vreset reset_source 0 pwl(0 0 2.5u 0 2.501u {vdd})
+xclock clock clk_ctl vdd 0 sg13g2_buf_1
+xcomp comp_buffered comp vdd 0 sg13g2_buf_1
+abridge_in [0 0 0 0 0 0 0 0 0 0 0 comp_buffered reset_source clock]
++ [l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 dcomp dreset dclock] to_digital
+.model to_digital adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+acontroller [l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 dcomp dreset dclock]
++ [doverrange dready dvalid dcode3 dcode2 dcode1 dcode0 dheat dcal ddac dint dhold dchop dsel]
++ controller_model
+.model controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim.vvp"]
+abridge_out [dsel dchop dhold dint ddac dcal dheat dcode3 dcode2 dcode1 dcode0]
++ [sel_d chop_d hold_d int_d dac_d cal_d heat_d code3_d code2_d code1_d code0_d] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* controller outputs through standard cells
+xsel sel sel_d vdd 0 sg13g2_buf_2
+xchop chop chop_d vdd 0 sg13g2_buf_2
+xhold hold hold_d vdd 0 sg13g2_buf_2
+xint int_rst int_d vdd 0 sg13g2_buf_2
+xdac dac_on dac_d vdd 0 sg13g2_buf_2
+xcal cal cal_d vdd 0 sg13g2_buf_2
+xheat heat heat_d vdd 0 sg13g2_buf_2
+xcode3 code3 code3_d vdd 0 sg13g2_buf_2
+xcode2 code2 code2_d vdd 0 sg13g2_buf_2
+xcode1 code1 code1_d vdd 0 sg13g2_buf_2
+xcode0 code0 code0_d vdd 0 sg13g2_buf_2
+
+* DAC pulse height in the first and the last period at code 14 of the calibration
+.meas tran dac_first avg v(inp,inn) from=12.345u to=12.405u
+.meas tran dac_last avg v(inp,inn) from=136.345u to=136.405u
+.meas tran dac_drift_pct param='100*abs(dac_last/dac_first-1)'
+
+.csparam bench_etf_temp={etf_temp}
+.csparam bench_etf_mv={etf_mv}
+.save v(inp) v(inn) v(outp) v(outn)
+.tran 5n 273.2u
+.control
+run
+print bench_etf_temp bench_etf_mv
+.endc
