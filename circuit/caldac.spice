@@ -1,0 +1,158 @@
+* Calibration current DAC
+.subckt caldac vdd vss ref0 ref1 dac_on cal code3 code2 code1 code0 inp inn vcm_tp ibias_dac
+
+* enable
+XN1 dac_off dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP1 dac_off dac_on vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XN2 enable_b cal enable_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XN3 enable_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP2 enable_b cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XP3 enable_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+
+* reference inversions, quiet while disabled
+XN4 enable enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP4 enable enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XN5 ref0_b ref0 ref0_stack vss sg13_lv_nmos w=0.6u l=0.13u $ nand, series pull-down
+XN6 ref0_stack enable vss vss sg13_lv_nmos w=0.6u l=0.13u $ nand, series pull-down
+XP5 ref0_b ref0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XP6 ref0_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static input
+XN7 ref1_b ref1 ref1_stack vss sg13_lv_nmos w=0.6u l=0.13u $ nand, series pull-down
+XN8 ref1_stack enable vss vss sg13_lv_nmos w=0.6u l=0.13u $ nand, series pull-down
+XP7 ref1_b ref1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XP8 ref1_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static input
+XN9 low0 ref0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XN10 low0 enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XP9 low0_stack enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XP10 low0 ref0 low0_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XN11 low1 ref1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XN12 low1 enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XP11 low1_stack enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XP12 low1 ref1 low1_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+
+* park switch gate, falls one gate after a lone reference and rises only once both input switches are off
+XN13 park ref0 park_pull0 vss sg13_lv_nmos w=2u l=0.13u $ fast break of the park switch
+XN14 park_pull0 low1 vss vss sg13_lv_nmos w=2u l=0.13u $ fast break of the park switch
+XN15 park ref1 park_pull1 vss sg13_lv_nmos w=2u l=0.13u $ fast break of the park switch
+XN16 park_pull1 low0 vss vss sg13_lv_nmos w=2u l=0.13u $ fast break of the park switch
+XP13 park_stack1 ref0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP14 park_stack1 low1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP15 park_stack2 ref1 park_stack1 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP16 park_stack2 low0 park_stack1 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP17 park_stack3 positive park_stack2 vdd sg13_lv_pmos w=0.6u l=0.13u $ waits for the input switch to open
+XP18 park negative park_stack3 vdd sg13_lv_pmos w=0.6u l=0.13u $ waits for the input switch to open
+
+* input switch gates, break on the reference edge and make once the park switch is open
+XN17 positive park vss vss sg13_lv_nmos w=0.3u l=0.13u $ never breaks, minimum
+XN18 positive ref1 vss vss sg13_lv_nmos w=1.5u l=0.13u $ fast break on ref1 rising
+XN19 positive ref0_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ never breaks, minimum
+XN20 positive enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ static input
+XP19 positive_stack1 enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP20 positive_stack2 ref0_b positive_stack1 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP21 positive_stack3 ref1 positive_stack2 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP22 positive park positive_stack3 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XN21 negative park vss vss sg13_lv_nmos w=0.3u l=0.13u $ never breaks, minimum
+XN22 negative ref0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ never breaks, minimum
+XN23 negative ref1_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ fast break on ref1 falling
+XN24 negative enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ static input
+XP23 negative_stack1 enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP24 negative_stack2 ref1_b negative_stack1 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP25 negative_stack3 ref0 negative_stack2 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+XP26 negative park negative_stack3 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is harmless
+
+* dummy gate drivers
+XN25 park_dummy park vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+XP27 park_dummy park vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+XN26 positive_dummy positive vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+XP28 positive_dummy positive vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+XN27 negative_dummy negative vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+XP29 negative_dummy negative vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+
+* steering switches and half-size dummies
+XS1 inn positive steer vss sg13_lv_nmos w=0.3u l=0.13u $ small switch, little channel charge
+XS2 inp negative steer vss sg13_lv_nmos w=0.3u l=0.13u $ small switch, little channel charge
+XS3 vcm_tp park steer vss sg13_lv_nmos w=0.3u l=0.13u $ matches the input switches, so the charge balances
+XS4 inn positive_dummy inn vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+XS5 inp negative_dummy inp vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+XS6 vcm_tp park_dummy vcm_tp vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+
+* code select, every bit floats while the DAC is off
+XN28 chosen0_b code0 chosen0_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XN29 chosen0_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP30 chosen0_b code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XP31 chosen0_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XN30 chosen0 chosen0_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP32 chosen0 chosen0_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XN31 idle0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XN32 idle0 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XP33 idle0_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XP34 idle0 code0 idle0_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XN33 chosen1_b code1 chosen1_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XN34 chosen1_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP35 chosen1_b code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XP36 chosen1_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XN35 chosen1 chosen1_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP37 chosen1 chosen1_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XN36 idle1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XN37 idle1 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XP38 idle1_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XP39 idle1 code1 idle1_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XN38 chosen2_b code2 chosen2_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XN39 chosen2_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP40 chosen2_b code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XP41 chosen2_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XN40 chosen2 chosen2_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP42 chosen2 chosen2_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XN41 idle2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XN42 idle2 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XP43 idle2_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XP44 idle2 code2 idle2_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XN43 chosen3_b code3 chosen3_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XN44 chosen3_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP45 chosen3_b code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XP46 chosen3_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
+XN45 chosen3 chosen3_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
+XP47 chosen3 chosen3_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
+XN46 idle3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XN47 idle3 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
+XP48 idle3_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+XP49 idle3 code3 idle3_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+
+* code switches
+XS7 steer chosen0 bit0 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS8 vcm_tp idle0 bit0 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS9 steer chosen1 bit1 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS10 vcm_tp idle1 bit1 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS11 steer chosen2 bit2 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS12 vcm_tp idle2 bit2 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS13 steer chosen3 bit3 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS14 vcm_tp idle3 bit3 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+
+* reference diode, open while the DAC is off
+XR1 ibias_dac dac_on bias vss sg13_lv_nmos w=0.5u l=0.13u $ series switch, 1 uA drop is small
+XR2 bias bias vss vss sg13_lv_nmos w=41u l=8u ng=41 $ one unit per finger, the 41st makes up for its lower drain voltage
+XR3 bias dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the unit gates low while off
+
+* current units, 25 nA each
+XU1 bit0 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU2 bit1 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU3 bit1 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU4 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU5 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU6 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU7 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU8 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU9 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU10 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU11 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU12 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU13 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU14 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+XU15 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+
+* wire loads
+XW1 steer vss cparasitic c=5f
+XW2 bias vss cparasitic c=10f
+XW3 positive vss cparasitic c=1f
+XW4 negative vss cparasitic c=1f
+XW5 park vss cparasitic c=1f
+.ends
