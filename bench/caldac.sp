@@ -53,10 +53,12 @@ Cn1 inn1 0 250f
 
 * The differential charge is the integral of i(vn) - i(vp), the current that the DAC
 * pulls out of inn less that out of inp, so a positive pulse reads +I. Each current edge
-* is taken at the 50% point of the gate of the switch that opens there: the park switch
-* where a pulse starts, the input switch where it ends. The charge of an edge is the
-* integral over 10 ns either side less the plateau current times the 10 ns after a start
-* or before an end. A dummy driven in phase instead of antiphase reads about 0.5 fC.
+* is taken at the 50% point of the gate of the switch that opens there, the park switch
+* where a pulse starts and the input switch where it ends. The charge of an edge is the
+* integral over 10 ns either side, less the plateau current times the part of that window
+* after a start or before an end. A dummy driven in phase instead of antiphase reads
+* about 0.5 fC.
+* Note that $& prints six digits, so the ideal share uses the window limits as rounded.
 .control
 save v(xdac14.positive) v(xdac14.negative) v(xdac14.park) v(xdac1.positive) v(xdac1.negative) v(xdac1.park)
 + i(vp14) i(vn14) i(vc14) i(vp1) i(vn1) i(vcaldac) i(vbias14)
@@ -94,19 +96,23 @@ foreach code 14 1
     let from = t1 - window
     let to = t1 + window
     meas tran q1 integ differential from=$&from to=$&to
+    let share1 = high*($&to - t1)
     let from = t2 - window
     let to = t2 + window
     meas tran q2 integ differential from=$&from to=$&to
+    let share2 = high*(t2 - $&from)
     let from = t3 - window
     let to = t3 + window
     meas tran q3 integ differential from=$&from to=$&to
+    let share3 = low*($&to - t3)
     let from = t4 - window
     let to = t4 + window
     meas tran q4 integ differential from=$&from to=$&to
-    let charge = max(charge, abs(q1 - high*window))
-    let charge = max(charge, abs(q2 - high*window))
-    let charge = max(charge, abs(q3 - low*window))
-    let charge = max(charge, abs(q4 - low*window))
+    let share4 = low*(t4 - $&from)
+    let charge = max(charge, abs(q1 - share1))
+    let charge = max(charge, abs(q2 - share2))
+    let charge = max(charge, abs(q3 - share3))
+    let charge = max(charge, abs(q4 - share4))
     let height = (high - low)/2
     if pulse = 1
       let first = height

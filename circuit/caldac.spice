@@ -70,10 +70,27 @@ XP29 negative_dummy negative vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inver
 * steering switches and half-size dummies
 XS1 inn positive steer vss sg13_lv_nmos w=0.3u l=0.13u $ small switch, little channel charge
 XS2 inp negative steer vss sg13_lv_nmos w=0.3u l=0.13u $ small switch, little channel charge
-XS3 vcm_tp park steer vss sg13_lv_nmos w=0.3u l=0.13u $ matches the input switches, so the charge balances
+XS3 park_end park steer vss sg13_lv_nmos w=0.3u l=0.13u $ matches the input switches, so the charge balances
 XS4 inn positive_dummy inn vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
 XS5 inp negative_dummy inp vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
-XS6 vcm_tp park_dummy vcm_tp vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+XS6 park_end park_dummy park_end vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+
+* park resistor
+* It equals a thermopile half, so steer sits at the same voltage parked as in a pulse
+* and its capacitance moves no charge at the pulse edges.
+XR1 park_end vcm_tp vss rppd w=0.5u l=7.6u $ 4 kOhm, like the thermopile half
+
+* replica steering without current
+* Every edge also switches a replica on the other input, so the charge that the
+* dummies leave behind appears in common mode.
+XS7 inp positive replica vss sg13_lv_nmos w=0.3u l=0.13u $ copy of the inn switch
+XS8 inn negative replica vss sg13_lv_nmos w=0.3u l=0.13u $ copy of the inp switch
+XS9 replica_end park replica vss sg13_lv_nmos w=0.3u l=0.13u $ copy of the park switch
+XS10 inp positive_dummy inp vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+XS11 inn negative_dummy inn vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+XS12 replica_end park_dummy replica_end vss sg13_lv_nmos w=0.15u l=0.13u $ half of the switch it cancels
+XR2 replica_end vcm_tp vss rppd w=0.5u l=7.6u $ copy of the park resistor
+XS13 replica vss replica vss sg13_lv_nmos w=4u l=8u ng=4 $ junction load near that of steer at mid code
 
 * code select, every bit floats while the DAC is off
 XN28 chosen0_b code0 chosen0_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
@@ -118,19 +135,19 @@ XP48 idle3_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-
 XP49 idle3 code3 idle3_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
 
 * code switches
-XS7 steer chosen0 bit0 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
-XS8 vcm_tp idle0 bit0 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
-XS9 steer chosen1 bit1 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
-XS10 vcm_tp idle1 bit1 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
-XS11 steer chosen2 bit2 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
-XS12 vcm_tp idle2 bit2 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
-XS13 steer chosen3 bit3 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
-XS14 vcm_tp idle3 bit3 vss sg13_lv_nmos w=0.3u l=0.13u $ static, on-resistance drop is negligible
+XS14 steer chosen0 bit0 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS15 vcm_tp idle0 bit0 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS16 steer chosen1 bit1 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS17 vcm_tp idle1 bit1 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS18 steer chosen2 bit2 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS19 vcm_tp idle2 bit2 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS20 steer chosen3 bit3 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS21 vcm_tp idle3 bit3 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
 
 * reference diode, open while the DAC is off
-XR1 ibias_dac dac_on bias vss sg13_lv_nmos w=0.5u l=0.13u $ series switch, 1 uA drop is small
-XR2 bias bias vss vss sg13_lv_nmos w=41u l=8u ng=41 $ one unit per finger, the 41st makes up for its lower drain voltage
-XR3 bias dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the unit gates low while off
+XB1 ibias_dac dac_on bias vss sg13_lv_nmos w=0.5u l=0.13u $ series switch, 1 uA drop is small
+XB2 bias bias vss vss sg13_lv_nmos w=41u l=8u ng=41 $ one unit per finger, the 41st makes up for its lower drain voltage
+XB3 bias dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the unit gates low while off
 
 * current units, 25 nA each
 XU1 bit0 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
@@ -150,7 +167,7 @@ XU14 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, lo
 XU15 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
 
 * wire loads
-XW1 steer vss cparasitic c=5f
+XW1 steer vss cparasitic c=2f
 XW2 bias vss cparasitic c=10f
 XW3 positive vss cparasitic c=1f
 XW4 negative vss cparasitic c=1f
