@@ -60,7 +60,7 @@ Cn1 inn1 0 250f
 * about 0.5 fC.
 * Note that $& prints six digits, so the ideal share uses the window limits as rounded.
 .control
-save v(xdac14.positive) v(xdac14.negative) v(xdac14.park) v(xdac1.positive) v(xdac1.negative) v(xdac1.park)
+save v(ref0) v(ref1) v(xdac14.positive) v(xdac14.negative) v(xdac14.park) v(xdac1.positive) v(xdac1.negative) v(xdac1.park)
 + i(vp14) i(vn14) i(vc14) i(vp1) i(vn1) i(vcaldac) i(vbias14)
 tran 1n 21u 0 5n
 let half = @vdd[dc]/2
@@ -123,12 +123,24 @@ foreach code 14 1
   let first{$code} = first
 end
 
+* mean delay from the reference pins to the opening switches, last pulse
+let from = t1 - 2n
+meas tran edge1 when v(ref0)=$&half rise=1 td=$&from
+let from = t2 - 2n
+meas tran edge2 when v(ref1)=$&half rise=1 td=$&from
+let from = t3 - 2n
+meas tran edge3 when v(ref0)=$&half fall=1 td=$&from
+let from = t4 - 2n
+meas tran edge4 when v(ref1)=$&half fall=1 td=$&from
+let delay = (t1 - edge1 + t2 - edge2 + t3 - edge3 + t4 - edge4)/4
+
 * figures
 let charge_fc = 1e15*charge
 let current_na = 1e9*height14
 let current_code1_na = 1e9*height1
 let settle_pct = 100*abs(height14 - first14)/height14
-print charge_fc current_na current_code1_na settle_pct off_na
+let delay_ps = 1e12*delay
+print charge_fc current_na current_code1_na settle_pct off_na delay_ps
 .endc
 
 .end

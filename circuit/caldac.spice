@@ -9,7 +9,7 @@ XN3 enable_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
 XP2 enable_b cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
 XP3 enable_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
 
-* reference inversions, quiet while disabled
+* reference decode, static while disabled
 XN4 enable enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
 XP4 enable enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
 XN5 ref0_b ref0 ref0_stack vss sg13_lv_nmos w=0.6u l=0.13u $ nand, series pull-down
@@ -29,7 +29,11 @@ XN12 low1 enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
 XP11 low1_stack enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
 XP12 low1 ref1 low1_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
 
-* park switch gate, falls one gate after a lone reference and rises only once both input switches are off
+* park switch gate
+* Every edge breaks before it makes. The park switch opens one gate after a lone
+* reference and closes only once both input switches are open. Only the opening
+* edges need to be fast, because a closing switch draws all of its channel charge
+* from the node that it joins.
 XN13 park ref0 park_pull0 vss sg13_lv_nmos w=2u l=0.13u $ fast break of the park switch
 XN14 park_pull0 low1 vss vss sg13_lv_nmos w=2u l=0.13u $ fast break of the park switch
 XN15 park ref1 park_pull1 vss sg13_lv_nmos w=2u l=0.13u $ fast break of the park switch
@@ -41,7 +45,7 @@ XP16 park_stack2 low0 park_stack1 vdd sg13_lv_pmos w=0.6u l=0.13u $ slow make is
 XP17 park_stack3 positive park_stack2 vdd sg13_lv_pmos w=0.6u l=0.13u $ waits for the input switch to open
 XP18 park negative park_stack3 vdd sg13_lv_pmos w=0.6u l=0.13u $ waits for the input switch to open
 
-* input switch gates, break on the reference edge and make once the park switch is open
+* input switch gates
 XN17 positive park vss vss sg13_lv_nmos w=0.3u l=0.13u $ never breaks, minimum
 XN18 positive ref1 vss vss sg13_lv_nmos w=1.5u l=0.13u $ fast break on ref1 rising
 XN19 positive ref0_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ never breaks, minimum
