@@ -24,6 +24,8 @@ Sn source_n inn connect 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=2k roff=1e13
 
 * differential input of each decision, in volts, also listed in the control block
+* Each sign of the 0.5 mV decision follows both a large decision and a 0.5 mV one
+* of the other sign, so comp toggles at every 0.5 mV decision and its delay can be timed.
 .param step1=150m step2=-0.5m step3=0.5m step4=-120m step5=0.5m step6=-0.5m step7=40m step8=-7m step9=0.5m step10=-0.5m
 Vsp source_p 0 pwl(0 {vdd/2+step1/2}
 + 1.46u {vdd/2+step1/2} 1.47u {vdd/2+step2/2}
@@ -84,6 +86,7 @@ while k < length(steps)
   let k = k + 1
 end
 
+* figures
 meas tran supply avg i(vcomparator) from=1u to=11u
 let delay_ns = delay*1e9
 let kickback_mv = kick*1e3
