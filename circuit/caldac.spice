@@ -96,56 +96,26 @@ XS12 replica_end park_dummy replica_end vss sg13_lv_nmos w=0.15u l=0.13u $ half 
 XR2 replica_end vcm_tp vss rppd w=0.5u l=7.6u $ copy of the park resistor
 XS13 replica vss replica vss sg13_lv_nmos w=4u l=8u ng=4 $ junction load near that of steer at mid code
 
-* code select, every bit floats while the DAC is off
-XN28 chosen0_b code0 chosen0_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XN29 chosen0_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP30 chosen0_b code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XP31 chosen0_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XN30 chosen0 chosen0_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP32 chosen0 chosen0_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
-XN31 idle0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XN32 idle0 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XP33 idle0_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
-XP34 idle0 code0 idle0_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
-XN33 chosen1_b code1 chosen1_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XN34 chosen1_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP35 chosen1_b code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XP36 chosen1_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XN35 chosen1 chosen1_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP37 chosen1 chosen1_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
-XN36 idle1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XN37 idle1 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XP38 idle1_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
-XP39 idle1 code1 idle1_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
-XN38 chosen2_b code2 chosen2_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XN39 chosen2_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP40 chosen2_b code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XP41 chosen2_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XN40 chosen2 chosen2_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP42 chosen2 chosen2_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
-XN41 idle2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XN42 idle2 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XP43 idle2_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
-XP44 idle2 code2 idle2_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
-XN43 chosen3_b code3 chosen3_stack vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XN44 chosen3_stack dac_on vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP45 chosen3_b code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XP46 chosen3_b dac_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ minimum logic
-XN45 chosen3 chosen3_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum logic
-XP47 chosen3 chosen3_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum logic
-XN46 idle3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XN47 idle3 dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum nor
-XP48 idle3_stack dac_off vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
-XP49 idle3 code3 idle3_stack vdd sg13_lv_pmos w=0.6u l=0.13u $ nor, series pull-up
+* code select
+* The units carry no current while the DAC is off, so the code switches need no
+* gating by dac_on.
+XN28 idle0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static
+XP30 idle0 code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static
+XN29 idle1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static
+XP31 idle1 code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static
+XN30 idle2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static
+XP32 idle2 code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static
+XN31 idle3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter, static
+XP33 idle3 code3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter, static
 
 * code switches
-XS14 steer chosen0 bit0 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS14 steer code0 bit0 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
 XS15 vcm_tp idle0 bit0 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
-XS16 steer chosen1 bit1 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS16 steer code1 bit1 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
 XS17 vcm_tp idle1 bit1 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
-XS18 steer chosen2 bit2 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS18 steer code2 bit2 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
 XS19 vcm_tp idle2 bit2 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
-XS20 steer chosen3 bit3 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
+XS20 steer code3 bit3 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
 XS21 vcm_tp idle3 bit3 vss sg13_lv_nmos w=0.15u l=0.13u $ static and narrow, to keep steer light
 
 * reference diode, open while the DAC is off
@@ -154,21 +124,12 @@ XB2 bias bias vss vss sg13_lv_nmos w=41u l=8u ng=41 $ one unit per finger, the 4
 XB3 bias dac_off vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the unit gates low while off
 
 * current units, 25 nA each
-XU1 bit0 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU2 bit1 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU3 bit1 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU4 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU5 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU6 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU7 bit2 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU8 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU9 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU10 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU11 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU12 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU13 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU14 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
-XU15 bit3 bias vss vss sg13_lv_nmos w=1u l=8u $ 25 nA unit in weak inversion, long for output resistance and matching
+* One device per bit, because the same current forms both halves of the pulse and
+* the units need not match each other.
+XU1 bit0 bias vss vss sg13_lv_nmos w=1u l=8u $ one 25 nA unit in weak inversion, long for output resistance
+XU2 bit1 bias vss vss sg13_lv_nmos w=2u l=8u ng=2 $ two units
+XU3 bit2 bias vss vss sg13_lv_nmos w=4u l=8u ng=4 $ four units
+XU4 bit3 bias vss vss sg13_lv_nmos w=8u l=8u ng=8 $ eight units
 
 * wire loads
 XW1 steer vss cparasitic c=2f
