@@ -1,13 +1,26 @@
 # pamphasereadout build targets
 
 PYTHON ?= python3
+SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build/rtl
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
-.PHONY: rtl controller-reset controller-sequence model-test generated
+.PHONY: test signoff channel rtl controller-reset controller-sequence model-test generated
+
+# Run the unit tests, the controller's sequence bench and the whole sign-off
+test: rtl model-test controller-sequence signoff
+
+signoff: rtl
+	@echo "open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+	$(SIGNOFF) run signoff/channel.toml
+
+# Calibrate and convert once at the typical corner, mid-span
+channel: rtl
+	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=62.5 --at etf_mv=0.8
 
 rtl: $(BUILD)/controller_cosim.vvp $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_sequence_tb.vvp
 
