@@ -1,0 +1,64 @@
+* Core function transient
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc bias
+Xdac_ref ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=4u ng=1
+
+* thermopile, 0.8 mV in phase with ref0
+.param etf_mv=0.8
+Vetf_p etf_p vcm_tp sin(0 {etf_mv/2000} 1meg 0 0 -112.6)
+Vetf_n etf_n vcm_tp sin(0 {-etf_mv/2000} 1meg 0 0 -112.6)
+Rtp_p etf_p inp 4k
+Rtp_n etf_n inn 4k
+Ctp_p inp 0 100f
+Ctp_n inn 0 100f
+
+* references
+Vref0 ref0_in 0 pulse(0 {vdd} 312.8n 100p 100p 499.9n 1u)
+Vref1 ref1_in 0 pulse(0 {vdd} 401.7n 100p 100p 499.9n 1u)
+Xbuf_ref0 ref0 ref0_in vdd 0 sg13g2_buf_1
+Xbuf_ref1 ref1 ref1_in vdd 0 sg13g2_buf_1
+
+* control: reset, 4 periods, hold with chop change, 4 periods, reset
+Vsel sel_in 0 0
+Vrst rst_in 0 pwl(0 {vdd} 1.93u {vdd} 1.9301u 0 10.93u 0 10.9301u {vdd})
+Vhold hold_in 0 pwl(0 0 5.93u 0 5.9301u {vdd} 6.93u {vdd} 6.9301u 0)
+Vchop chop_in 0 pwl(0 0 5.95u 0 5.9501u {vdd})
+Xbuf_sel sel sel_in vdd 0 sg13g2_buf_1
+Xbuf_chop chop chop_in vdd 0 sg13g2_buf_1
+Xbuf_hold hold hold_in vdd 0 sg13g2_buf_1
+Xbuf_rst int_rst rst_in vdd 0 sg13g2_buf_1
+
+* core with its CM loop closed
+Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm cm vcm_out vbp_tail vbn_sink vbp_casc core
+
+* comparator inputs
+Ccmp_p outp 0 20f
+Ccmp_n outn 0 20f
+
+.control
+save outp outn vcm_out
+tran 1n 12u
+let diff = v(outp) - v(outn)
+let cm_error = (v(outp) + v(outn))/2 - v(vcm_out)
+meas tran reset_end find diff at=1.93u
+meas tran first_half find diff at=5.93u
+meas tran hold_start find diff at=6.0u
+meas tran hold_end find diff at=6.9u
+meas tran second_half find diff at=10.93u
+meas tran reset_final find diff at=11.93u
+meas tran up_2 find diff at=2.3u
+meas tran mid_2 find diff at=2.8u
+meas tran cm_worst max cm_error from=1u to=12u
+meas tran cm_least min cm_error from=1u to=12u
+let first_step_mv = 1000 * (first_half - reset_end) / 4
+let second_step_mv = 1000 * (second_half - hold_end) / 4
+let hold_drift_mv = 1000 * (hold_end - hold_start)
+let reset_residue_mv = 1000 * reset_final
+let ramp_ref_high_mv = 1000 * (mid_2 - up_2)
+print first_step_mv second_step_mv hold_drift_mv reset_residue_mv ramp_ref_high_mv cm_worst cm_least
+wrdata core_tran.txt diff cm_error
+.endc
+.end

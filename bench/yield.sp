@@ -1,0 +1,73 @@
+* Low-voltage yield of the core
+.include circuit/ota.spice
+.include circuit/demod.spice
+.include circuit/integrator.spice
+.param reset_closed=1
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc bias
+Xdac_ref ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=4u ng=1
+
+* thermopile at rest
+Rtp_p vcm_tp inp 4k
+Rtp_n vcm_tp inn 4k
+Ctp_p inp 0 100f
+Ctp_n inn 0 100f
+
+* control inputs, chopper held in one state
+Vref0 ref0_in 0 {vdd}
+Vzero zero_in 0 0
+Vrst rst_in 0 {reset_closed*vdd}
+Xbuf_ref0 ref0 ref0_in vdd 0 sg13g2_buf_1
+Xbuf_ref1 ref1 zero_in vdd 0 sg13g2_buf_1
+Xbuf_sel sel zero_in vdd 0 sg13g2_buf_1
+Xbuf_chop chop zero_in vdd 0 sg13g2_buf_1
+Xbuf_hold hold zero_in vdd 0 sg13g2_buf_1
+Xbuf_rst int_rst rst_in vdd 0 sg13g2_buf_1
+
+* core from its blocks, CM loop closed
+Xota vdd 0 inp inn oa ob fa fb sa sb pa pb qa qb cm cm vcm_out vbp_tail vbn_sink vbp_casc ota
+Xdemod vdd 0 ref0 ref1 sel chop hold fa fb sa sb pa pb qa qb demod
+Xint vdd 0 oa ob outp outn chop hold int_rst integrator
+
+* comparator inputs
+Ccmp_p outp 0 20f
+Ccmp_n outn 0 20f
+
+.control
+op
+print v(outp) v(outn) v(vcm_out) v(vcm_tp) v(fa) v(sa) v(pa) v(qa) v(oa) v(ob) v(xota.tail) v(cm) v(vbp_casc) v(xota.ga) v(vbp_tail) v(vbn_sink)
+
+* output common mode
+let cm_error = abs((v(outp) + v(outn))/2 - v(vcm_out))
+let worst = 0.05 - cm_error
+
+* saturation margins
+foreach d xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn12
+  let vds = @n.xota.{$d}.nsg13_lv_nmos[vds]
+  let vdss = @n.xota.{$d}.nsg13_lv_nmos[vdss]
+  let ids = @n.xota.{$d}.nsg13_lv_nmos[ids]
+  let margin = vds - vdss - 0.05
+  echo $d vds $&vds vdss $&vdss ids $&ids
+  if margin < worst
+    let worst = margin
+  end
+end
+foreach d xmp0 xmp1 xmp2 xmp5 xmp6 xmp7 xmp8 xmp9 xmp10 xmp11 xmp12
+  let vds = @n.xota.{$d}.nsg13_lv_pmos[vds]
+  let vdss = @n.xota.{$d}.nsg13_lv_pmos[vdss]
+  let ids = @n.xota.{$d}.nsg13_lv_pmos[ids]
+  let margin = vds - vdss - 0.05
+  echo $d vds $&vds vdss $&vdss ids $&ids
+  if margin < worst
+    let worst = margin
+  end
+end
+let tail_margin_mv = 1000 * (@n.xota.xmp0.nsg13_lv_pmos[vds] - @n.xota.xmp0.nsg13_lv_pmos[vdss] - 0.05)
+let margin_mv = 1000 * worst
+let cm_offset = (v(outp) + v(outn))/2 - v(vcm_out)
+print cm_error cm_offset margin_mv tail_margin_mv
+.endc
+.end

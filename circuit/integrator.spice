@@ -1,0 +1,58 @@
+* Integrator with swap and reset
+.subckt integrator_inv y a vdd vss
+XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum logic device
+XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS width for even edges
+.ends integrator_inv
+
+.subckt integrator_nor3 y a b c vdd vss
+XMN1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum logic device
+XMN2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as XMN1
+XMN3 y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as XMN1
+XMP1 p1 a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ three in series, tripled
+XMP2 p2 b p1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ as XMP1
+XMP3 y c p2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ as XMP1
+.ends integrator_nor3
+
+.subckt integrator vdd vss oa ob outp outn chop hold int_rst
+
+* swap control
+* The straight and crossed pairs never conduct together, because that would
+* short the capacitors. Both stay open during hold, because the all-on chopper
+* shorts the cascode sources and leaves the OTA output resistance near 300 kOhm.
+X1 chop_n chop vdd vss integrator_inv
+X2 straight chop back_cross hold vdd vss integrator_nor3
+X3 straight_n straight vdd vss integrator_inv
+X4 back_straight straight_n vdd vss integrator_inv
+X5 cross chop_n back_straight hold vdd vss integrator_nor3
+X6 cross_n cross vdd vss integrator_inv
+X7 back_cross cross_n vdd vss integrator_inv
+
+* swap switches
+XMN1 oa straight outp vss sg13_lv_nmos w=2u l=0.13u ng=1 $ carries only the signal current; small for little charge
+XMP1 oa straight_n outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
+XMN2 ob straight outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as XMN1
+XMP2 ob straight_n outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
+XMN3 oa cross outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as XMN1
+XMP3 oa cross_n outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
+XMN4 ob cross outp vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as XMN1
+XMP4 ob cross_n outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
+
+* reset switch
+X8 rst_n int_rst vdd vss integrator_inv
+XMN5 outp int_rst outn vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for low threshold at mid-rail
+XMP5 outp rst_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN5
+
+* integrating capacitors
+XC1 outp outn cap_cmim w=57.7u l=57.7u $ 5 pF; anti-parallel pair balances the bottom-plate load
+XC2 outn outp cap_cmim w=57.7u l=57.7u $ as XC1
+
+* common-mode compensation
+* These sit on the capacitor side, because any capacitor on the OTA side of the
+* swap switches would share its charge with the integrator at every swap.
+XC3 outp vss cap_cmim w=52u l=52u $ 4 pF per side makes the output the dominant pole of the CM loop
+XC4 outn vss cap_cmim w=52u l=52u $ as XC3
+
+* wire loads
+XW1 outp vss cparasitic c=20f
+XW2 outn vss cparasitic c=20f
+.ends integrator
