@@ -3,7 +3,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc bias
+Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc vfold bias
 Xdac_ref ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
 * thermopile source, servo in series
@@ -43,11 +43,15 @@ Xbuf_hold hold hold_in vdd 0 sg13g2_buf_1
 Xbuf_rst int_rst low_in vdd 0 sg13g2_buf_1
 
 * core, CM loop opened by the probe
-Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm_sense cm_ctrl vcm_out vbp_tail vbn_sink vbp_casc core
+Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm_sense cm_ctrl vcm_out vbp_tail vbn_sink vbp_casc vfold core
 
 * comparator inputs
 Ccmp_p outp 0 20f
 Ccmp_n outn 0 20f
+
+* The detached capacitors float in hold, so 1 GOhm gives them a DC level.
+Rhold_p outp vcm_out {1e9 + (1 - hold_on)*1e15}
+Rhold_n outn vcm_out {1e9 + (1 - hold_on)*1e15}
 
 .control
 * voltage injection

@@ -3,7 +3,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc bias
+Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc vfold bias
 Xdac_ref ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
 * thermopile, 0.8 mV in phase with ref0
@@ -21,9 +21,9 @@ Vref1 ref1_in 0 pulse(0 {vdd} 401.7n 100p 100p 499.9n 1u)
 Xbuf_ref0 ref0 ref0_in vdd 0 sg13g2_buf_1
 Xbuf_ref1 ref1 ref1_in vdd 0 sg13g2_buf_1
 
-* control: reset, 4 periods, hold with chop change, 4 periods, reset
-Vsel sel_in 0 0
-Vrst rst_in 0 pwl(0 {vdd} 1.93u {vdd} 1.9301u 0 10.93u 0 10.9301u {vdd})
+* control: reset, 4 periods, hold with chop change, 4 periods, 2 periods on ref1, reset
+Vsel sel_in 0 pwl(0 0 10.93u 0 10.9301u {vdd})
+Vrst rst_in 0 pwl(0 {vdd} 1.93u {vdd} 1.9301u 0 12.93u 0 12.9301u {vdd})
 Vhold hold_in 0 pwl(0 0 5.93u 0 5.9301u {vdd} 6.93u {vdd} 6.9301u 0)
 Vchop chop_in 0 pwl(0 0 5.95u 0 5.9501u {vdd})
 Xbuf_sel sel sel_in vdd 0 sg13g2_buf_1
@@ -32,7 +32,7 @@ Xbuf_hold hold hold_in vdd 0 sg13g2_buf_1
 Xbuf_rst int_rst rst_in vdd 0 sg13g2_buf_1
 
 * core with its CM loop closed
-Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm cm vcm_out vbp_tail vbn_sink vbp_casc core
+Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm cm vcm_out vbp_tail vbn_sink vbp_casc vfold core
 
 * comparator inputs
 Ccmp_p outp 0 20f
@@ -40,25 +40,32 @@ Ccmp_n outn 0 20f
 
 .control
 save outp outn vcm_out
-tran 1n 12u
+tran 1n 14u
 let diff = v(outp) - v(outn)
 let cm_error = (v(outp) + v(outn))/2 - v(vcm_out)
+
+* integrator state at the control edges
 meas tran reset_end find diff at=1.93u
 meas tran first_half find diff at=5.93u
 meas tran hold_start find diff at=6.0u
 meas tran hold_end find diff at=6.9u
 meas tran second_half find diff at=10.93u
-meas tran reset_final find diff at=11.93u
-meas tran up_2 find diff at=2.3u
-meas tran mid_2 find diff at=2.8u
-meas tran cm_worst max cm_error from=1u to=12u
-meas tran cm_least min cm_error from=1u to=12u
+meas tran ref1_end find diff at=12.93u
+meas tran reset_final find diff at=13.93u
+meas tran ref_high_start find diff at=2.313u
+meas tran ref_high_end find diff at=2.812u
+meas tran cm_high max cm_error from=1u to=14u
+meas tran cm_low min cm_error from=1u to=14u
+
+* steps per period and checks
 let first_step_mv = 1000 * (first_half - reset_end) / 4
 let second_step_mv = 1000 * (second_half - hold_end) / 4
+let ref1_step_mv = 1000 * (ref1_end - second_half) / 2
 let hold_drift_mv = 1000 * (hold_end - hold_start)
 let reset_residue_mv = 1000 * reset_final
-let ramp_ref_high_mv = 1000 * (mid_2 - up_2)
-print first_step_mv second_step_mv hold_drift_mv reset_residue_mv ramp_ref_high_mv cm_worst cm_least
+let ramp_ref_high_mv = 1000 * (ref_high_end - ref_high_start)
+let cm_excursion_mv = 1000 * max(abs(cm_high), abs(cm_low))
+print first_step_mv second_step_mv ref1_step_mv hold_drift_mv reset_residue_mv ramp_ref_high_mv cm_excursion_mv
 wrdata core_tran.txt diff cm_error
 .endc
 .end

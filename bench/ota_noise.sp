@@ -4,7 +4,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc bias
+Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc vfold bias
 Xdac_ref ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
 * thermopile source, servo in series
@@ -37,7 +37,7 @@ Xbuf_hold hold low_in vdd 0 sg13g2_buf_1
 Xbuf_rst int_rst low_in vdd 0 sg13g2_buf_1
 
 * core with its CM loop closed
-Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm cm vcm_out vbp_tail vbn_sink vbp_casc core
+Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm cm vcm_out vbp_tail vbn_sink vbp_casc vfold core
 
 * comparator inputs
 Ccmp_p outp 0 20f

@@ -7,7 +7,7 @@
 * supply and reference
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc bias
+Xbias vdd 0 ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc vfold bias
 Xdac_ref ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=4u ng=1
 
 * thermopile at rest
@@ -28,7 +28,7 @@ Xbuf_hold hold zero_in vdd 0 sg13g2_buf_1
 Xbuf_rst int_rst rst_in vdd 0 sg13g2_buf_1
 
 * core from its blocks, CM loop closed
-Xota vdd 0 inp inn oa ob fa fb sa sb pa pb qa qb cm cm vcm_out vbp_tail vbn_sink vbp_casc ota
+Xota vdd 0 inp inn oa ob fa fb sa sb pa pb qa qb cm cm vcm_out vbp_tail vbn_sink vbp_casc vfold ota
 Xdemod vdd 0 ref0 ref1 sel chop hold fa fb sa sb pa pb qa qb demod
 Xint vdd 0 oa ob outp outn chop hold int_rst integrator
 
@@ -38,14 +38,14 @@ Ccmp_n outn 0 20f
 
 .control
 op
-print v(outp) v(outn) v(vcm_out) v(vcm_tp) v(fa) v(sa) v(pa) v(qa) v(oa) v(ob) v(xota.tail) v(cm) v(vbp_casc) v(xota.ga) v(vbp_tail) v(vbn_sink)
+print v(outp) v(outn) v(vcm_out) v(vcm_tp) v(fa) v(sa) v(pa) v(qa) v(oa) v(ob) v(xota.tail) v(cm) v(vbp_casc) v(xota.ga) v(vfold) v(vbp_tail) v(vbn_sink)
 
 * output common mode
 let cm_error = abs((v(outp) + v(outn))/2 - v(vcm_out))
 let worst = 0.05 - cm_error
 
 * saturation margins
-foreach d xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn12
+foreach d xmn1 xmn2 xmn3 xmn4 xmn7 xmn8 xmn9 xmn10 xmn11 xmn12 xmn13 xmn14 xmn15 xmn16
   let vds = @n.xota.{$d}.nsg13_lv_nmos[vds]
   let vdss = @n.xota.{$d}.nsg13_lv_nmos[vdss]
   let ids = @n.xota.{$d}.nsg13_lv_nmos[ids]
@@ -55,7 +55,7 @@ foreach d xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn12
     let worst = margin
   end
 end
-foreach d xmp0 xmp1 xmp2 xmp5 xmp6 xmp7 xmp8 xmp9 xmp10 xmp11 xmp12
+foreach d xmp0 xmp1 xmp2 xmp7 xmp8 xmp9 xmp10 xmp11 xmp12 xmp13 xmp14 xmp15 xmp16 xmp17 xmp18
   let vds = @n.xota.{$d}.nsg13_lv_pmos[vds]
   let vdss = @n.xota.{$d}.nsg13_lv_pmos[vdss]
   let ids = @n.xota.{$d}.nsg13_lv_pmos[ids]
@@ -68,6 +68,12 @@ end
 let tail_margin_mv = 1000 * (@n.xota.xmp0.nsg13_lv_pmos[vds] - @n.xota.xmp0.nsg13_lv_pmos[vdss] - 0.05)
 let margin_mv = 1000 * worst
 let cm_offset = (v(outp) + v(outn))/2 - v(vcm_out)
-print cm_error cm_offset margin_mv tail_margin_mv
+
+* verdict
+let pass = 0
+if margin_mv ge 0
+  let pass = 1
+end
+print pass margin_mv tail_margin_mv cm_error cm_offset
 .endc
 .end

@@ -1,5 +1,5 @@
 * Core bias
-.subckt bias vdd vss ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc
+.subckt bias vdd vss ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc vfold
 
 * NMOS reference
 * The stacked diodes hold each cascoded copy at the vds of the lower diode,
@@ -11,7 +11,7 @@ XMN9 ibias ibias vbn_sink vss sg13_lv_nmos w=15u l=2u ng=2 $ cascode gate source
 XMN1 ref_drain vbn_sink vss vss sg13_lv_nmos w=15u l=2u ng=2 $ 10 uA copy of the reference
 XMN10 vbp_tail ibias ref_drain vss sg13_lv_nmos w=15u l=2u ng=2 $ cascode, same as XMN9
 XMP1 vbp_tail vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ one tail unit
-XMP2 ibias_dac vbp_tail vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA, a tenth of a tail unit
+XMP2 ibias_dac vbp_tail vdd vdd sg13_lv_pmos w=1u l=1.2u ng=1 $ 1 uA; the narrow device carries more than a tenth of a unit
 
 * PMOS cascode bias
 XMN2 casc_drain vbn_sink vss vss sg13_lv_nmos w=7.5u l=2u ng=1 $ 5 uA, one sink unit
@@ -23,10 +23,11 @@ XR1 vdd casc_top vss rppd w=0.5u l=95u $ 48 kOhm sets 0.24 V across the PMOS sou
 XR2 vdd vcm_out vss rhigh w=0.5u l=100u $ 270 kOhm each, 2 uA at 1.08 V
 XR3 vcm_out vss vss rhigh w=0.5u l=100u $ as XR2
 
-* thermopile common mode
+* cascode source target and thermopile common mode
 * A 1 uA amplifier holds an NMOS follower so that vcm_tp follows a fixed
 * fraction of vdd and sources the DAC current at low output resistance.
-XR5 vdd tp_div vss rhigh w=0.5u l=100u $ with XR6 a 0.208 tap of vdd, 0.25 V at 1.2 V
+XR5 vdd vfold vss rhigh w=0.5u l=92u $ divider taps 0.268 and 0.208 of vdd
+XR8 vfold tp_div vss rhigh w=0.5u l=7.5u $ as XR5
 XR6 tp_div vss vss rhigh w=0.5u l=26u $ as XR5
 XMP4 tp_tail vbp_tail vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA amplifier tail, low gm for a slow dominant pole
 XMP5 tp_drive vcm_tp tp_tail vdd sg13_lv_pmos w=10u l=1u ng=1 $ input at 0.25 V, weak inversion

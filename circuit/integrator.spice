@@ -28,18 +28,18 @@ X6 cross_n cross vdd vss integrator_inv
 X7 back_cross cross_n vdd vss integrator_inv
 
 * swap switches
-XMN1 oa straight outp vss sg13_lv_nmos w=2u l=0.13u ng=1 $ carries only the signal current; small for little charge
-XMP1 oa straight_n outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
-XMN2 ob straight outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as XMN1
-XMP2 ob straight_n outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
-XMN3 oa cross outn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as XMN1
-XMP3 oa cross_n outn vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
-XMN4 ob cross outp vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as XMN1
-XMP4 ob cross_n outp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMN1
+XMN1 oa straight outp vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for its low threshold at mid-rail; 7 kOhm at ss 0 C
+XMP1 oa straight_n outp vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
+XMN2 ob straight outn vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN1
+XMP2 ob straight_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
+XMN3 oa cross outn vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN1
+XMP3 oa cross_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
+XMN4 ob cross outp vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN1
+XMP4 ob cross_n outp vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
 
 * reset switch
 X8 rst_n int_rst vdd vss integrator_inv
-XMN5 outp int_rst outn vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for low threshold at mid-rail
+XMN5 outp int_rst outn vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for its low threshold at mid-rail; 7 kOhm at ss 0 C
 XMP5 outp rst_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN5
 
 * integrating capacitors
