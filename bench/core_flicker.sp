@@ -1,7 +1,6 @@
 * Flicker noise of one input device
-* The drain noise of one input-pair device from .noise is compared with the
-* operating-point densities sid and sfl that PSP reports for the same bias.
 
+* input device at its operating point, drain into a low resistance
 Vdd vdd 0 {vdd}
 Vsource src 0 0.75
 Vgate gate 0 dc 0.33 ac 0
@@ -10,18 +9,19 @@ XMP1 drain gate src src sg13_lv_pmos w=120u l=0.5u ng=12
 Rload drain drain_bias 100 noisy=0
 
 .control
+* densities that PSP reports at the operating point
 op
-let ids = @n.xmp1.nsg13_lv_pmos[ids]
+let ids_ua = 1e6 * @n.xmp1.nsg13_lv_pmos[ids]
 let sid = @n.xmp1.nsg13_lv_pmos[sid]
 let sfl = @n.xmp1.nsg13_lv_pmos[sfl]
+let sfl_edge = @n.xmp1.nsg13_lv_pmos[sfledge]
 let rout = 1 / @n.xmp1.nsg13_lv_pmos[gds]
 let rload = 100 * rout / (100 + rout)
-print ids sid sfl
-
-* expected drain-current density at 1 kHz and 1 MHz, flicker taken as 1/f
 let expected_1k = sqrt(sid + sfl / 1e3)
 let expected_1meg = sqrt(sid + sfl / 1e6)
+print ids_ua sid sfl sfl_edge
 
+* drain-current density from .noise
 noise v(drain) Vgate dec 3 1e3 1e6
 setplot noise1
 let at_1k = abs(frequency - 1e3) lt 1
@@ -30,7 +30,6 @@ let simulated_1k = vecmax(onoise_spectrum * at_1k) / op1.rload
 let simulated_1meg = vecmax(onoise_spectrum * at_1meg) / op1.rload
 let flicker_ratio_1k = simulated_1k / op1.expected_1k
 let flicker_ratio_1meg = simulated_1meg / op1.expected_1meg
-print simulated_1k op1.expected_1k simulated_1meg op1.expected_1meg
 print flicker_ratio_1k flicker_ratio_1meg
 .endc
 .end

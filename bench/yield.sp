@@ -28,8 +28,8 @@ Xbuf_hold hold zero_in vdd 0 sg13g2_buf_1
 Xbuf_rst int_rst rst_in vdd 0 sg13g2_buf_1
 
 * core from its blocks, CM loop closed
-Xota vdd 0 inp inn oa ob fa fb sa sb pa pb qa qb cm cm vcm_out vbp_tail vbn_sink vbp_casc vfold ota
-Xdemod vdd 0 ref0 ref1 sel chop hold fa fb sa sb pa pb qa qb demod
+Xota vdd 0 inp inn oa ob fa fb sa sb ga gb boost_a boost_b pa pb qa qb cm cm vcm_out vbp_tail vbn_sink vbp_casc vfold ota
+Xdemod vdd 0 ref0 ref1 sel chop hold fa fb sa sb ga gb boost_a boost_b pa pb qa qb demod
 Xint vdd 0 oa ob outp outn chop hold int_rst integrator
 
 * comparator inputs
@@ -38,7 +38,7 @@ Ccmp_n outn 0 20f
 
 .control
 op
-print v(outp) v(outn) v(vcm_out) v(vcm_tp) v(fa) v(sa) v(pa) v(qa) v(oa) v(ob) v(xota.tail) v(cm) v(vbp_casc) v(xota.ga) v(vfold) v(vbp_tail) v(vbn_sink)
+print v(outp) v(outn) v(vcm_out) v(vcm_tp) v(fa) v(sa) v(pa) v(qa) v(oa) v(ob) v(xota.tail) v(cm) v(vbp_casc) v(ga) v(vfold) v(vbp_tail) v(vbn_sink)
 
 * output common mode
 let cm_error = abs((v(outp) + v(outn))/2 - v(vcm_out))

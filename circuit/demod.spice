@@ -30,7 +30,7 @@ XMP3 y a2 p1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMP1
 XMP4 y b2 p1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as XMP1
 .ends demod_aoi22
 
-.subckt demod vdd vss ref0 ref1 sel chop hold fa fb sa sb pa pb qa qb
+.subckt demod vdd vss ref0 ref1 sel chop hold fa fb sa sb ga gb boost_a boost_b pa pb qa qb
 
 * reference mux
 X1 sel_n sel vdd vss demod_inv
@@ -61,6 +61,12 @@ XMN1 fa nx sa vss sg13_lv_nmos w=6u l=0.13u ng=1 $ about 5 mV at 15 uA at ss 0 C
 XMN2 fb nx sb vss sg13_lv_nmos w=6u l=0.13u ng=1 $ as XMN1
 XMN3 fa ny sb vss sg13_lv_nmos w=6u l=0.13u ng=1 $ as XMN1
 XMN4 fb ny sa vss sg13_lv_nmos w=6u l=0.13u ng=1 $ as XMN1
+
+* cascode gate chopper
+XMN5 boost_a nx ga vss sg13_lv_nmos w=1u l=0.5u ng=1 $ gates near 0.55 V; low threshold at 0.5 um
+XMN6 boost_b nx gb vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as XMN5
+XMN7 boost_a ny gb vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as XMN5
+XMN8 boost_b ny ga vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as XMN5
 
 * P chopper
 XMP1 pa px qa vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ about 8 mV at 15 uA at ss 0 C

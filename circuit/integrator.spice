@@ -37,6 +37,13 @@ XMP3 oa cross_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
 XMN4 ob cross outp vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN1
 XMP4 ob cross_n outp vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
 
+* output equalizer
+* The OTA outputs are shorted while detached, so that the chopper's hold state
+* leaves no differential charge on them to dump into the capacitors.
+XMN6 oa hold ob vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN5
+XMP6 oa hold_n ob vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN5
+X9 hold_n hold vdd vss integrator_inv
+
 * reset switch
 X8 rst_n int_rst vdd vss integrator_inv
 XMN5 outp int_rst outn vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for its low threshold at mid-rail; 7 kOhm at ss 0 C

@@ -1,5 +1,5 @@
 * Folded-cascode OTA
-.subckt ota vdd vss inp inn oa ob fa fb sa sb pa pb qa qb cm_sense cm_ctrl vcm_out vbp_tail vbn_sink vbp_casc vfold
+.subckt ota vdd vss inp inn oa ob fa fb sa sb ga gb boost_a boost_b pa pb qa qb cm_sense cm_ctrl vcm_out vbp_tail vbn_sink vbp_casc vfold
 
 * input pair and tail
 XMP0 tail vbp_tail vdd vdd sg13_lv_pmos w=130u l=1u ng=13 $ 13 units of the 10 uA reference diode for 130 uA; vdss 0.17 V fits the 0.35 V left at ss 0 C
@@ -15,18 +15,20 @@ XMN3 oa ga sa vss sg13_lv_nmos w=120u l=2u ng=12 $ weak inversion at 15 uA so vd
 XMN4 ob gb sb vss sg13_lv_nmos w=120u l=2u ng=12 $ as XMN3
 
 * cascode boosters
-* Each booster holds its cascode source at vfold, a fixed fraction of vdd that
+* Each booster holds its own sink drain at vfold, a fixed fraction of vdd that
 * sits mid-way between the sink and cascode saturation limits at every corner.
+* The demodulator steers each booster output to the cascode gate that its sink
+* drain is connected to, so booster offsets are chopped with the sinks.
 XMP13 boost_tail_a vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ 10 uA, one tail unit; narrower ones have a larger vdss
-XMP14 ga sa boost_tail_a vdd sg13_lv_pmos w=40u l=2u ng=4 $ 80 um2 keeps sa and sb within 1 mV; width splits the headroom between tail and pair
-XMP15 boost_mirror_a vfold boost_tail_a vdd sg13_lv_pmos w=40u l=2u ng=4 $ as XMP14
+XMP14 boost_a fa boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ its offset is chopped, so the width only splits the headroom between tail and pair
+XMP15 boost_mirror_a vfold boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP14
 XMN13 boost_mirror_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ moderate inversion so its mismatch adds little offset
-XMN14 ga boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
+XMN14 boost_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
 XMP16 boost_tail_b vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ as XMP13
-XMP17 gb sb boost_tail_b vdd sg13_lv_pmos w=40u l=2u ng=4 $ as XMP14
-XMP18 boost_mirror_b vfold boost_tail_b vdd sg13_lv_pmos w=40u l=2u ng=4 $ as XMP14
+XMP17 boost_b fb boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP14
+XMP18 boost_mirror_b vfold boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP14
 XMN15 boost_mirror_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
-XMN16 gb boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
+XMN16 boost_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
 
 * PMOS sources and cascodes
 XMP7 pa cm_ctrl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ 16.5 uA at 1.6 times the CMFB diode; low vdss, and short so its gates leave the CM loop fast
