@@ -65,15 +65,22 @@ ac dec 20 1k 1g
 let forward = -i(vprobe)
 let ti = (1 - forward) / forward
 
-* loop gain and margin
+* return ratio from the two injections
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac dc_loop_db find loop_db at=1e3
+meas ac low_phase_deg find loop_phase at=1e3
 meas ac unity_hz when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
 let unity_mhz = unity_hz / 1e6
 let phase_margin_deg = 180 + phase_at_unity
-print dc_loop_db unity_mhz phase_margin_deg
+
+* A loop whose low-frequency phase is not near zero has the wrong sign, so
+* its margin is reported as zero.
+if abs(low_phase_deg) gt 90
+  let phase_margin_deg = 0
+end
+print dc_loop_db low_phase_deg unity_mhz phase_margin_deg
 .endc
 .end

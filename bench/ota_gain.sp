@@ -42,15 +42,18 @@ Ccmp_p outp 0 20f
 Ccmp_n outn 0 20f
 
 .control
+* gain against the voltage at the core inputs, so the servo drops out
 ac dec 10 0.1 100meg
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_db = db(gain)
+
+* plateau between the servo corner and the integrator pole
 meas ac dc_gain_db find gain_db at=10
 meas ac gain_1hz_db find gain_db at=1
-meas ac gain_100hz_db find gain_db at=100
 meas ac pole_hz when gain_db=dc_gain_db-3
 meas ac unity_hz when gain_db=0
+let rc_us = 1e6 / (2 * pi * pole_hz)
 let unity_mhz = unity_hz / 1e6
-print dc_gain_db gain_1hz_db gain_100hz_db pole_hz unity_mhz
+print dc_gain_db gain_1hz_db pole_hz rc_us unity_mhz
 .endc
 .end

@@ -1,5 +1,4 @@
 * OTA input-referred noise
-* flicker check: see the flicker paragraph at the end of this deck
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -44,6 +43,12 @@ Ccmp_p outp 0 20f
 Ccmp_n outn 0 20f
 
 .control
+* input-referred density at 1 MHz
+* ngspice 45 may mis-sum PSP's channel and edge flicker terms, so the
+* core_flicker bench compares the .noise drain current of one input device
+* (120/0.5 um at 65 uA) with PSP's own operating-point sid and sfl. They agree
+* within 1e-5 at 1 kHz and 1 MHz at all four corners (schematic), and the edge
+* term sfledge is zero in these models, so nothing is mis-summed here.
 noise v(outp,outn) Vin dec 20 10k 10meg
 setplot noise1
 let at_1mhz = abs(frequency - 1e6) lt 1e3

@@ -17,14 +17,14 @@ Ctp_p inp 0 100f
 Ctp_n inn 0 100f
 
 * control inputs, chopper held in one state
-Vref0 ref0_in 0 {vdd}
-Vzero zero_in 0 0
+Vhigh high_in 0 {vdd}
+Vlow low_in 0 0
 Vrst rst_in 0 {reset_closed*vdd}
-Xbuf_ref0 ref0 ref0_in vdd 0 sg13g2_buf_1
-Xbuf_ref1 ref1 zero_in vdd 0 sg13g2_buf_1
-Xbuf_sel sel zero_in vdd 0 sg13g2_buf_1
-Xbuf_chop chop zero_in vdd 0 sg13g2_buf_1
-Xbuf_hold hold zero_in vdd 0 sg13g2_buf_1
+Xbuf_ref0 ref0 high_in vdd 0 sg13g2_buf_1
+Xbuf_ref1 ref1 low_in vdd 0 sg13g2_buf_1
+Xbuf_sel sel low_in vdd 0 sg13g2_buf_1
+Xbuf_chop chop low_in vdd 0 sg13g2_buf_1
+Xbuf_hold hold low_in vdd 0 sg13g2_buf_1
 Xbuf_rst int_rst rst_in vdd 0 sg13g2_buf_1
 
 * core from its blocks, CM loop closed
@@ -38,36 +38,35 @@ Ccmp_n outn 0 20f
 
 .control
 op
-print v(outp) v(outn) v(vcm_out) v(vcm_tp) v(fa) v(sa) v(pa) v(qa) v(oa) v(ob) v(xota.tail) v(cm) v(vbp_casc) v(ga) v(vfold) v(vbp_tail) v(vbn_sink)
 
 * output common mode
-let cm_error = abs((v(outp) + v(outn))/2 - v(vcm_out))
+let cm_offset = (v(outp) + v(outn))/2 - v(vcm_out)
+let cm_error = abs(cm_offset)
 let worst = 0.05 - cm_error
 
 * saturation margins
-foreach d xmn1 xmn2 xmn3 xmn4 xmn7 xmn8 xmn9 xmn10 xmn11 xmn12 xmn13 xmn14 xmn15 xmn16
+* PSP reports vds and vdss in the device's own polarity, so both are positive
+* for a PMOS in saturation, and a reversed device shows a negative margin.
+foreach d xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn12 xmn13 xmn14
   let vds = @n.xota.{$d}.nsg13_lv_nmos[vds]
   let vdss = @n.xota.{$d}.nsg13_lv_nmos[vdss]
-  let ids = @n.xota.{$d}.nsg13_lv_nmos[ids]
   let margin = vds - vdss - 0.05
-  echo $d vds $&vds vdss $&vdss ids $&ids
-  if margin < worst
+  echo $d vds $&vds vdss $&vdss
+  if margin lt worst
     let worst = margin
   end
 end
-foreach d xmp0 xmp1 xmp2 xmp7 xmp8 xmp9 xmp10 xmp11 xmp12 xmp13 xmp14 xmp15 xmp16 xmp17 xmp18
+foreach d xmp1 xmp2 xmp3 xmp4 xmp5 xmp6 xmp7 xmp8 xmp9 xmp10 xmp11 xmp12 xmp13 xmp14 xmp15
   let vds = @n.xota.{$d}.nsg13_lv_pmos[vds]
   let vdss = @n.xota.{$d}.nsg13_lv_pmos[vdss]
-  let ids = @n.xota.{$d}.nsg13_lv_pmos[ids]
   let margin = vds - vdss - 0.05
-  echo $d vds $&vds vdss $&vdss ids $&ids
-  if margin < worst
+  echo $d vds $&vds vdss $&vdss
+  if margin lt worst
     let worst = margin
   end
 end
-let tail_margin_mv = 1000 * (@n.xota.xmp0.nsg13_lv_pmos[vds] - @n.xota.xmp0.nsg13_lv_pmos[vdss] - 0.05)
+let tail_margin_mv = 1000 * (@n.xota.xmp1.nsg13_lv_pmos[vds] - @n.xota.xmp1.nsg13_lv_pmos[vdss] - 0.05)
 let margin_mv = 1000 * worst
-let cm_offset = (v(outp) + v(outn))/2 - v(vcm_out)
 
 * verdict
 let pass = 0

@@ -5,7 +5,7 @@ XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS width for even e
 .ends demod_inv
 
 .subckt demod_driver y a vdd vss
-XMN y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives four switch gates in under 100 ps
+XMN y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ three times a logic device for four switch gates
 XMP y a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ as XMN
 .ends demod_driver
 
@@ -43,8 +43,9 @@ X5 phase_n ref chop_n ref_n chop vdd vss demod_aoi22
 X6 phase phase_n vdd vss demod_inv
 X7 hold_n hold vdd vss demod_inv
 
-* Each side turns off only after the feedback from the other side's PMOS gates has
-* arrived, so both switch sets overlap at every edge and the current never floats.
+* switch drivers
+* Each side turns off only after the other side's PMOS gates have fallen, so
+* both switch sets overlap at every edge and the current never floats.
 X10 qx phase back_y hold_n vdd vss demod_nand3
 X11 qx_n qx vdd vss demod_inv
 X12 nx qx_n vdd vss demod_driver
@@ -57,19 +58,19 @@ X23 py ny vdd vss demod_driver
 X24 back_y py vdd vss demod_inv
 
 * N chopper
-XMN1 fa nx sa vss sg13_lv_nmos w=6u l=0.13u ng=1 $ about 5 mV at 15 uA at ss 0 C
+XMN1 fa nx sa vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 5 mV at 15 uA at ss 0 C (yield bench, schematic)
 XMN2 fb nx sb vss sg13_lv_nmos w=6u l=0.13u ng=1 $ as XMN1
 XMN3 fa ny sb vss sg13_lv_nmos w=6u l=0.13u ng=1 $ as XMN1
 XMN4 fb ny sa vss sg13_lv_nmos w=6u l=0.13u ng=1 $ as XMN1
 
 * cascode gate chopper
-XMN5 boost_a nx ga vss sg13_lv_nmos w=1u l=0.5u ng=1 $ gates near 0.55 V; low threshold at 0.5 um
+XMN5 boost_a nx ga vss sg13_lv_nmos w=1u l=0.5u ng=1 $ carries no DC; 0.5 um for a lower threshold at gates near 0.55 V
 XMN6 boost_b nx gb vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as XMN5
 XMN7 boost_a ny gb vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as XMN5
 XMN8 boost_b ny ga vss sg13_lv_nmos w=1u l=0.5u ng=1 $ as XMN5
 
 * P chopper
-XMP1 pa px qa vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ about 8 mV at 15 uA at ss 0 C
+XMP1 pa px qa vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ 5 mV at 15 uA at ss 0 C (yield bench, schematic)
 XMP2 pb px qb vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ as XMP1
 XMP3 pa py qb vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ as XMP1
 XMP4 pb py qa vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ as XMP1

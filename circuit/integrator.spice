@@ -18,7 +18,8 @@ XMP3 y c p2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ as XMP1
 * swap control
 * The straight and crossed pairs never conduct together, because that would
 * short the capacitors. Both stay open during hold, because the all-on chopper
-* shorts the cascode sources and leaves the OTA output resistance near 300 kOhm.
+* shorts the cascode sources and the OTA output resistance drops to a few
+* hundred kOhm, which would bleed the state.
 X1 chop_n chop vdd vss integrator_inv
 X2 straight chop back_cross hold vdd vss integrator_nor3
 X3 straight_n straight vdd vss integrator_inv
@@ -26,9 +27,11 @@ X4 back_straight straight_n vdd vss integrator_inv
 X5 cross chop_n back_straight hold vdd vss integrator_nor3
 X6 cross_n cross vdd vss integrator_inv
 X7 back_cross cross_n vdd vss integrator_inv
+X8 hold_n hold vdd vss integrator_inv
+X9 rst_n int_rst vdd vss integrator_inv
 
 * swap switches
-XMN1 oa straight outp vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for its low threshold at mid-rail; 7 kOhm at ss 0 C
+XMN1 oa straight outp vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for its low threshold at mid-rail; 7.4 kOhm at ss 0 C (core_switch bench, schematic)
 XMP1 oa straight_n outp vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
 XMN2 ob straight outn vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN1
 XMP2 ob straight_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
@@ -38,19 +41,17 @@ XMN4 ob cross outp vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN1
 XMP4 ob cross_n outp vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
 
 * output equalizer
-* The OTA outputs are shorted while detached, so that the chopper's hold state
-* leaves no differential charge on them to dump into the capacitors.
-XMN6 oa hold ob vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN5
-XMP6 oa hold_n ob vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN5
-X9 hold_n hold vdd vss integrator_inv
+* The OTA outputs are shorted while detached, so that they carry no
+* differential charge back into the capacitors when hold ends.
+XMN5 oa hold ob vss sg13_lv_nmos w=2u l=1u ng=1 $ as XMN1
+XMP5 oa hold_n ob vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN1
 
 * reset switch
-X8 rst_n int_rst vdd vss integrator_inv
-XMN5 outp int_rst outn vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel for its low threshold at mid-rail; 7 kOhm at ss 0 C
-XMP5 outp rst_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN5
+XMN6 outp int_rst outn vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel; 7.3 kOhm at ss 0 C against the 15 kOhm limit (core_switch bench, schematic)
+XMP6 outp rst_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN6
 
 * integrating capacitors
-XC1 outp outn cap_cmim w=57.7u l=57.7u $ 5 pF; anti-parallel pair balances the bottom-plate load
+XC1 outp outn cap_cmim w=57.7u l=57.7u $ 5 pF; the anti-parallel pair balances the bottom-plate load
 XC2 outn outp cap_cmim w=57.7u l=57.7u $ as XC1
 
 * common-mode compensation
@@ -62,4 +63,6 @@ XC4 outn vss cap_cmim w=52u l=52u $ as XC3
 * wire loads
 XW1 outp vss cparasitic c=20f
 XW2 outn vss cparasitic c=20f
+XW3 oa vss cparasitic c=10f
+XW4 ob vss cparasitic c=10f
 .ends integrator

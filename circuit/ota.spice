@@ -2,16 +2,16 @@
 .subckt ota vdd vss inp inn oa ob fa fb sa sb ga gb boost_a boost_b pa pb qa qb cm_sense cm_ctrl vcm_out vbp_tail vbn_sink vbp_casc vfold
 
 * input pair and tail
-XMP0 tail vbp_tail vdd vdd sg13_lv_pmos w=130u l=1u ng=13 $ 13 units of the 10 uA reference diode for 130 uA; vdss 0.17 V fits the 0.35 V left at ss 0 C
-XMP1 fa inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ gm 1.15 mS at 65 uA; 60 um2 for flicker and offset; 10 um fingers, wider ones model badly
-XMP2 fb inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ as XMP1
+XMP1 tail vbp_tail vdd vdd sg13_lv_pmos w=130u l=1u ng=13 $ 13 tail units of 10 uA; 10 um fingers, because wider single fingers model badly
+XMP2 fa inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ gm about 1.1 mS at 65 uA; 60 um2 for flicker and offset
+XMP3 fb inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ as XMP2
 
 * NMOS sinks
-XMN1 fa vbn_sink vss vss sg13_lv_nmos w=120u l=2u ng=16 $ 16 units of 5 uA for 80 uA; vdss 0.18 V at ss 125 C leaves room for the cascode
+XMN1 fa vbn_sink vss vss sg13_lv_nmos w=120u l=2u ng=16 $ 16 sink units of 5 uA; wide for vdss 0.18 V at ss 125 C (yield bench, schematic)
 XMN2 fb vbn_sink vss vss sg13_lv_nmos w=120u l=2u ng=16 $ as XMN1
 
-* regulated NMOS cascodes
-XMN3 oa ga sa vss sg13_lv_nmos w=120u l=2u ng=12 $ weak inversion at 15 uA so vdss stays near 0.15 V at ss 125 C
+* NMOS cascodes
+XMN3 oa ga sa vss sg13_lv_nmos w=120u l=2u ng=12 $ weak inversion at 15 uA for vdss 0.15 V at ss 125 C (yield bench, schematic)
 XMN4 ob gb sb vss sg13_lv_nmos w=120u l=2u ng=12 $ as XMN3
 
 * cascode boosters
@@ -19,35 +19,35 @@ XMN4 ob gb sb vss sg13_lv_nmos w=120u l=2u ng=12 $ as XMN3
 * sits mid-way between the sink and cascode saturation limits at every corner.
 * The demodulator steers each booster output to the cascode gate that its sink
 * drain is connected to, so booster offsets are chopped with the sinks.
-XMP13 boost_tail_a vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ 10 uA, one tail unit; narrower ones have a larger vdss
-XMP14 boost_a fa boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ its offset is chopped, so the width only splits the headroom between tail and pair
-XMP15 boost_mirror_a vfold boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP14
-XMN13 boost_mirror_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ moderate inversion so its mismatch adds little offset
-XMN14 boost_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
-XMP16 boost_tail_b vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ as XMP13
-XMP17 boost_b fb boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP14
-XMP18 boost_mirror_b vfold boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP14
-XMN15 boost_mirror_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
-XMN16 boost_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN13
+XMP4 boost_tail_a vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ one tail unit, 10 uA
+XMP5 boost_a fa boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ its offset is chopped, so the width only splits the headroom between tail and pair
+XMP6 boost_mirror_a vfold boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
+XMN5 boost_mirror_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ moderate inversion keeps the pair drains apart from its tail
+XMN6 boost_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
+XMP7 boost_tail_b vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ as XMP4
+XMP8 boost_b fb boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
+XMP9 boost_mirror_b vfold boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
+XMN7 boost_mirror_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
+XMN8 boost_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
 
 * PMOS sources and cascodes
-XMP7 pa cm_ctrl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ 16.5 uA at 1.6 times the CMFB diode; low vdss, and short so its gates leave the CM loop fast
-XMP8 pb cm_ctrl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ as XMP7
-XMP9 oa vbp_casc qa vdd sg13_lv_pmos w=80u l=1u ng=8 $ weak inversion at 15 uA for vdss 0.16 V at ss 125 C; gain about 100
-XMP10 ob vbp_casc qb vdd sg13_lv_pmos w=80u l=1u ng=8 $ as XMP9
+XMP10 pa cm_ctrl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ 16 uA at 1.6 times the CMFB diode; short to keep the CM loop's gate load small
+XMP11 pb cm_ctrl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ as XMP10
+XMP12 oa vbp_casc qa vdd sg13_lv_pmos w=80u l=1u ng=8 $ weak inversion at 15 uA for vdss 0.16 V at ss 125 C (yield bench, schematic)
+XMP13 ob vbp_casc qb vdd sg13_lv_pmos w=80u l=1u ng=8 $ as XMP12
 
 * common-mode sense, differential-difference pairs
-XMN11 ta vbn_sink vss vss sg13_lv_nmos w=15u l=2u ng=2 $ 10 uA tail, two sink units
-XMN12 tb vbn_sink vss vss sg13_lv_nmos w=15u l=2u ng=2 $ as XMN11
-XMN7 cm_load oa ta vss sg13_lv_nmos w=20u l=1u ng=2 $ weak inversion at 5 uA keeps vgs near 0.3 V at ss 0 C
-XMN8 cm_sense vcm_out ta vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN7
-XMN9 cm_load ob tb vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN7
-XMN10 cm_sense vcm_out tb vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN7
-XMP11 cm_load cm_load vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ balances XMP12
-XMP12 cm_sense cm_sense vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ 10 uA diode, five eighths of a PMOS source
+XMN9 cm_tail_a vbn_sink vss vss sg13_lv_nmos w=15u l=2u ng=2 $ 10 uA tail, two sink units
+XMN10 cm_tail_b vbn_sink vss vss sg13_lv_nmos w=15u l=2u ng=2 $ as XMN9
+XMN11 cm_load oa cm_tail_a vss sg13_lv_nmos w=20u l=1u ng=2 $ weak inversion at 5 uA keeps vgs near 0.3 V at ss 0 C
+XMN12 cm_sense vcm_out cm_tail_a vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN11
+XMN13 cm_load ob cm_tail_b vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN11
+XMN14 cm_sense vcm_out cm_tail_b vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN11
+XMP14 cm_load cm_load vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ balances XMP15
+XMP15 cm_sense cm_sense vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ five eighths of a PMOS source, so the pairs balance at the source current the folds need
 
 * common-mode compensation while the integrator is detached
-XC1 oa vss cap_cmim w=22u l=22u $ 0.7 pF holds the CM loop margin during hold; costs 3 % of the state at each reconnection
+XC1 oa vss cap_cmim w=22u l=22u $ 0.7 pF keeps the CM loop margin in hold; costs about 3 % of the state at each reconnection
 XC2 ob vss cap_cmim w=22u l=22u $ as XC1
 
 * wire loads
@@ -63,4 +63,6 @@ XW9 oa vss cparasitic c=15f
 XW10 ob vss cparasitic c=15f
 XW11 tail vss cparasitic c=15f
 XW12 cm_sense vss cparasitic c=10f
+XW13 ga vss cparasitic c=5f
+XW14 gb vss cparasitic c=5f
 .ends ota
