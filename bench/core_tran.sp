@@ -39,7 +39,7 @@ Ccmp_p outp 0 20f
 Ccmp_n outn 0 20f
 
 .control
-save outp outn vcm_out xdut.xdemod.nx xdut.xdemod.ny xdut.xdemod.px xdut.xdemod.py
+save outp outn vcm_out vdd#branch xdut.xdemod.nx xdut.xdemod.ny xdut.xdemod.px xdut.xdemod.py
 tran 1n 14u
 let diff = v(outp) - v(outn)
 let cm_error = (v(outp) + v(outn))/2 - v(vcm_out)
@@ -63,6 +63,10 @@ let p_gate_on = (v(xdut.xdemod.px) + v(xdut.xdemod.py) - abs(v(xdut.xdemod.px) -
 meas tran n_gate_floor_v min n_gate_on from=1u to=14u
 meas tran p_gate_ceiling_v max p_gate_on from=1u to=14u
 
+* supply current over the first half, bench reference and buffers included
+meas tran idd_avg avg i(vdd) from=2u to=5.9u
+let supply_ua = -1e6 * idd_avg
+
 * steps per period and checks
 let first_step_mv = 1000 * (first_half - reset_end) / 4
 let second_step_mv = 1000 * (second_half - hold_end) / 4
@@ -71,6 +75,6 @@ let hold_drift_mv = 1000 * (hold_end - hold_start)
 let reset_residue_mv = 1000 * reset_final
 let ramp_ref_high_mv = 1000 * (ref_high_end - ref_high_start)
 let cm_excursion_mv = 1000 * max(abs(cm_high), abs(cm_low))
-print first_step_mv second_step_mv ref1_step_mv hold_drift_mv reset_residue_mv ramp_ref_high_mv cm_excursion_mv n_gate_floor_v p_gate_ceiling_v
+print supply_ua first_step_mv second_step_mv ref1_step_mv hold_drift_mv reset_residue_mv ramp_ref_high_mv cm_excursion_mv n_gate_floor_v p_gate_ceiling_v
 .endc
 .end
