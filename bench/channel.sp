@@ -8,10 +8,10 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias dc 10u
 
 * drive and phase references (ref0 at 117.5 deg, ref1 at 149.5 deg of 1 MHz)
-vref0 ref0_source 0 pulse(0 {vdd} 325.889n 1n 1n 499n 1u)
-vref1 ref1_source 0 pulse(0 {vdd} 414.778n 1n 1n 499n 1u)
-xref0 ref0 ref0_source vdd 0 sg13g2_buf_4
-xref1 ref1 ref1_source vdd 0 sg13g2_buf_4
+vref0 ref0_source 0 pulse({vdd} 0 325.889n 1n 1n 499n 1u)
+vref1 ref1_source 0 pulse({vdd} 0 414.778n 1n 1n 499n 1u)
+xref0 ref0 ref0_source vdd 0 sg13g2_inv_4
+xref1 ref1 ref1_source vdd 0 sg13g2_inv_4
 
 * electrothermal filter, heater gated by the controller
 xetf inp inn vcm_tp heat vdd etf
@@ -32,32 +32,33 @@ acontroller [l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 dcomp dreset dclock]
 + controller_model
 .model controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller_cosim.vvp"]
 abridge_out [dsel dchop dhold dint ddac dcal dheat dcode3 dcode2 dcode1 dcode0]
-+ [sel_d chop_d hold_d int_d dac_d cal_d heat_d code3_d code2_d code1_d code0_d] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
++ [sel_b chop_b hold_b int_b dac_b cal_b heat_b code3_b code2_b code1_b code0_b] to_analog
+.model to_analog dac_bridge(out_low={vdd} out_high=0 t_rise=1n t_fall=1n)
 
-* controller outputs through standard cells
-xsel sel sel_d vdd 0 sg13g2_buf_2
-xchop chop chop_d vdd 0 sg13g2_buf_2
-xhold hold hold_d vdd 0 sg13g2_buf_2
-xint int_rst int_d vdd 0 sg13g2_buf_2
-xdac dac_on dac_d vdd 0 sg13g2_buf_2
-xcal cal cal_d vdd 0 sg13g2_buf_2
-xheat heat heat_d vdd 0 sg13g2_buf_2
-xcode3 code3 code3_d vdd 0 sg13g2_buf_2
-xcode2 code2 code2_d vdd 0 sg13g2_buf_2
-xcode1 code1 code1_d vdd 0 sg13g2_buf_2
-xcode0 code0 code0_d vdd 0 sg13g2_buf_2
+* controller outputs through standard cells; the bridges invert, so the cells do too
+xsel sel sel_b vdd 0 sg13g2_inv_2
+xchop chop chop_b vdd 0 sg13g2_inv_2
+xhold hold hold_b vdd 0 sg13g2_inv_2
+xint int_rst int_b vdd 0 sg13g2_inv_2
+xdac dac_on dac_b vdd 0 sg13g2_inv_2
+xcal cal cal_b vdd 0 sg13g2_inv_2
+xheat heat heat_b vdd 0 sg13g2_inv_2
+xcode3 code3 code3_b vdd 0 sg13g2_inv_2
+xcode2 code2 code2_b vdd 0 sg13g2_inv_2
+xcode1 code1 code1_b vdd 0 sg13g2_inv_2
+xcode0 code0 code0_b vdd 0 sg13g2_inv_2
 
 * DAC pulse height in the first and the last period at code 14 of the calibration
-.meas tran dac_first avg v(inp,inn) from=12.345u to=12.405u
-.meas tran dac_last avg v(inp,inn) from=136.345u to=136.405u
+.meas tran dac_first avg par('v(inp)-v(inn)') from=12.345u to=12.405u
+.meas tran dac_last avg par('v(inp)-v(inn)') from=136.345u to=136.405u
 .meas tran dac_drift_pct param='100*abs(dac_last/dac_first-1)'
+.meas tran bench_etf_temp param='etf_temp'
+.meas tran bench_etf_mv param='etf_mv'
 
-.csparam bench_etf_temp={etf_temp}
-.csparam bench_etf_mv={etf_mv}
+* Loosen the tolerances, because ngspice cuts trtol to 1 where XSPICE devices are
+* present and a run at reltol = 1e-4 takes about twice as long. Keep gear and the
+* 5 ns step: trapezoidal integration made the cosimulation step back in time, and a
+* 20 ns step stopped at a reference edge with a timestep too small.
+.options reltol=1e-3 xtrtol=7
 .save v(inp) v(inn) v(outp) v(outn)
-.tran 5n 273.2u
-.control
-run
-print bench_etf_temp bench_etf_mv
-.endc
+.tran 5n 273.5u

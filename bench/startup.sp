@@ -3,8 +3,8 @@
 .include circuit/channel.spice
 .include bench/etf.inc
 
-* supply switched on at once, reference current
-vdd vdd 0 {vdd}
+* supply ramp and reference currents
+vdd vdd 0 pwl(0 0 1u {vdd})
 ibias_high vdd ibias_high dc 10u
 ibias_low vdd ibias_low dc 10u
 
@@ -28,11 +28,23 @@ xload_high comp_buffer_high comp_high vdd 0 sg13g2_buf_1
 xload_low comp_buffer_low comp_low vdd 0 sg13g2_buf_1
 xclock_high clock_buffer_high clk_high vdd 0 sg13g2_buf_1
 xclock_low clock_buffer_low clk_low vdd 0 sg13g2_buf_1
-.ic v(outp_high)={vdd} v(outn_high)={vdd} v(outp_low)=0 v(outn_low)=0
+
+* pin the outputs to a rail through the ramp, then let go
+vpin pin 0 pwl(0 1 1.5u 1 1.51u 0)
+spin_high_p outp_high vdd pin 0 pin_switch
+spin_high_n outn_high vdd pin 0 pin_switch
+spin_low_p outp_low 0 pin 0 pin_switch
+spin_low_n outn_low 0 pin 0 pin_switch
+.model pin_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .meas tran cm_high find par('abs((v(outp_high)+v(outn_high))/2-v(xhigh.vcm_out))') at=20u
 .meas tran cm_low find par('abs((v(outp_low)+v(outn_low))/2-v(xlow_start.vcm_out))') at=20u
 .meas tran cm_error_v param='max(cm_high,cm_low)'
+.meas tran start_high find par('(v(outp_high)+v(outn_high))/2') at=1.4u
+.meas tran start_low find par('(v(outp_low)+v(outn_low))/2') at=1.4u
 
 .save v(outp_high) v(outn_high) v(outp_low) v(outn_low) v(xhigh.vcm_out) v(xlow_start.vcm_out)
-.tran 5n 20.5u uic
+* Loosen the tolerances and integrate with the trapezoidal rule, which runs about four
+* times faster than gear at reltol = 1e-4 here (no cosimulation needs to step back).
+.options reltol=1e-3 method=trap
+.tran 5n 20.5u 0 50n

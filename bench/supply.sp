@@ -30,4 +30,7 @@ xclock clock_buffer clk_ctl drive 0 sg13g2_buf_1
 .meas tran idd_ma param='-1e3*supply_current'
 
 .save i(vdd)
-.tran 5n 12u
+* Loosen the tolerances and integrate with the trapezoidal rule, which runs about four
+* times faster than gear at reltol = 1e-4 here (no cosimulation needs to step back).
+.options reltol=1e-3 method=trap
+.tran 5n 12u 0 50n

@@ -3,8 +3,8 @@
 + comp clk_ctl outp outn
 
 * bias and core
-Xbias vdd vss ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc bias
-Xcore vdd vss inp inn outp outn ref0 ref1 sel chop hold int_rst cmfb cmfb vcm_out vbp_tail vbn_sink vbp_casc core
+Xbias vdd vss ibias vcm_out vcm_tp ibias_dac vbp_tail vbn_sink vbp_casc vfold bias
+Xcore vdd vss inp inn outp outn ref0 ref1 sel chop hold int_rst cmfb cmfb vcm_out vbp_tail vbn_sink vbp_casc vfold core
 
 * decision and its clocks
 Xclocks vdd vss ref0 ref1 clk_cmp clk_ctl clocks

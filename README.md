@@ -1,3 +1,100 @@
 # pamphasereadout
 
-Readout channel of a thermal-diffusivity temperature sensor on IHP SG13G2.
+pamphasereadout is the readout channel of a thermal-diffusivity temperature sensor on IHP SG13G2. It is a first-order incremental Gm-C phase-domain sigma-delta modulator, drawn at transistor level on `sg13_lv` devices, that digitises the phase of an electrothermal filter (ETF) in 128 periods of a 1 MHz drive. At power-up it converts a square of known phase from its own current DAC and stores the scaled difference from the ideal code, which it then subtracts from every conversion. The channel works from 1.08 to 1.32 V over 0 to 125 C, and a die carries a dozen of them without trim.
+
+```
+ bench                  channel (circuit/channel.spice)                                          controller (rtl/)
+ ETF source ─4k─┬─ inp ─┬─► OTA ──► N/P current choppers ──► swap ──► outp ─┬─ 2 x 5 pF ─┬─► StrongARM ─ comp ─► count, correction
+ (heater gated  │       │   ▲ DDA CMFB      ▲ ref mux, chop, hold   ▲ chop      outn ─┴── reset ─────┘                     sel, chop, hold, int_rst,
+  by heat_en)   │  inn ─┤                                                                                                 cal, dac_on, dac_code
+          vcm_tp┘ ─4k─  └◄─ caldac (ref0·/ref1 and ref1·/ref0 windows, parked at vcm_tp)        clocks: NOR(ref0, ref1) + 5 ns, + 20 ns
+```
+
+A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Current-mode choppers at the N and P cascode sources demodulate that current with one of two reference squares, and two anti-parallel 5 pF cap_cmim between the outputs integrate it. A StrongARM comparator decides once per period, about 5 ns after both references have fallen, and its bit selects the reference for the next period. The SystemVerilog controller counts the bits. Each conversion has two halves of 64 periods: between them the chopper polarity is inverted and the OTA's outputs are swapped onto the capacitors, so every current that arises after the choppers cancels while the integrator state keeps its sign.
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) with estimated wire loads, simulated by `signoff` in ngspice. The run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
+
+## Getting started
+
+You need the tools that the project runs but does not build: `signoff`, the sign-off command of this project, ngspice 45 with OSDI and `d_cosim` for Icarus, Icarus Verilog 13, Python 3.11 with numpy, GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+
+To calibrate and convert once at the typical corner, with the ETF at mid-span (62.5 C, 0.8 mV), run:
+
+    make channel
+
+It builds the controller for cosimulation and prints, among the bench's figures, the calibrated phase (`calibrated_deg`), its error against the model's phase (`error_deg`) and the error before calibration (`precal_deg`).
+
+To run the tests, run:
+
+    make test
+
+It runs the Python tests of the model, the decoder and the bench scripts, the controller's sequence bench in Icarus, and `signoff run signoff/channel.toml`, whole. `.ci/run` installs what is missing and calls the same command.
+
+## Channel
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | input | 10 uA reference current from the bench, sunk by the bias block |
+| inp, inn | input | thermopile terminals (4 kOhm each to the centre tap) |
+| vcm_tp | output | thermopile common mode, 0.22 to 0.27 V, tied to the ETF's centre tap |
+| ref0, ref1 | input | 1 MHz reference squares, rising at 117.5 deg and 149.5 deg of the drive |
+| sel | input | 0 demodulates with ref0, 1 with ref1 |
+| chop | input | inverts the chopper and swaps the OTA outputs onto the capacitors |
+| hold | input | turns every chopper switch on and detaches the integrator |
+| int_rst | input | shorts the integrator |
+| dac_on, cal, code3..code0 | input | DAC bias, DAC steering and DAC code (25 nA a step) |
+| comp | output | comparator decision, 1 when outp is above outn |
+| clk_ctl | output | controller clock, about 20 ns after both references fall |
+| outp, outn | output | integrator, for probing |
+
+Angles are given in degrees of the 1 MHz period with the drive's rising edge at 0. Both references are low from 329.5 deg to 477.5 deg, and the comparator's sample, the controller's clock and every control change fall in that window.
+
+| Event | Angle |
+|---|---|
+| ref0 rises, ref1 rises | 117.5, 149.5 |
+| ref0 falls, ref1 falls | 297.5, 329.5 |
+| comparator samples | about 331 |
+| controller clock, control changes | about 337 |
+
+## Controller
+
+The controller (`rtl/controller.sv`) runs at one clock a period. After reset it raises `dac_on` and waits 8 periods, then runs the calibration conversion with `cal` high and the heater off, stores `correction = g x (128 W / 1750 - 64)`, switches the DAC off for the 2 periods in which the heater comes up, and converts continuously. A conversion is one reset period, N/2 counted periods, one hold period in which `chop` is set, and N/2 counted periods. The calibration uses DAC code 14 except in its last four periods, which use codes 7, 4, 2 and 1. Its weighted count W resolves the residue to about 0.04 count, so that the stored correction does not jump by a whole count.
+
+| Port | Function |
+|---|---|
+| clk, rst_n | clock (once a period) and asynchronous reset; release rst_n away from a clock edge |
+| comp | the comparator's decision |
+| length[10:0] | conversion length N; 0 selects 128, an odd value is rounded down |
+| sel, chop, hold, int_rst | demodulator and integrator controls |
+| dac_on, cal, dac_code[3:0] | DAC controls |
+| heat_en | heater gate |
+| result[21:0] | count - correction x N/128, two's complement with 8 fractional bits |
+| valid, ready, overrange | result strobe, calibration done, count within two codes of 0 or N |
+
+The gain g (1.978, the ratio of the ETF's and the DAC's sensitivities to a signal-path delay at mid-span) comes from the model and is written into `rtl/calibration.svh` by `make generated`.
+
+## ETF model and decoder
+
+The Python package `pamphase` holds the harmonic thermal-impedance model of the bench ETF (the s = 3.3 um, cold junction 11 um polygon ETF of "Compact Thermal Diffusivity Sensors for On-Chip Thermal Management", sections 2.5 and 2.7.1), with the factor exp(-q s) that the copy of equation 2.11 has lost and the DC term of the heater's mean power. The ETF's phase is the balance phase of a square-wave demodulator, 35.03 deg at 0 C, 44.04 deg at 62.5 C and 52.69 deg at 125 C. Equation 2.15 of the dissertation, as printed, lacks the alternating signs of a square reference's harmonics and reads about 5.4 deg earlier. The decoder turns a code into a phase through the model's master curve and removes the mean quantization error of the incremental loop, (code - 1/2) / (N - 1).
+
+    python3 -m pamphase phase 62.5      # ETF phase in degrees
+    python3 -m pamphase code 62.5       # ideal code of a 128-period conversion
+    python3 -m pamphase decode 64.07    # phase of a code
+    python3 -m pamphase gain            # g
+
+`bench/etf.inc` is generated from the model (`make generated`) and carries the ETF as behavioural sources, 4 kOhm halves and 100 fF per terminal.
+
+## Run time
+
+CPU_TIMES
+
+## Status
+
+The core is not drawn yet, so the rows that the specification holds on the extracted core run on the schematic. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the layout, the datasheet, the recorded long sweeps and three of the four planted faults are not built. Each of them stands in `signoff/pending` with its reason. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.

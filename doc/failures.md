@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first circuits were designed, with its cause and the fix that the design now carries.
+
+## Core and bias
+
+- **Wide single fingers model badly.** An 80 um single-finger PMOS read a threshold of 0.63 V instead of 0.36 V. Devices are now drawn in fingers of 10 um or less.
+- **NMOS output resistance.** The Early voltage is about 2 V even at L of 2 to 4 um, so a tail copy read 150 uA instead of 130 uA. The copies are cascoded from stacked diodes and their drains sit at the reference's vds.
+- **Narrow NMOS devices.** 5 um NMOS devices carry about 22 % less than their width ratio. Unit fingers are 7.5 to 15 um.
+- **rhigh spread.** rhigh moves about 33 % over corners, so levels set by I x R drifted. vcm_tp and vfold are taps of vdd, and the PMOS-source drop uses rppd.
+- **vcm_tp buffer did not regulate.** It read 0.33 to 0.6 V because its PMOS shunt could not turn off. vcm_tp is now an NMOS follower driven by a 1 uA amplifier.
+- **Single-transistor cascode boosters.** Their vgs temperature coefficient put one of 100 samples below the saturation margin at ss 0 C. The boosters are differential and referenced to vfold (0.268 vdd).
+- **Booster offset through the sink conductance.** It gave about 24 nA of post-chopper offset at 1 sigma. Each booster now senses its own sink drain, and its output is chopped onto the cascode gates with the sinks.
+- **CM loop margin of 42 to 52 degrees.** The cm_sense node was slow. Shorter PMOS sources fixed it.
+- **CM capacitors on the OTA side.** They lost 40 % of the integrator state at each output swap. They moved to the capacitor side, with 0.7 pF left on the OTA side for the loop's margin in hold.
+- **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs, and about 3 % of the state is lost at the reconnection.
+- **Swap switches of 31 kOhm at ss 0 C.** They use the L = 1 um devices of the reset switch.
+- **Bench servo.** The operating point did not converge with an infinite-gain servo. The servo has a DC gain of one and is open above 1 Hz.
+
+## Comparator, clocks and calibration DAC
+
+- **Clock delay spread.** A MIM load gave a 3.0 times spread of the delay from ff_cold to ss_hot. A MOS gate load tracks the starved device's oxide and gives 2.35 times.
+- **Comparator detector threshold.** It sat at 0.45 V, 85 mV below the latch's dip at ss. A low-threshold 0.5 um NMOS with a weak 1 um PMOS moved it to about 0.3 V.
+- **DAC make-before-break.** It left 0.06 to 0.08 fC at the start of each pulse. Every edge now breaks before it makes, and only the opening edges are fast.
+- **DAC steer-node capacitance.** It carried its capacitance times the pulse height (up to 0.05 fC at code 14). A 4 kOhm rppd in the park path, equal to a thermopile half, holds the steer node at the same voltage parked and pulsing.
+- **DAC charge split.** The 55/45 split of the channel charge left about 0.04 fC after the half-size dummies. A current-free replica of the steering switches on the opposite input turns that residue into common mode.
+- **DAC leakage.** The long, low-threshold units leak about 1.3 nA into vcm_tp with dac_on low. This is a common-mode current and is left as it is.
+- **Bench rounding.** ngspice's `$&` prints six digits, which quantised the charge windows to 100 ps after 10 us (0.035 fC errors). The ideal share now uses the rounded window limits.
+
+## Model and controller
+
+- **Equation 2.15 as printed.** The dissertation's equation lacks the alternating signs of a square reference's harmonics and reads the ETF 5.4 deg early. References placed by it put the ETF at codes 48 to 120. The ETF phase is now the square demodulator's balance phase, and the references rise at 117.5 deg and 149.5 deg.
+- **adc_bridge passes X on every edge.** 0 to X to 1 clocked the controller twice a period. The cosimulation wrapper reads X as 0 and drives only 0 or 1.
+- **Calibration tail one period late.** The index base was wrong. The sequence test now checks the code of every period.
+- **Master curve beyond the span.** The ETF leaves the span at about 190 C, so the curve is limited to its in-span range.
+- **Reset test missed a register without reset.** Clocks before reset had made it known. The test now starts from X with reset asserted.
+- **Sequence test missed a missing forced sel.** Its comparator decided 0 at zero input. It now decides 1 during reset periods.
+- **Correction multipliers.** Two multipliers made the controller about 2,600 generic cells. The correction is built up by addition, about 1,080 cells (Yosys generic synthesis).
+- **Delay sign of the first model probe.** The model now uses v(t - tau), and a test checks it against a shifted sampled waveform.
+
+## Channel
+
+- **Channel run time.** A first channel run with 314 PSP devices (374 with the bench's drivers) needed about 17 s of CPU a period at reltol = 1e-4, because ngspice tightens trtol to 1 where XSPICE devices are present. The calibration DAC's bits are now single devices with ungated code switches (92 devices instead of 135), and the channel bench sets its own tolerances (see the bench).
