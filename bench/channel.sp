@@ -55,10 +55,13 @@ xcode0 code0 code0_b vdd 0 sg13g2_inv_2
 .meas tran bench_etf_temp param='etf_temp'
 .meas tran bench_etf_mv param='etf_mv'
 
-* Loosen the tolerances, because ngspice cuts trtol to 1 where XSPICE devices are
-* present and a run at reltol = 1e-4 takes about twice as long. Keep gear and the
-* 5 ns step: trapezoidal integration made the cosimulation step back in time, and a
-* 20 ns step stopped at a reference edge with a timestep too small.
-.options reltol=1e-3 xtrtol=7
+* Tolerances. reltol = 1e-3 with ngspice's own truncation tolerance for circuits
+* with XSPICE devices (trtol = 1) gives the calibration's integrator steps within
+* 0.15 % of a run at reltol = 1e-4 in about 60 % of its time (tt, first 60 us).
+* trtol = 7 stopped runs with a timestep too small at clock and reference edges
+* and moved the steps by 3 %. Gear integration and the 5 ns step stay: with a
+* 1 ps cosimulation tick trapezoidal integration made the cosimulation step back
+* in time, and a 20 ns step stopped at a reference edge.
+.options reltol=1e-3
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 5n 273.5u

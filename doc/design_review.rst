@@ -2,164 +2,445 @@ Design review
 =============
 
 The channel plan was reviewed by reading and hand calculation before any circuit
-existed, and again once the first circuits and the model could be run. Each row
-below is a case that broke the plan, with its severity, the fix that the design
-now carries, and the test or run that covers it. A run that is not built yet is
-named as pending, and the same item stands in ``signoff/pending``.
+existed (findings O1 to B7), and again once the first circuits and the model could
+be run (the findings at the end). Each finding has a short table: the case that
+broke the plan, its severity, the fix that the design now carries, and the tests and
+runs that cover it. A run named with a figure was made on the schematic with
+``signoff``; the ``signoff run`` figures are those of the whole run recorded in the
+README. A run marked *not run yet* stands in ``signoff/pending``.
+
+Ordinary operation
+------------------
+
+O1. The calibration weighs offsets differently from the conversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
-   :header-rows: 1
-   :widths: 34 8 30 28
+   :widths: 20 80
 
    * - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - The calibration weighed offsets differently from the conversion: a
-       10 nA output offset (4.5 deg at 0.8 mV) was left at 0.56 deg after
-       calibration, because the ETF's third harmonic lowers its demodulated
-       step to 0.87 of a sinusoid's while the DAC pulse gives 1.01.
+     - A 10 nA output offset (4.5 deg at 0.8 mV) was left at 0.56 deg after
+       calibration, because the ETF's third harmonic lowers its demodulated step
+       to 0.87 of a sinusoid's while the DAC pulse gives 1.01.
+   * - Severity
      - serious
-     - Offsets are cancelled by the chop between the two halves of every
-       conversion, not by the DAC.
-     - ``test_loop.StructureTest.test_chop_cancels_offset`` (model);
-       row ``residual_mismatch`` (transistors)
-   * - The DAC's steering switches put about 0.3 fC into the input at each
-       reference edge (0.3 deg after calibration), and parking away from the
-       input common mode dumped 3 fC more.
+   * - Fix
+     - Offsets after the choppers are cancelled by the chop between the two
+       halves of every conversion, not by the DAC.
+   * - Covered by
+     - ``test_loop.StructureTest.test_chop_cancels_offset`` (model, run by
+       ``make test``); row ``residual_mismatch`` (three fixed-seed samples at
+       tt, ``signoff run``). The model runs with 10 nA and 40 nA injected after
+       the chopper at two DAC codes need the real-number model: not run yet.
+
+O2. DAC switch charge at the reference edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The steering switches put about 0.3 fC into the input at each reference
+       edge (0.3 deg after calibration), and parking away from the input common
+       mode dumped 3 fC more.
+   * - Severity
      - serious
-     - The current parks at ``vcm_tp`` through a resistor equal to a
-       thermopile half, every edge breaks before it makes, half-size dummies
-       switch in antiphase, and a current-free replica on the other input
-       turns the dummies' residue into common mode.
-     - row ``caldac_charge`` (0.05 fC per edge, every corner); row ``residual``
-   * - The chopped OTA offset was missing from the swing budget (120 mV per
-       side for a 3 sigma part against 90 mV of headroom).
+   * - Fix
+     - The current parks at ``vcm_tp`` through a resistor equal to a thermopile
+       half, every edge breaks before it makes, half-size dummies switch in
+       antiphase, and a current-free replica on the other input turns the
+       dummies' residue into common mode.
+   * - Covered by
+     - row ``caldac_charge``: ``caldac`` transient into the ETF load, 0.0064 to
+       0.0145 fC per edge over the four corners (limit 0.05 fC); row
+       ``residual`` at the four corners.
+
+O3. The chopped OTA offset was missing from the swing budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - A 3 sigma input offset swings 120 mV per side against 90 mV of headroom
+       at ss 0 C, and no row would see it.
+   * - Severity
      - serious
-     - Two anti-parallel 5 pF cap_cmim between the outputs and an input pair
-       of at least 40 um2 per device, with the triangle in the swing budget.
-     - pending: the swing transient of ``core`` over the 100 yield seeds at
-       ss 125 C
-   * - The yield bench had no differential DC path, so 10 nA of imbalance
-       drove each output 55 mV and nearly every sample failed.
+   * - Fix
+     - Two anti-parallel 5 pF cap_cmim between the outputs and input devices of
+       120 um x 0.5 um (60 um2 each).
+   * - Covered by
+     - the swing transient of ``core`` over the 100 yield seeds at ss 125 C:
+       not run yet.
+
+O4. The yield bench had no differential DC path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - 10 nA of imbalance drove each output 55 mV through 11 MOhm, so nearly
+       every sample failed whatever the design.
+   * - Severity
      - serious
-     - The yield bench closes the reset switch. The gain and noise benches null
-       the offset with a servo that is open above 1 Hz.
-     - row ``low_voltage_yield``; row ``yield_open_reset`` (the same bench with
-       the switch open must report a low yield)
-   * - The bench ETF had no DC term, which the chopper turns into a further
-       46 mV triangle per side at 1.6 mV.
+   * - Fix
+     - The yield bench closes the integrator's reset switch. The gain and noise
+       benches null the offset with a servo that is open above 1 Hz.
+   * - Covered by
+     - row ``low_voltage_yield``: 1.00 at ss_cold and ss_hot (100 samples each);
+       row ``yield_open_reset``: the same bench with the switch open passes 0 of
+       20 samples at ss_hot.
+
+O5. The bench ETF had no DC term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The heater's mean power gives a DC output 1.09 to 1.38 times the
+       fundamental in this model (the plan read 1.04 to 1.26), which the chopper
+       turns into a further triangle on the integrator.
+   * - Severity
      - serious
+   * - Fix
      - The bench ETF carries the DC term of the heater's mean power, and the
        integrator is 10 pF differential.
-     - ``test_deck.NgspiceTest`` (the bench ETF's mean against the model); row
-       ``function_typical`` at 1.6 mV; the swing transient is pending
-   * - The DAC had one period to come up, which moved the stored correction by
-       1 to 2 counts.
+   * - Covered by
+     - ``test_etf.ImpedanceTest.test_dc_term`` and ``test_deck.NgspiceTest``
+       (the bench ETF against the model); row ``function_typical`` at 1.6 mV;
+       the swing transient with the DC term: not run yet.
+
+O6. The DAC had one period to come up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - A 3 us dead start moved the stored correction by 1 to 2 counts.
+   * - Severity
      - serious
-     - The DAC's bias turns on at reset release, its current is parked for
-       8 periods, and it is switched off after the calibration.
-     - row ``calibration_dac_drift`` (first against last pulse at code 14,
-       within 0.5 %)
-   * - Offsets were calibrated at the DAC's amplitude only, leaving -2.65 deg
-       at 2 mV.
+   * - Fix
+     - The DAC's bias turns on at reset release, its current is parked at
+       ``vcm_tp`` for 8 periods, ``cal`` gates only the steering, and the DAC is
+       switched off after the calibration.
+   * - Covered by
+     - row ``calibration_dac_drift``: the pulse in the first and the last
+       period at code 14 of each ``channel`` run (limit 0.5 %), CHANNEL_DRIFT.
+
+Limits and mode changes
+-----------------------
+
+L1. Offsets were calibrated only at the DAC's amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - A calibration at 0.8 mV left -0.84 deg at 1.0 mV and -2.65 deg at 2.0 mV.
+   * - Severity
      - serious
+   * - Fix
      - A hold period after 64 periods, then the chopper polarity inverted for
        the other 64, so offsets after the choppers cancel at any amplitude.
-     - ``test_loop.StructureTest.test_chop_cancels_offset`` (model); row ``function_typical`` at 0.8 and
-       1.6 mV; the amplitude sweep on the model is pending
-   * - The span ends had no error budget (0.88 to 0.98 deg with leakage and
-       offset subtraction).
+   * - Covered by
+     - ``test_loop.StructureTest.test_chop_cancels_offset`` (model); row
+       ``function_typical`` at 0.8 and 1.6 mV; the model sweep from 0.8 to 2 mV:
+       not run yet.
+
+L2. The span ends had no error budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Leakage and offset subtraction pushed the span ends to 0.88 to 0.98 deg.
+   * - Severity
      - serious
-     - A span-end budget, at least 80 dB of DC gain at ss 125 C, and the chop.
-     - row ``function_typical`` at 0 C and 125 C; row ``ota_dc_gain``; the
-       transfer curve on the model is pending
-   * - The output stack did not fit at ss 125 C, where V_dsat is about 1.5
-       times its 27 C value.
+   * - Fix
+     - At least 80 dB of DC gain at ss 125 C, and the chop of L1.
+   * - Covered by
+     - row ``ota_dc_gain``: 80.2 dB at ss_hot; row ``function_typical`` at 0 C
+       and 125 C; the model transfer curve with the leakage of the gain runs:
+       not run yet.
+
+L3. The output stack did not fit at ss 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - V_dsat grows about 1.5 times from 27 C to 125 C, so the NMOS side needed
+       0.61 V against a 0.54 V common mode.
+   * - Severity
      - serious
+   * - Fix
      - Drain stacks are worked at ss 125 C and gate stacks at ss 0 C, with the
        switch drops.
-     - row ``low_voltage_yield`` at ss_hot and ss_cold; row ``ota_dc_gain``
-   * - The noise of the 128-period calibration and conversion was not
-       budgeted, and the noiseless transient would read as met.
+   * - Covered by
+     - the ``yield`` bench's worst margin (``margin_mv``), at least +20.9 mV
+       over 100 samples at ss_hot; row ``ota_dc_gain`` at ss_hot.
+
+L4. The noise of the calibration and the conversion was not budgeted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - A 128-period conversion has about 0.13 deg rms at 125 C, and the
+       noiseless transient would read as met.
+   * - Severity
      - serious
-     - The calibration step is twice the ETF's, which halves its share; the
-       estimate from the ``.noise`` densities is reported beside the row.
-     - pending: the model's noise estimate on the ``channel`` bench
-   * - The quantization step is 0.257 deg at mid-span, not 0.25 deg.
+   * - Fix
+     - The calibration step is twice the ETF's (code 14, 350 nA), which halves
+       its share.
+   * - Covered by
+     - the model's rms estimate printed by the ``channel`` bench: not run yet
+       (the model is not built).
+
+L5. The quantization step is 0.257 deg, not 0.25 deg
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The budget in degrees was 3 % optimistic.
+   * - Severity
      - minor
-     - The error budget is kept in codes.
-     - row ``residual``
-   * - The OTA noise budget left out the kit's PMOS excess noise and flicker
-       (16 nV/rtHz at 27 C with g_m1 of 500 uS).
+   * - Fix
+     - The error budget is kept in codes, and the decoder works through the
+       model's master curve.
+   * - Covered by
+     - ``test_loop.DecoderTest``; row ``residual``.
+
+L6. The CPU time was underestimated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The blocks need about 165 devices, not 100.
+   * - Severity
+     - minor
+   * - Fix
+     - See B5.
+   * - Covered by
+     - See B5.
+
+Budgets
+-------
+
+B1. The OTA noise budget left out the PMOS excess noise and flicker
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - g_m1 of 500 uS and a 12 um2 pair gave 16 nV/rtHz at 27 C and 20 at 125 C.
+   * - Severity
      - serious
-     - g_m1 of 1.1 mS and at least 40 um2 per input device.
-     - row ``ota_noise``
-   * - The raw output offset current was about 38 nA at 1 sigma, which pushes
-       each half of a conversion out of the span.
+   * - Fix
+     - g_m1 of about 1.1 mS and at least 40 um2 per input device (120 um x
+       0.5 um here).
+   * - Covered by
+     - row ``ota_noise``: 9.37 to 12.79 nV/rtHz over the four corners, worst at
+       ss_hot. The ``ota_noise`` bench prints each signal-path device's share of
+       the output noise power at 1 MHz; at ss_hot the input devices carry 27.9 %
+       each, the NMOS sinks 13.0 % each, the PMOS sources 6.9 % each, the
+       cascodes below 0.01 % and all else 4.5 % (``signoff sim
+       signoff/channel.toml ota_noise --corner ss_hot``). Row ``flicker_check``
+       checks the simulator's flicker sum on one input device (ratio 1.000).
+
+B2. The raw output offset current was too large
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - About 38 nA at 1 sigma (17 deg at 0.8 mV), which pushes each half of a
+       conversion out of the span.
+   * - Severity
      - serious
-     - Long cascodes, sinks and sources, and the chop.
-     - row ``residual_mismatch``; the offset characterisation on the model is
-       pending
-   * - The comparator sampled in the middle of a reference period, so code
-       bins were up to 1.53 LSB wide and the code was not monotonic.
+   * - Fix
+     - Long cascodes, sinks and sources, boosters that sense their own sink,
+       and the chop of L1.
+   * - Covered by
+     - row ``residual_mismatch``; the offset current from the model's
+       characterisation at each corner: not run yet.
+
+B3. The comparator sampled in the middle of a reference period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - With ``sel`` changing at 324.6 deg and the sample at 144.6 deg, code bins
+       were up to 1.53 LSB wide and the code was not monotonic.
+   * - Severity
      - serious
-     - The comparator samples about 5 ns after both references fall, and the
-       controller acts about 20 ns after them, in the same window.
-     - rows ``clocks_sample`` and ``clocks_control``; row ``residual``; the bin
-       sweep on the model is pending
-   * - A signal-path delay moves the calibration count half as far as a
-       conversion count, because the DAC pulse's edges coincide with the
-       reference edges.
+   * - Fix
+     - The comparator samples about 5 ns after both references fall and the
+       controller acts about 20 ns after that, in the same window.
+   * - Covered by
+     - rows ``clocks_sample`` (3.56 to 8.36 ns) and ``clocks_control`` (13.0 to
+       29.9 ns); ``test_loop.TimingTest.test_channel_timing``: the ETF waveform
+       through the loop with the sample and the sel change at both ends of
+       those ranges, over 0 C to 125 C, gives a monotonic code and bins of
+       0.9999 to 1.0000 LSB (limit 1.01); a sample inside a reference is
+       caught (``test_sample_inside_a_reference_is_caught``); row ``residual``.
+
+B4. The calibration weighs delays at half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The DAC pulse's edges coincide with the reference edges, so a delay
+       moves the calibration count half as far as the conversion count.
+   * - Severity
      - serious
-     - The stored correction is g x (count - 64), with g from the ETF model.
-     - ``test_loop.DelayTest`` (g against a sampled correlation, a swapped
-       delay sign is caught); row ``residual`` at every corner
-   * - One channel run with 165 devices took about 36 minutes against the
-       30-minute limit of a run.
+   * - Fix
+     - The stored correction is g x (count - 64), g = 1.978 from the ETF model.
+   * - Covered by
+     - ``test_loop.DelayTest`` (g against a sampled correlation, a swapped delay
+       sign is caught); row ``residual`` at the four corners.
+
+B5. The longest run exceeded one run's time limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - A 419 us span run with 165 devices took about 36 minutes against 30.
+   * - Severity
      - serious
+   * - Fix
      - The span points are conditions of the ``channel`` bench, each one
-       calibration and one conversion, and the bench sets its own time limit.
-     - the CPU times recorded in the README
-   * - The phase-noise budget used the fundamental's slope.
+       calibration and one conversion of 273.5 us, and the bench sets its own
+       time limit.
+   * - Covered by
+     - the CPU times of one channel run and of the whole CI run, in the README.
+
+B6. The phase-noise budget used the fundamental's slope
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The ETF's demodulated slope gives 0.052 deg, not the budget's figure.
+   * - Severity
      - minor
+   * - Fix
      - The ETF's demodulated slope is used.
-     - pending: row ``phase_noise``
-   * - At L of about 0.5 um and ss 0 C the input pair's source sits at 0.82 to
-       0.90 V, leaving the tail 0.18 to 0.26 V.
+   * - Covered by
+     - row ``phase_noise``: not run yet (it runs the model).
+
+B7. The input pair's threshold was a long-channel one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - At L of about 0.5 um and ss 0 C the pair's source sits at 0.82 to 0.90 V,
+       leaving the tail 0.18 to 0.26 V.
+   * - Severity
      - minor
+   * - Fix
      - The pair's n-well is tied to its source and the tail is sized for 0.2 V.
-     - ``tail_margin_mv`` of the ``yield`` bench at ss_cold
-   * - Inverting the chopper without inverting the integrator state counts the
-       first half's residue twice: counts come out even and the quantization
-       error after calibration reaches 0.76 deg.
+   * - Covered by
+     - ``tail_margin_mv`` of the ``yield`` bench at ss_cold and ss_hot.
+
+Found while building
+--------------------
+
+R1. Chopping without swapping the integrator counts the residue twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Inverting the chopper and the bit's meaning without inverting the
+       integrator state makes every count even and doubles the quantization
+       error (0.76 deg after calibration).
+   * - Severity
      - serious
+   * - Fix
      - The OTA's outputs are swapped onto the integrating capacitors with
-       ``chop``, the comparator reads the capacitor side, and the bit keeps its
+       ``chop``; the comparator reads the capacitor side, and the bit keeps its
        meaning.
-     - ``test_loop.StructureTest`` (model, both structures); the swap switches in
-       ``integrator``; row ``residual``
-   * - One count of difference in the calibration already moves the correction
-       by 1.95 codes (0.5 deg), so the model and the transistors could differ
-       by the whole agreement limit.
+   * - Covered by
+     - ``test_loop.StructureTest`` (model, both structures); the swap switches
+       in ``integrator``; row ``residual``.
+
+R2. One count of calibration already exceeds the agreement limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - One count of the calibration moves the correction by 1.98 codes
+       (0.5 deg), so the model and the transistors can differ by the whole
+       agreement limit.
+   * - Severity
      - serious
+   * - Fix
      - The calibration ends with four periods at codes 7, 4, 2 and 1 and stores
        the weighted count, which resolves the residue to about 0.04 count.
-     - ``test_loop.CalibrationTest.test_fractional_residue`` (model); row ``model_agreement``
-       is pending with the model
-   * - Equation 2.15 of the dissertation, as printed, lacks the alternating
-       signs of a square reference's harmonics. With references placed by it
-       (112.6 deg and 144.6 deg) the ETF lay at codes 48 to 120 of 128 and left
-       the span with 1.9 deg of signal-path delay at 125 C.
+   * - Covered by
+     - ``test_loop.CalibrationTest.test_fractional_residue`` (model); row
+       ``model_agreement``: not run yet (the model is not built).
+
+R3. Equation 2.15 as printed lacks the alternating signs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - With references placed by the printed equation (112.6 deg and
+       144.6 deg) the ETF lay at codes 48 to 120 of 128 and left the span with
+       1.9 deg of signal-path delay at 125 C.
+   * - Severity
      - serious
+   * - Fix
      - The ETF's phase is the balance phase of the square demodulator, and the
        references rise at 117.5 deg and 149.5 deg, which put 0 C and 125 C at
        codes 29 and 99.
-     - ``test_etf.PhaseTest.test_balance_phase_by_sampling``; ``test_loop.DemodulatorTest.test_references``; row
-       ``function_typical`` at 0 C and 125 C
-   * - The plan's impedance carried exp(-q(s - a)), which is more than 50 % off
-       at a = 1 um against the derivation for a uniformly heated sphere.
+   * - Covered by
+     - ``test_etf.PhaseTest.test_balance_phase_by_sampling``;
+       ``test_loop.DemodulatorTest.test_references``; row ``function_typical``
+       at 0 C and 125 C.
+
+R4. The impedance's factor exp(-q(s - a))
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The plan's factor is more than 50 % off at a = 1 um against the
+       derivation for a uniformly heated sphere.
+   * - Severity
      - minor
-     - The model uses exp(-q s), as the derivation gives.
+   * - Fix
+     - The model uses exp(-q s) with the sphere factor, as the derivation gives.
+   * - Covered by
      - ``test_etf.ImpedanceTest`` (the point-source limit and a sum of point
-       sources over the sphere)
+       sources over the sphere).

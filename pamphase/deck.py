@@ -58,9 +58,11 @@ class Fit:
 
 
 def horner(coefficients, variable):
-    text = f"{coefficients[0]:.12e}"
+    # Nine decimals keep the fit's error far below its 0.002 deg bound, and keep the
+    # generated text the same when the least-squares fit differs in its last bits
+    text = f"{coefficients[0]:.9e}"
     for value in coefficients[1:]:
-        text = f"({text})*{variable}{value:+.12e}"
+        text = f"({text})*{variable}{value:+.9e}"
     return text
 
 
@@ -95,7 +97,9 @@ def etf_deck(fit=None, command="python3 -m pamphase etf-deck"):
     lines += [
         "",
         "* heater gate, noiseless first-order lag",
-        f"bgate 0 gate i = {{{GATE_CONDUCTANCE:g}}}*(min(max(v(heat)/max(v(vdd), 0.1), 0), 1) - v(gate))",
+        "* heat sits at a rail, so a clip of v(heat) at 0 or vdd would switch its slope",
+        "* on microvolts of solver noise and stall the transient; the gate is linear",
+        f"bgate 0 gate i = {{{GATE_CONDUCTANCE:g}}}*(v(heat)/max(v(vdd), 0.1) - v(gate))",
         f"cgate gate 0 {GATE_CONDUCTANCE * GATE_TIME:.4g}",
         "",
         "* thermopile halves",

@@ -166,6 +166,154 @@ def calibrated_result(count, correction, length=DEFAULT_LENGTH):
     return count - correction * conversion_length(length) / CAL_LENGTH
 
 
+# Loop with the channel's timing
+
+# The comparator samples about 5 ns after the later reference falls (329.5 deg), and
+# the controller changes sel about 20 ns after that, both while the references are low
+SAMPLE_ANGLE = 331.3
+CHANGE_ANGLE = 338.5
+
+
+def _square_pieces(start, stop, rise):
+    """Split [start, stop] degrees at the edges of a square rising at rise, with its sign"""
+    edges = []
+    first = rise + 180.0 * math.floor((start - rise) / 180.0)
+    edge = first + 180.0
+    while edge < stop:
+        edges.append(edge)
+        edge += 180.0
+    bounds = [start] + edges + [stop]
+    pieces = []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        middle = 0.5 * (low + high)
+        sign = 1.0 if ((middle - rise) % 360.0) < 180.0 else -1.0
+        pieces.append((low, high, sign))
+    return pieces
+
+
+def segment_step(wave, start, stop, rise, delay=0.0):
+    """Integral of the delayed waveform times the square over [start, stop] degrees, per period
+
+    A whole period from any start gives demodulate(wave, rise, delay).
+    """
+    total = 0.0
+    for low, high, sign in _square_pieces(start, stop, rise):
+        low_rad, high_rad = math.radians(low), math.radians(high)
+        shifted = wave.angle - wave.harmonics * math.radians(delay)
+        harmonic = np.sum(wave.ratio / wave.harmonics
+                          * (np.cos(wave.harmonics * low_rad + shifted)
+                             - np.cos(wave.harmonics * high_rad + shifted)))
+        total += sign * (wave.dc * (high_rad - low_rad) + float(harmonic))
+    return total / (2.0 * np.pi)
+
+
+def timed_steps(wave, delay=0.0, sample=SAMPLE_ANGLE, change=CHANGE_ANGLE):
+    """Integrator steps of one period, split at the comparator's sample
+
+    A period runs from one sel change to the next. Returns ((before0, after0),
+    (before1, after1)): the part of the step before the sample and the part after it,
+    for sel = 0 and sel = 1.
+    """
+    sample = change + (sample - change) % 360.0
+    if sample == change:
+        sample += 360.0
+    return tuple((segment_step(wave, change, sample, rise, delay),
+                  segment_step(wave, sample, change + 360.0, rise, delay))
+                 for rise in (REF0_RISE, REF1_RISE))
+
+
+def convert_timed(parts, length=DEFAULT_LENGTH):
+    """Count of one conversion whose comparator samples inside the period
+
+    parts are from timed_steps. The integrator is released at a sel change, the
+    hold period between the halves neither integrates nor moves the state, and the
+    bit keeps its meaning because the outputs swap.
+    """
+    length = conversion_length(length)
+    state = 0.0
+    select = 0
+    count = 0
+    for period in range(length):
+        if period == length // 2:
+            select = int(state > 0)
+        before, after = parts[select]
+        state += before
+        decision = state > 0
+        state += after
+        count += select
+        select = int(decision)
+    return count
+
+
+def code_bins(temperature=etf.MID_SPAN, low=None, high=None, length=DEFAULT_LENGTH,
+              sample=SAMPLE_ANGLE, change=CHANGE_ANGLE, points=400):
+    """Widths of the code bins in LSB of the ideal loop, and whether the code is monotonic
+
+    The ETF at the given temperature is delayed over the range that moves its ratio mu
+    from low to high (default: the ratios of 0 C and 125 C). A bin's width is the
+    distance in mu between the transitions into and out of a code, found by
+    bisection on the delay, times (N - 1). Returns (codes, widths, monotonic).
+    """
+    length = conversion_length(length)
+    wave = etf.waveform(temperature)
+    if low is None:
+        low = ratio(etf_steps(0.0))
+    if high is None:
+        high = ratio(etf_steps(125.0))
+
+    if not 0.0 < low < high < 1.0:
+        raise ValueError(f"the ratios must satisfy 0 < low < high < 1, got {low!r} and {high!r}")
+
+    def mu(delay):
+        return ratio(etf_steps(temperature, 1.0, delay))
+
+    def count(delay):
+        return convert_timed(timed_steps(wave, delay, sample, change), length)
+
+    def mu_beyond(delay):
+        # As mu, but past the ends of the span it is taken as beyond them
+        step0, step1 = etf_steps(temperature, 1.0, delay)
+        if step1 >= 0:
+            return math.inf
+        if step0 <= 0:
+            return -math.inf
+        return step0 / (step0 - step1)
+
+    def delay_at(target):
+        # mu grows with the delay, from below 0 to above 1 over this range
+        lo, hi = -30.0, 30.0
+        if not mu_beyond(lo) < target < mu_beyond(hi):
+            raise ValueError(f"ratio {target:.4f} is not reached by a delay of -30 to 30 deg")
+        for _ in range(60):
+            middle = 0.5 * (lo + hi)
+            if mu_beyond(middle) < target:
+                lo = middle
+            else:
+                hi = middle
+        return 0.5 * (lo + hi)
+
+    start, stop = delay_at(low), delay_at(high)
+    delays = np.linspace(start, stop, points)
+    counts = [count(d) for d in delays]
+    monotonic = all(b >= a for a, b in zip(counts[:-1], counts[1:]))
+
+    transitions = {}
+    for d0, d1, c0, c1 in zip(delays[:-1], delays[1:], counts[:-1], counts[1:]):
+        if c1 != c0 + 1:
+            continue
+        lo, hi = d0, d1
+        for _ in range(50):
+            middle = 0.5 * (lo + hi)
+            if count(middle) <= c0:
+                lo = middle
+            else:
+                hi = middle
+        transitions[c1] = mu(0.5 * (lo + hi))
+    codes = [c for c in sorted(transitions) if c + 1 in transitions]
+    widths = [(transitions[c + 1] - transitions[c]) * (length - 1) for c in codes]
+    return codes, widths, monotonic
+
+
 # Delay sensitivity
 
 def delay_gain(temperature=etf.MID_SPAN, step=1e-3):

@@ -160,6 +160,63 @@ class StructureTest(unittest.TestCase):
         self.assertAlmostEqual(np.mean(plain - (127 * ratios + 0.5)), 128 * offset, delta=0.1)
 
 
+class TimingTest(unittest.TestCase):
+    """The comparator's sample and the sel change inside the period, with the ETF waveform"""
+
+    # Comparator clock 3.56 to 8.36 ns after the later reference falls, controller
+    # clock 13.0 to 29.9 ns after the comparator's (clocks bench, four corners)
+    EARLY = (329.5 + 0.36 * 3.56, 329.5 + 0.36 * (3.56 + 13.0))
+    LATE = (329.5 + 0.36 * 8.36, 329.5 + 0.36 * (8.36 + 29.9))
+
+    def test_segments_make_a_period(self):
+        wave = etf.waveform(20.0)
+        for rise in (loop.REF0_RISE, loop.REF1_RISE):
+            whole = loop.segment_step(wave, 10.0, 370.0, rise, 2.0)
+            self.assertAlmostEqual(whole, loop.demodulate(wave, rise, 2.0), places=12)
+            split = (loop.segment_step(wave, 10.0, 200.0, rise, 2.0)
+                     + loop.segment_step(wave, 200.0, 370.0, rise, 2.0))
+            self.assertAlmostEqual(split, whole, places=12)
+
+    def test_square_sign(self):
+        # A constant input during the reference's high half integrates positive
+        wave = etf.Waveform(1.0, [0.0], [0.0], [1])
+        self.assertAlmostEqual(loop.segment_step(wave, 120.0, 150.0, 117.5), 30.0 / 360.0)
+        self.assertAlmostEqual(loop.segment_step(wave, 300.0, 330.0, 117.5), -30.0 / 360.0)
+
+    def test_sample_at_period_end_matches_ideal_loop(self):
+        wave = etf.waveform(80.0)
+        parts = loop.timed_steps(wave, 0.0, sample=loop.CHANGE_ANGLE, change=loop.CHANGE_ANGLE)
+        self.assertEqual(parts[0][1], 0.0)
+        steps = loop.etf_steps(80.0)
+        self.assertEqual(loop.convert_timed(parts), loop.convert(steps)[0])
+
+    def test_channel_timing(self):
+        for sample, change in (self.EARLY, self.LATE):
+            codes, widths, monotonic = loop.code_bins(sample=sample, change=change)
+            print(f"\n  sample {sample:.1f} deg, change {change:.1f} deg: codes {codes[0]} "
+                  f"to {codes[-1]}, bins {min(widths):.4f} to {max(widths):.4f} LSB")
+            self.assertTrue(monotonic)
+            self.assertLessEqual(codes[0], 31)
+            self.assertGreaterEqual(codes[-1], 97)
+            self.assertLessEqual(max(widths), 1.01)
+            self.assertGreaterEqual(min(widths), 0.99)
+
+    def test_ratio_outside_the_span_is_refused(self):
+        with self.assertRaises(ValueError):
+            loop.code_bins(low=-0.2)
+        with self.assertRaises(ValueError):
+            loop.code_bins(high=1.2)
+
+    def test_sample_inside_a_reference_is_caught(self):
+        # Sampling before ref1 falls widens bins; sampling between the rises of the
+        # references also makes the code non-monotonic
+        _, widths, monotonic = loop.code_bins(sample=300.0, change=324.6)
+        self.assertGreater(max(widths), 1.1)
+        _, widths, monotonic = loop.code_bins(sample=130.0, change=324.6)
+        self.assertFalse(monotonic)
+        self.assertGreater(max(widths), 1.4)
+
+
 class CalibrationTest(unittest.TestCase):
 
     def test_fractional_residue(self):

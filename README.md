@@ -16,7 +16,30 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 Every figure below comes from the schematic (no block is drawn yet) with estimated wire loads, simulated by `signoff` in ngspice. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads; no block is drawn yet. Run A is `signoff run signoff/channel.toml --only spec` on 2026-12-20 (the circuits as committed here, channel bench before its tolerances were set as now); run B is the CI run of the same day (CHANNEL_RUN). A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless a corner is named.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+CHANNEL_ROWS| ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.78, worst ss_hot | A |
+| ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | A |
+| cm_phase_margin | at least 55 deg | 83.5 (ff_cold) to 103.5 deg | A |
+| startup | at most 50 mV | 0.94 to 3.86 mV, worst ff_cold | A |
+| low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | A |
+| supply_current | at most 0.6 mA at tt | 0.241 mA | A |
+| controller_reset | 0 unknown outputs | 0 | A |
+| caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | A |
+| comparator_delay | at most 10 ns | 0.82 to 2.18 ns, worst ss_cold | A |
+| clocks_sample | 3 to 10 ns | 3.56 (ff_cold) to 8.36 ns | A |
+| clocks_control | 10 to 50 ns | 13.0 (ff_cold) to 29.9 ns | A |
+| reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | A |
+| thermopile_cm | 0.2 to 0.3 V | 0.219 (ss_hot) to 0.269 V | A |
+| thermopile_cm_load | at most 2 mV | 0.10 to 0.24 mV | A |
+| demodulator_sign | at least 5 mV | 15.7 (ss_hot) to 25.8 mV | A |
+| flicker_check | 0.98 to 1.02 | 1.000 | A |
+| yield_open_reset | at most 0.5 (negative case) | 0 of 20 samples pass at ss_hot | A |
+| model_agreement, phase_noise, controller_bench, flow rows | | not built; listed in `signoff/pending` | |
+
+At ss_hot the OTA's noise is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (`signoff sim signoff/channel.toml ota_noise --corner ss_hot`). Over the 100 yield samples at ss_hot the smallest saturation margin of any OTA device is 20.9 mV above the 50 mV that the row asks for (run A).
 
 The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
 
