@@ -36,7 +36,17 @@ XP12 clk_ctl clk_ctl_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives one buffer i
 XN12 clk_ctl clk_ctl_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives one buffer input
 
 * wire loads
+* Every internal node carries at least 1 fF. The inverter outputs that the slow
+* ramps switch had only their gate loads, and channel runs stopped with a timestep
+* too small as a ramp crossed its inverter's threshold.
 XW1 idle vss cparasitic c=2f
 XW2 clk_cmp vss cparasitic c=5f
 XW3 clk_ctl vss cparasitic c=5f
+XW4 late_cmp vss cparasitic c=2f
+XW5 clk_cmp_b vss cparasitic c=2f
+XW6 nand_cmp vss cparasitic c=1f
+XW7 late_ctl vss cparasitic c=2f
+XW8 clk_ctl_b vss cparasitic c=2f
+XW9 nand_ctl vss cparasitic c=1f
+XW10 idle_stack vss cparasitic c=1f
 .ends

@@ -293,8 +293,8 @@ B3. The comparator sampled in the middle of a reference period
      - The comparator samples about 5 ns after both references fall and the
        controller acts about 20 ns after that, in the same window.
    * - Covered by
-     - rows ``clocks_sample`` (3.56 to 8.36 ns) and ``clocks_control`` (13.0 to
-       29.9 ns); ``test_loop.TimingTest.test_channel_timing``: the ETF waveform
+     - rows ``clocks_sample`` (3.64 to 8.66 ns) and ``clocks_control`` (13.2 to
+       30.4 ns); ``test_loop.TimingTest.test_channel_timing``: the ETF waveform
        through the loop with the sample and the sel change at both ends of
        those ranges, over 0 C to 125 C, gives a monotonic code and bins of
        0.9999 to 1.0000 LSB (limit 1.01); a sample inside a reference is

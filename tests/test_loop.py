@@ -163,10 +163,10 @@ class StructureTest(unittest.TestCase):
 class TimingTest(unittest.TestCase):
     """The comparator's sample and the sel change inside the period, with the ETF waveform"""
 
-    # Comparator clock 3.56 to 8.36 ns after the later reference falls, controller
-    # clock 13.0 to 29.9 ns after the comparator's (clocks bench, four corners)
-    EARLY = (329.5 + 0.36 * 3.56, 329.5 + 0.36 * (3.56 + 13.0))
-    LATE = (329.5 + 0.36 * 8.36, 329.5 + 0.36 * (8.36 + 29.9))
+    # Comparator clock 3.64 to 8.66 ns after the later reference falls, controller
+    # clock 13.2 to 30.4 ns after the comparator's (clocks bench, ff_cold and ss_hot)
+    EARLY = (329.5 + 0.36 * 3.64, 329.5 + 0.36 * (3.64 + 13.2))
+    LATE = (329.5 + 0.36 * 8.66, 329.5 + 0.36 * (8.66 + 30.4))
 
     def test_segments_make_a_period(self):
         wave = etf.waveform(20.0)
