@@ -59,9 +59,13 @@ xcode0 code0 code0_b vdd 0 sg13g2_inv_2
 * with XSPICE devices (trtol = 1) gives the calibration's integrator steps within
 * 0.15 % of a run at reltol = 1e-4 in about 60 % of its time (tt, first 60 us).
 * trtol = 7 stopped runs with a timestep too small at clock and reference edges
-* and moved the steps by 3 %. Gear integration and the 5 ns step stay: with a
-* 1 ps cosimulation tick trapezoidal integration made the cosimulation step back
-* in time, and a 20 ns step stopped at a reference edge.
-.options reltol=1e-3
+* and moved the steps by 3 %. The floors of the convergence tests are raised from
+* 1 uV and 1 pA to 100 uV and 1 nA: at a comparator decision the Newton updates
+* stayed above the default floors, and runs stopped with a timestep too small at
+* every step size. The raised floors leave the integrator steps unchanged to five
+* digits (tt, first 60 us). Gear integration and the 5 ns step stay: with a 1 ps
+* cosimulation tick trapezoidal integration made the cosimulation step back in
+* time, and a 20 ns step stopped at a reference edge.
+.options reltol=1e-3 vntol=1e-4 abstol=1e-9
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 5n 273.5u
