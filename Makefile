@@ -18,9 +18,10 @@ signoff: rtl
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/channel.toml
 
-# Calibrate and convert once at the typical corner, mid-span
+# Calibrate and convert once at the typical corner, with the ETF at 125 C and 0.8 mV
+# (the mid-span run at tt stops with a timestep too small; see doc/failures.md)
 channel: rtl
-	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=62.5 --at etf_mv=0.8
+	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=125 --at etf_mv=0.8
 
 rtl: $(BUILD)/controller_cosim.vvp $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_sequence_tb.vvp
 

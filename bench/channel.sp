@@ -63,7 +63,8 @@ xcode0 code0 code0_b vdd 0 sg13g2_inv_2
 * 1 uV and 1 pA to 100 uV and 1 nA: at a comparator decision the Newton updates
 * stayed above the default floors, and runs stopped with a timestep too small at
 * every step size. The raised floors leave the integrator steps unchanged to five
-* digits (tt, first 60 us). Gear integration and the 5 ns step stay: with a 1 ps
+* digits (tt, first 60 us). Runs still stop at other comparator clocks and reference
+* edges (doc/failures.md). Gear integration and the 5 ns step stay: with a 1 ps
 * cosimulation tick trapezoidal integration made the cosimulation step back in
 * time, and a 20 ns step stopped at a reference edge.
 .options reltol=1e-3 vntol=1e-4 abstol=1e-9

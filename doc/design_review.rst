@@ -128,7 +128,9 @@ O6. The DAC had one period to come up
        switched off after the calibration.
    * - Covered by
      - row ``calibration_dac_drift``: the pulse in the first and the last
-       period at code 14 of each ``channel`` run (limit 0.5 %), CHANNEL_DRIFT.
+       period at code 14 of each ``channel`` run (limit 0.5 %): 0.13 % at ss_cold and
+       0.08 % at ss_hot in the CI run; the tt and ff_cold runs stop before they give
+       a value (pending).
 
 Limits and mode changes
 -----------------------

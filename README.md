@@ -14,32 +14,37 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with estimated wire loads, simulated by `signoff` in ngspice. The run that made each figure is named beside it.
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from one run: the CI run of 2026-12-20, `.ci/run` on a clean clone of commit 7608be6, whose `signoff run signoff/channel.toml` simulated every row in ngspice. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
 
-All figures come from the schematic with estimated wire loads; no block is drawn yet. Run A is `signoff run signoff/channel.toml --only spec` on 2026-12-20 (the circuits as committed here, channel bench before its tolerances were set as now); run B is the CI run of the same day (CHANNEL_RUN). A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless a corner is named.
-
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | State |
 |---|---|---|---|
-CHANNEL_ROWS| ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.78, worst ss_hot | A |
-| ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | A |
-| cm_phase_margin | at least 55 deg | 83.5 (ff_cold) to 103.5 deg | A |
-| startup | at most 50 mV | 0.94 to 3.86 mV, worst ff_cold | A |
-| low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | A |
-| supply_current | at most 0.6 mA at tt | 0.241 mA | A |
-| controller_reset | 0 unknown outputs | 0 | A |
-| caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | A |
-| comparator_delay | at most 10 ns | 0.82 to 2.18 ns, worst ss_cold | A |
-| clocks_sample | 3 to 10 ns | 3.56 (ff_cold) to 8.36 ns | A |
-| clocks_control | 10 to 50 ns | 13.0 (ff_cold) to 29.9 ns | A |
-| reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | A |
-| thermopile_cm | 0.2 to 0.3 V | 0.219 (ss_hot) to 0.269 V | A |
-| thermopile_cm_load | at most 2 mV | 0.10 to 0.24 mV | A |
-| demodulator_sign | at least 5 mV | 15.7 (ss_hot) to 25.8 mV | A |
-| flicker_check | 0.98 to 1.02 | 1.000 | A |
-| yield_open_reset | at most 0.5 (negative case) | 0 of 20 samples pass at ss_hot | A |
-| model_agreement, phase_noise, controller_bench, flow rows | | not built; listed in `signoff/pending` | |
+| residual | -0.75 to 0.75 deg at each corner | -0.17 deg at ss_cold, -0.21 deg at ss_hot; the tt and ff_cold runs stop | open (pending) |
+| precal_error | reported, no limit | +0.49 deg at ss_cold and ss_hot | reported |
+| residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | -0.21 deg in sample 3; samples 1 and 2 stop | open (pending) |
+| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.03 deg (125 C, 0.8 mV), -0.05 deg (0 C, 1.6 mV), +0.03 deg (125 C, 1.6 mV); the 0 C run at 0.8 mV stops | open (pending) |
+| calibration_dac_drift | at most 0.5 % | 0.13 % (ss_cold), 0.08 % (ss_hot); the tt and ff_cold runs stop | open (pending) |
+| ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.78 nV/rtHz, worst ss_hot | met |
+| ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | met |
+| cm_phase_margin | at least 55 deg | 83.5 (ff_cold) to 103.5 deg | met |
+| startup | at most 50 mV | 0.95 to 3.86 mV, worst ff_cold | met |
+| low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | met |
+| supply_current | at most 0.6 mA at tt | 0.241 mA | met |
+| controller_reset | no unknown output in reset | 0 | met |
+| caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | met |
+| comparator_delay | at most 10 ns | 0.82 to 2.18 ns, worst ss_cold | met |
+| clocks_sample | 3 to 10 ns | 3.64 (ff_cold) to 8.66 ns | met |
+| clocks_control | 10 to 50 ns | 13.2 (ff_cold) to 30.4 ns | met |
+| reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | met |
+| thermopile_cm | 0.2 to 0.3 V | 0.219 (ss_hot) to 0.269 V | met |
+| thermopile_cm_load | at most 2 mV | 0.10 to 0.24 mV | met |
+| demodulator_sign | at least 5 mV | 15.7 (ss_hot) to 25.8 mV | met |
+| flicker_check | 0.98 to 1.02 | 1.000 | met |
+| yield_open_reset | at most 0.5 (a negative case) | 0 of 20 samples pass at ss_hot | met |
+| model_agreement, phase_noise, controller_bench, flow rows | | not built | open (pending) |
 
-At ss_hot the OTA's noise is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (`signoff sim signoff/channel.toml ota_noise --corner ss_hot`). Over the 100 yield samples at ss_hot the smallest saturation margin of any OTA device is 20.9 mV above the 50 mV that the row asks for (run A).
+Six of the eleven channel runs stop with a timestep too small at a comparator clock or a reference edge; the cause is not found (`doc/failures.md`), and those rows stand in `signoff/pending` with what the finished runs measured. Every channel run that finishes is within 0.22 deg.
+
+The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (`signoff sim signoff/channel.toml ota_noise --corner ss_hot`, before the clock block's wire loads were added; the OTA did not change).
 
 The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
 
@@ -47,11 +52,11 @@ The transient benches are noiseless, because ngspice's devices make no noise in 
 
 You need the tools that the project runs but does not build: `signoff`, the sign-off command of this project, ngspice 45 with OSDI and `d_cosim` for Icarus, Icarus Verilog 13, Python 3.11 with numpy, GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
-To calibrate and convert once at the typical corner, with the ETF at mid-span (62.5 C, 0.8 mV), run:
+To calibrate and convert once at the typical corner, with the ETF at 125 C and 0.8 mV, run:
 
     make channel
 
-It builds the controller for cosimulation and prints, among the bench's figures, the calibrated phase (`calibrated_deg`), its error against the model's phase (`error_deg`) and the error before calibration (`precal_deg`).
+It builds the controller for cosimulation and prints, among the bench's figures, the calibrated phase (`calibrated_deg`), its error against the model's phase (`error_deg`) and the error before calibration (`precal_deg`). In the CI run this point read +0.03 deg after about 24 minutes of CPU. The same run at mid-span (62.5 C) stops with a timestep too small at 47.9 us, which is why this command converts at 125 C.
 
 To run the tests, run:
 
@@ -116,8 +121,8 @@ The Python package `pamphase` holds the harmonic thermal-impedance model of the 
 
 ## Run time
 
-CPU_TIMES
+One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) took 1,431 s of ngspice analysis time at tt (the 125 C, 0.8 mV point of the CI run; 1,355 to 1,508 s for the runs that finished), so the channel bench's limit is 90 minutes. The whole CI run (`.ci/run` on a clean clone, the Python tests, the controller benches and `signoff run` with its eleven channel runs on 8 cores) took 2,095 s of wall time and 13,412 s of user CPU plus 83 s of system CPU (`/usr/bin/time`).
 
 ## Status
 
-The core is not drawn yet, so the rows that the specification holds on the extracted core run on the schematic. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the layout, the datasheet, the recorded long sweeps and three of the four planted faults are not built. Each of them stands in `signoff/pending` with its reason. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
+The core is not drawn yet, so the rows that the specification holds on the extracted core run on the schematic. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the layout, the datasheet, the recorded long sweeps and three of the four planted faults are not built. Each of them stands in `signoff/pending` with its reason, as do the four channel rows whose runs stop with a timestep too small in six of eleven runs. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
