@@ -121,7 +121,7 @@ The Python package `pamphase` holds the harmonic thermal-impedance model of the 
 
 ## Run time
 
-One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) took 1,431 s of ngspice analysis time at tt (the 125 C, 0.8 mV point of the CI run; 1,355 to 1,508 s for the runs that finished), so the channel bench's limit is 90 minutes. The whole CI run (`.ci/run` on a clean clone, the Python tests, the controller benches and `signoff run` with its eleven channel runs on 8 cores) took 2,095 s of wall time and 13,412 s of user CPU plus 83 s of system CPU (`/usr/bin/time`).
+One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) took 1,431 s of ngspice analysis time at tt (the 125 C, 0.8 mV point of the CI run; 1,355 to 1,508 s for the runs that finished), so the channel bench's limit is 90 minutes. The whole CI run (`.ci/run` on a clean clone, the Python tests, the controller benches and `signoff run` with its eleven channel runs on 8 cores) took 2,095 s of wall time and 13,412 s of user CPU plus 83 s of system CPU (`/usr/bin/time`); six of its channel runs stopped early, so a run in which all finish takes longer.
 
 ## Status
 
