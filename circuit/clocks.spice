@@ -36,9 +36,9 @@ XP12 clk_ctl clk_ctl_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives one buffer i
 XN12 clk_ctl clk_ctl_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives one buffer input
 
 * wire loads
-* Every internal node carries at least 1 fF. The inverter outputs that the slow
-* ramps switch had only their gate loads, and channel runs stopped with a timestep
-* too small as a ramp crossed its inverter's threshold.
+* Every internal node carries at least 1 fF of estimated wire load; the inverter
+* outputs that the slow ramps switch had only their gate loads. These loads did not
+* remove the channel runs' timestep-too-small stops (doc/failures.md).
 XW1 idle vss cparasitic c=2f
 XW2 clk_cmp vss cparasitic c=5f
 XW3 clk_ctl vss cparasitic c=5f
