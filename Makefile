@@ -8,7 +8,7 @@ BUILD := build/rtl
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
-.PHONY: test signoff channel rtl controller-reset controller-sequence model-test generated
+.PHONY: test signoff channel rtl controller-reset controller-sequence model-test generated stops
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
@@ -22,6 +22,10 @@ signoff: rtl
 # (the mid-span run at tt stops with a timestep too small; see doc/failures.md)
 channel: rtl
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=125 --at etf_mv=0.8
+
+# Run the clock block into the comparator over the stop-deck set (4 corners x 7 inputs)
+stops:
+	$(PYTHON) bench/stops.py --stop-us 300 --jobs $(or $(JOBS),4)
 
 rtl: $(BUILD)/controller_cosim.vvp $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_sequence_tb.vvp
 
