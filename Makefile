@@ -4,24 +4,33 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 BUILD := build/rtl
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
-.PHONY: test signoff channel rtl controller-reset controller-sequence model-test generated
+.PHONY: test signoff channel rtl layout controller-reset controller-sequence model-test generated
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
 
-signoff: rtl
+signoff: rtl layout
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/channel.toml
 
 # Calibrate and convert once at the typical corner, with the ETF at 125 C and 0.8 mV
 # (the mid-span run at tt stops with a timestep too small; see doc/failures.md)
 channel: rtl
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=125 --at etf_mv=0.8
+
+# Draw the readout core from its schematic with the kit's PCells
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/demod.spice circuit/integrator.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
 
 rtl: $(BUILD)/controller_cosim.vvp $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_sequence_tb.vvp
 

@@ -1,6 +1,6 @@
 * OTA input-referred noise
-* Prints the input-referred density at 1 MHz and the share of the output noise
-* power of each signal-path device of the OTA.
+* Prints the input-referred density at 1 MHz. The share of each device is in
+* ota_noise_share.sp, whose probes name schematic devices.
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -57,23 +57,5 @@ let at_1mhz = abs(frequency - 1e6) lt 1e3
 let noise_nv = 1e9 * vecmax(inoise_spectrum * at_1mhz)
 print noise_nv
 
-* Share of the output noise power at 1 MHz of each signal-path device of the OTA,
-* and of everything else (bias, CMFB, boosters, choppers, switches) together
-let total = vecmax(onoise_spectrum * onoise_spectrum * at_1mhz)
-let listed = 0
-foreach device xmp1 xmp2 xmp3 xmp10 xmp11 xmp12 xmp13
-  let density = onoise_n.xdut.xota.{$device}.nsg13_lv_pmos
-  let share = 100 * vecmax(density * density * at_1mhz) / total
-  let listed = listed + share
-  echo noise_share_{$device}_pct = $&share
-end
-foreach device xmn1 xmn2 xmn3 xmn4
-  let density = onoise_n.xdut.xota.{$device}.nsg13_lv_nmos
-  let share = 100 * vecmax(density * density * at_1mhz) / total
-  let listed = listed + share
-  echo noise_share_{$device}_pct = $&share
-end
-let noise_share_rest_pct = 100 - listed
-print noise_share_rest_pct
 .endc
 .end

@@ -74,12 +74,4 @@ XMP1 pa px qa vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ 5 mV at 15 uA at ss 0 C (yie
 XMP2 pb px qb vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ as XMP1
 XMP3 pa py qb vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ as XMP1
 XMP4 pb py qa vdd sg13_lv_pmos w=16u l=0.13u ng=2 $ as XMP1
-
-* wire loads
-XW1 nx vss cparasitic c=5f
-XW2 ny vss cparasitic c=5f
-XW3 px vss cparasitic c=5f
-XW4 py vss cparasitic c=5f
-XW5 ref vss cparasitic c=2f
-XW6 phase vss cparasitic c=2f
 .ends demod

@@ -59,10 +59,4 @@ XC2 outn outp cap_cmim w=57.7u l=57.7u $ as XC1
 * swap switches would share its charge with the integrator at every swap.
 XC3 outp vss cap_cmim w=52u l=52u $ 4 pF per side makes the output the dominant pole of the CM loop
 XC4 outn vss cap_cmim w=52u l=52u $ as XC3
-
-* wire loads
-XW1 outp vss cparasitic c=20f
-XW2 outn vss cparasitic c=20f
-XW3 oa vss cparasitic c=10f
-XW4 ob vss cparasitic c=10f
 .ends integrator

@@ -49,20 +49,4 @@ XMP15 cm_sense cm_sense vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ five eighths of
 * common-mode compensation while the integrator is detached
 XC1 oa vss cap_cmim w=22u l=22u $ 0.7 pF keeps the CM loop margin in hold; costs about 3 % of the state at each reconnection
 XC2 ob vss cap_cmim w=22u l=22u $ as XC1
-
-* wire loads
-XW1 fa vss cparasitic c=20f
-XW2 fb vss cparasitic c=20f
-XW3 sa vss cparasitic c=10f
-XW4 sb vss cparasitic c=10f
-XW5 pa vss cparasitic c=10f
-XW6 pb vss cparasitic c=10f
-XW7 qa vss cparasitic c=10f
-XW8 qb vss cparasitic c=10f
-XW9 oa vss cparasitic c=15f
-XW10 ob vss cparasitic c=15f
-XW11 tail vss cparasitic c=15f
-XW12 cm_sense vss cparasitic c=10f
-XW13 ga vss cparasitic c=5f
-XW14 gb vss cparasitic c=5f
 .ends ota
