@@ -32,6 +32,10 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/demod.spice circuit/integrator.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
 
+# Draw the layout picture for the documents
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
+
 rtl: $(BUILD)/controller_cosim.vvp $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_sequence_tb.vvp
 
 $(BUILD)/controller_cosim.vvp: rtl/controller_cosim.sv $(CONTROLLER) | $(BUILD)

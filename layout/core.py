@@ -329,31 +329,71 @@ for index, row in enumerate(ROW_OBJECTS):
     for x, y, net, direction in row.terminals():
         key = (index, "upper") if direction == "down" else (index + 1, "lower")
         sections.setdefault(key, {}).setdefault(net, []).append((index, x, y))
-tracks = {key: sorted(nets) for key, nets in sections.items()}
+
+# Differential nets run side by side between vss shields, with equal
+# lengths, because the CM loop bench sees a 20 fF imbalance between oa and
+# ob as a loop of the wrong sign at 1 kHz.
+SHIELD = "shield"
+PAIRS = [("oa", "ob"), ("outp", "outn"), ("fa", "fb"), ("sa", "sb"), ("ga", "gb"), ("pa", "pb"), ("qa", "qb"),
+         ("boost_a", "boost_b"), ("xota.boost_tail_a", "xota.boost_tail_b"),
+         ("xota.boost_mirror_a", "xota.boost_mirror_b"), ("xota.cm_tail_a", "xota.cm_tail_b"), ("inp", "inn")]
+PARTNER = {}
+for first, second in PAIRS:
+    PARTNER[first] = second
+    PARTNER[second] = first
+
+
+def order(nets, pairs_first=False):
+    """Each pair present between shields tied to vss, and the plain nets."""
+    plain = sorted(net for net in nets if net not in PARTNER)
+    paired = []
+    for pair_nets in PAIRS:
+        present = [net for net in pair_nets if net in nets]
+        if present:
+            paired += [SHIELD] + present
+    if paired:
+        paired.append(SHIELD)
+    return paired + plain if pairs_first else plain + paired
+
+
+# A pair net that meets a section alone gets its partner's track beside it,
+# tied to the partner's spine, so that both carry the same wiring.
+for nets in sections.values():
+    for net in list(nets):
+        if net in PARTNER:
+            nets.setdefault(PARTNER[net], [])
+
+# Pairs sit next to the row that they serve, to keep their stubs short.
+tracks = {key: order(nets, key[1] == "lower") for key, nets in sections.items()}
 
 # spines for nets that span sections, and for the capacitor plates
 cap_nets = set()
 for name in CAPACITORS:
     cap_nets.update(DEVICES[name][1])
 spanning = {}
-for key, nets in tracks.items():
+for key, nets in sections.items():
     for net in nets:
         spanning[net] = spanning.get(net, 0) + 1
-spine_nets = sorted(net for net in spanning if spanning[net] > 1 or net in cap_nets)
+spine_nets = order(set(net for net in spanning if spanning[net] > 1 or net in cap_nets))
 row_right = max(row.width for row in ROW_OBJECTS)
-spine_x = {net: row_right + 3.0 + index * PITCH for index, net in enumerate(spine_nets)}
+spine_x = {net: row_right + 3.0 + index * PITCH for index, net in enumerate(spine_nets) if net != SHIELD}
+shield_x = [row_right + 3.0 + index * PITCH for index, net in enumerate(spine_nets) if net == SHIELD]
 
 # vertical placement
 y = 0.0
 row_origin = []
 track_y = {}
+shield_y = []
 for index in range(len(ROW_OBJECTS) + 1):
     for part in ("lower", "upper"):
         nets = tracks.get((index, part), [])
         if nets:
             y += SECTION_MARGIN
             for net in nets:
-                track_y[(index, part, net)] = y
+                if net == SHIELD:
+                    shield_y.append(y)
+                else:
+                    track_y[(index, part, net)] = y
                 y += PITCH
     y += SECTION_MARGIN
     if index < len(ROW_OBJECTS):
@@ -368,6 +408,7 @@ for row, origin in zip(ROW_OBJECTS, row_origin):
 # stubs on Metal2 and tracks on Metal3
 net_spans = {}
 for (index, part), nets in sections.items():
+    reach = {}
     for net, points in nets.items():
         ty = track_y[(index, part, net)]
         xs = []
@@ -380,7 +421,23 @@ for (index, part), nets in sections.items():
             xs.append(spine_x[net])
             via(VIA3, METAL3, METAL4, spine_x[net], ty)
             net_spans.setdefault(net, []).append(ty)
-        rect(METAL3, min(xs) - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
+        if net == "vss":
+            for x in shield_x:
+                xs.append(x)
+                via(VIA3, METAL3, METAL4, x, ty)
+        reach[net] = (min(xs), max(xs))
+    for net, (left, right) in reach.items():
+        if PARTNER.get(net) in reach:
+            left = min(left, reach[PARTNER[net]][0])
+            right = max(right, reach[PARTNER[net]][1])
+        ty = track_y[(index, part, net)]
+        rect(METAL3, left - WIRE / 2, ty - WIRE / 2, right + WIRE / 2, ty + WIRE / 2)
+
+# shields on Metal3 and Metal4
+for ty in shield_y:
+    rect(METAL3, 0, ty - WIRE / 2, shield_x[-1] + WIRE / 2, ty + WIRE / 2)
+    for x in shield_x:
+        via(VIA3, METAL3, METAL4, x, ty)
 
 # capacitor column beside the spines
 cap_x = row_right + 3.0 + len(spine_nets) * PITCH + 3.0
@@ -406,14 +463,20 @@ for name in CAPACITORS:
     net_spans.setdefault(top_net, []).append(middle - 0.4)
     cap_y += size + 4.0
 
-# spines on Metal4
+# spines on Metal4, a pair's two of equal length, shields over the whole height
+top_y = max(max(ys) for ys in net_spans.values())
+bottom_y = min(shield_y + list(track_y.values()))
+for x in shield_x:
+    rect(METAL4, x - WIRE / 2, bottom_y - WIRE / 2, x + WIRE / 2, top_y + WIRE / 2)
+
 for net, ys in net_spans.items():
     x = spine_x[net]
-    rect(METAL4, x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+    span = ys + net_spans.get(PARTNER.get(net), [])
+    rect(METAL4, x - WIRE / 2, min(span) - WIRE / 2, x + WIRE / 2, max(span) + WIRE / 2)
 
 # port labels on the first track of each port
 for port in PORTS:
-    keys = sorted(key for key in track_y if key[2] == port)
+    keys = sorted(key for key in track_y if key[2] == port and sections[key[:2]][port])
     index, part, net = keys[0]
     ty = track_y[keys[0]]
     x = min(x for _, x, _ in sections[(index, part)][net])
