@@ -255,11 +255,13 @@ B1. The OTA noise budget left out the PMOS excess noise and flicker
        0.5 um here).
    * - Covered by
      - row ``ota_noise``: 9.37 to 12.79 nV/rtHz over the four corners, worst at
-       ss_hot. The ``ota_noise`` bench prints each signal-path device's share of
-       the output noise power at 1 MHz; at ss_hot the input devices carry 27.9 %
-       each, the NMOS sinks 13.0 % each, the PMOS sources 6.9 % each, the
-       cascodes below 0.01 % and all else 4.5 % (``signoff sim
-       signoff/channel.toml ota_noise --corner ss_hot``). Row ``flicker_check``
+       ss_hot. The ``ota_noise_share`` bench prints each signal-path device's
+       share of the output noise power at 1 MHz; at ss_hot the input devices
+       carry 27.9 % each, the NMOS sinks 13.0 % each, the PMOS sources 6.9 %
+       each, the cascodes below 0.01 % and all else 4.5 % (``signoff sim
+       signoff/channel.toml ota_noise_share --corner ss_hot --schematic``).
+       On the extracted core ``ota_noise`` reads 9.37 to 12.79 nV/rtHz
+       (``signoff run signoff/core.toml``). Row ``flicker_check``
        checks the simulator's flicker sum on one input device (ratio 1.000).
 
 B2. The raw output offset current was too large

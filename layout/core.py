@@ -34,7 +34,7 @@ SECTION_MARGIN = 1.2
 
 
 def read_netlist(path, cells=None):
-    """Flatten the core's subcircuits into (name, model, nets, params) devices."""
+    """Read the subcircuits of a SPICE file and of the files that it includes."""
     cells = {} if cells is None else cells
     lines = []
     with open(path) as handle:
@@ -71,7 +71,7 @@ def flatten(cells, name, nets, prefix, devices):
         connected = [local[net] if net in local else (prefix + net) for net in positional[:-1]]
         if model in cells:
             flatten(cells, model, connected, path + ".", devices)
-        elif model != "cparasitic":
+        else:
             devices[path] = (model, connected, params)
 
 
@@ -312,7 +312,7 @@ class Row:
 
 ROW_OBJECTS = [Row(*spec) for spec in ROWS]
 
-# check that every finger of every transistor is placed once
+# check that every finger of every device is placed exactly once
 placed = {}
 for row in ROW_OBJECTS:
     for unit in row.units:

@@ -14,7 +14,7 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from one run: the CI run of 2026-12-20, `.ci/run` on a clean clone of commit 7608be6, whose `signoff run signoff/channel.toml` simulated every row in ngspice. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
+Every figure below comes from the schematic with estimated wire loads, from one run made before the core was drawn: the CI run of 2026-12-20, `.ci/run` on a clean clone of commit 7608be6, whose `signoff run signoff/channel.toml` simulated every row in ngspice. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
 
 | Row | Limit | Figure | State |
 |---|---|---|---|
@@ -44,13 +44,15 @@ Every figure below comes from the schematic with estimated wire loads (no block 
 
 Six of the eleven channel runs stop with a timestep too small at a comparator clock or a reference edge; the cause is not found (`doc/failures.md`), and those rows stand in `signoff/pending` with what the finished runs measured. Every channel run that finishes is within 0.22 deg.
 
-The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (`signoff sim signoff/channel.toml ota_noise --corner ss_hot`, before the clock block's wire loads were added; the OTA did not change).
+The figures of the drawn core, extracted, are in the section Layout below.
+
+The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
 
 The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
 
 ## Getting started
 
-You need the tools that the project runs but does not build: `signoff`, the sign-off command of this project, ngspice 45 with OSDI and `d_cosim` for Icarus, Icarus Verilog 13, Python 3.11 with numpy, GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+You need the tools that the project runs but does not build: `signoff`, the sign-off command of this project, ngspice 45 with OSDI and `d_cosim` for Icarus, Icarus Verilog 13, Python 3.11 with numpy, GNU make, KLayout 0.30 with the kit's PCells, Magic and netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
 To calibrate and convert once at the typical corner, with the ETF at 125 C and 0.8 mV, run:
 
@@ -62,7 +64,7 @@ To run the tests, run:
 
     make test
 
-It runs the Python tests of the model, the decoder and the bench scripts, the controller's sequence bench in Icarus, and `signoff run signoff/channel.toml`, whole. `.ci/run` installs what is missing and calls the same command.
+It runs the Python tests of the model, the decoder and the bench scripts, the controller's sequence bench in Icarus, draws the core's layout, and runs `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, whole. `.ci/run` installs what is missing and calls the same command.
 
 ## Channel
 
@@ -119,10 +121,47 @@ The Python package `pamphase` holds the harmonic thermal-impedance model of the 
 
 `bench/etf.inc` is generated from the model (`make generated`) and carries the ETF as behavioural sources, 4 kOhm halves and 100 fF per terminal.
 
+## Layout
+
+The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 213.7 um x 284.6 um (60,816 um2).
+
+![Core layout](doc/core_layout.png)
+
+The picture is written by `layout/plot.py` (`make doc/core_layout.png`).
+
+| Part | Arrangement |
+|---|---|
+| input pair | A B B A A B B A in units of three 10 um fingers, a dummy at each end, in its own n-well tied to the tail |
+| NMOS sinks, NMOS cascodes | A B B A in units of half a device, a dummy at each end |
+| PMOS sources, PMOS cascodes | A B B A in units of half a device, dummies at the outer ends |
+| demodulator, integrator switches and logic | one NMOS row and one PMOS row for the logic and switches; the integrator's switches are placed at the end nearer the capacitors |
+| capacitors | one column of cap_cmim beside the routing: the integrator's XC3, XC1, XC2 and XC4, mirrored about the middle, then the OTA's XC1 and XC2 |
+| guard rings | a p-tap ring tied to vss around each NMOS row, an n-tap ring in the well around each PMOS row |
+| ports | labelled on Metal3 |
+
+Each device unit takes its gate, drain and source on Metal2 to Metal3 tracks in the channel above or below its row, and nets that span channels meet on Metal4 spines between the rows and the capacitors. The differential nets (oa and ob, outp and outn, and the OTA's internal pairs) run side by side between vss shields on tracks of equal length, because the CM loop bench reads a few femtofarads of imbalance between oa and ob (see `doc/failures.md`). The extracted oa and ob differ by about 1 fF.
+
+`signoff run signoff/core.toml` checks the layout with the kit's KLayout DRC deck, matches it with netgen after Magic's extraction, and simulates the row `core_ota_noise` on the extracted netlist (capacitance only). In the run of 2026-12-20 it passed: DRC clean, 139 devices and 19 ports matched, 5,351 fF of wiring capacitance, noise 9.37 to 12.79 nV/rtHz at 1 MHz (worst ss_hot, limit 15), and the planted fault `ring_tie_via` (rings drawn without their tie via) caught by LVS. `signoff extract signoff/core.toml core` writes the extracted netlist to `build/extracted/core.spice` in about 4 s.
+
+The channel configuration simulates the same extracted core. The short benches that hold the core gave, one run each on 2026-12-20:
+
+| Bench (corner) | Figure | Extracted core | Schematic, no wire loads |
+|---|---|---|---|
+| ota_noise (ss_hot) | noise at 1 MHz | 12.788 nV/rtHz | 12.785 nV/rtHz |
+| ota_gain (ss_hot) | DC gain | 80.20 dB | 80.20 dB |
+| cmfb_loop (tt) | CM phase margin | 90.2 deg | 92.0 deg |
+| cmfb_loop (ss_hot, ss_cold, ff_cold) | CM phase margin | 101.3, 97.8, 82.3 deg | 104.0, 100.0, 83.8 deg |
+| startup (tt) | CM error after start-up | 1.23 mV | 1.20 mV |
+| supply (tt) | supply current | 0.2436 mA | 0.2413 mA |
+| core_tran (tt) | step after the chop changes | 20.31 mV | 21.61 mV |
+| core_switch (tt) | reset switch | 4.07 kOhm | 4.07 kOhm |
+
+Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--schematic` for the last column. The core_switch bench includes `circuit/integrator.spice` itself, so it measures the schematic in both columns. The integrator steps of the extracted core are 4 to 8 % smaller than those of the schematic (first step 22.10 against 22.94 mV, step with ref1 17.54 against 19.03 mV).
+
 ## Run time
 
 One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) took 1,431 s of ngspice analysis time at tt (the 125 C, 0.8 mV point of the CI run; 1,355 to 1,508 s for the runs that finished), so the channel bench's limit is 90 minutes. The whole CI run (`.ci/run` on a clean clone, the Python tests, the controller benches and `signoff run` with its eleven channel runs on 8 cores) took 2,095 s of wall time and 13,412 s of user CPU plus 83 s of system CPU (`/usr/bin/time`); six of its channel runs stopped early, so a run in which all finish takes longer.
 
 ## Status
 
-The core is not drawn yet, so the rows that the specification holds on the extracted core run on the schematic. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the layout, the datasheet, the recorded long sweeps and three of the four planted faults are not built. Each of them stands in `signoff/pending` with its reason, as do the four channel rows whose runs stop with a timestep too small in six of eleven runs. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
+The core is drawn and signed off in `signoff/core.toml`, and every channel row now simulates the extracted core; the results table above still holds the schematic run. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the datasheet, the recorded long sweeps and two of the four planted faults are not built. Each of them stands in `signoff/pending` with its reason, as do the four channel rows whose runs stop with a timestep too small in six of eleven runs. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.

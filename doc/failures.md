@@ -46,3 +46,9 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Time reversal in the cosimulation.** At ss_cold the Icarus shim reported a time reversal when ngspice rejected a time point that Icarus had already reached (0.5 ns back, with a 1 ps tick), and the run was void. The cosimulation's tick is now 10 ns, longer than the bench's largest step of 5 ns, so such a step back stays within one tick; the controller acts about 20 ns after its clock, so nothing it does waits on the tick.
 - **Clipped heater gate.** The bench ETF clipped v(heat)/vdd to 0..1 while heat sits at a rail, a kink on the solution itself. The gate is now linear; the stops above did not change with it.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
+
+## Layout
+
+- **CM loop read with the wrong sign.** The first drawn core wired every net on its own track in the order of its name, so oa and ob met different neighbours and different track lengths. The extracted core read a CM loop phase of +157 deg at 1 kHz, and the cmfb_loop bench reported a margin of 0 at tt, while the phase at the crossover was still about 90 deg. At 1 kHz the OTA's differential gain is still about 73 dB (80.2 dB with its pole at 500 Hz), so a common-mode injection that an unequal load turns into a differential output comes back through the same imbalance. 20 fF added to oa alone in the schematic gives the same reading. The differential nets now run side by side between vss shields, on tracks of equal length, and a pair net that meets a channel alone gets a tied track of its partner beside it. The extracted oa and ob now differ by about 1 fF and the margin is 90 deg at tt.
+- **Long stubs to pair tracks.** With the pairs above the plain nets in every channel, the reset switch's stubs to outp crossed every plain track of the logic channels, and outp carried 13 um2 more Metal2 than outn. The pairs now sit next to the row that they serve.
+
