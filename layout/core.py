@@ -310,6 +310,7 @@ class Row:
         via(VIA1, METAL1, METAL2, RING / 2, y0 + top + RING / 2)
 
 
+print("core: placing %d devices from circuit/core.spice in %d rows" % (len(DEVICES), len(ROWS)))
 ROW_OBJECTS = [Row(*spec) for spec in ROWS]
 
 # check that every finger of every device is placed exactly once
@@ -438,6 +439,9 @@ for ty in shield_y:
     rect(METAL3, 0, ty - WIRE / 2, shield_x[-1] + WIRE / 2, ty + WIRE / 2)
     for x in shield_x:
         via(VIA3, METAL3, METAL4, x, ty)
+
+print("core: %d tracks in %d channel sections, %d spines, %d shields"
+      % (len(track_y), len(sections), len(spine_x), len(shield_x)))
 
 # capacitor column beside the spines
 cap_x = row_right + 3.0 + len(spine_nets) * PITCH + 3.0
