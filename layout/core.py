@@ -94,6 +94,7 @@ def pair(first, second, fingers):
 
 
 def dummy(device, net):
+    # one finger of the device that it flanks, so that the edge fingers see the same neighbours
     model, nets, params = DEVICES[device]
     ng = int(params["ng"])
     return ("dummy", 1, microns(params["w"]) / ng, microns(params["l"]), net)
