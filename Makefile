@@ -4,18 +4,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 BUILD := build/rtl
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
-.PHONY: test signoff channel rtl controller-reset controller-sequence model-test generated stops
+.PHONY: test signoff channel rtl layout controller-reset controller-sequence model-test generated stops
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
 
-signoff: rtl
+signoff: rtl layout
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/channel.toml
 
 # Calibrate and convert once at the typical corner, with the ETF at 125 C and 0.8 mV
@@ -26,6 +29,16 @@ channel: rtl
 # Run the clock block into the comparator over the stop-deck set (4 corners x 7 inputs)
 stops:
 	$(PYTHON) bench/stops.py --stop-us 300 --jobs $(or $(JOBS),4)
+
+# Draw the readout core from its schematic with the kit's PCells
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/demod.spice circuit/integrator.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+# Draw the layout picture for the documents
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/plot.py
 
 rtl: $(BUILD)/controller_cosim.vvp $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_sequence_tb.vvp
 
