@@ -10,21 +10,20 @@ BUILD := build/rtl
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
-.PHONY: test signoff channel rtl layout controller-reset controller-sequence model-test generated stops
+.PHONY: test signoff channel rtl layout extracted controller-reset controller-sequence model-test generated stops
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/channel.toml
 
-# Calibrate and convert once at the typical corner, with the ETF at 125 C and 0.8 mV
-# (the mid-span run at tt stops with a timestep too small; see doc/failures.md)
-channel: rtl
-	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=125 --at etf_mv=0.8
+# Calibrate and convert once at the typical corner, with the ETF at mid-span and 0.8 mV
+channel: rtl layout extracted
+	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=62.5 --at etf_mv=0.8
 
 # Run the clock block into the comparator over the stop-deck set (4 corners x 7 inputs)
 stops:
@@ -35,6 +34,14 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py circuit/core.spice circuit/ota.spice circuit/demod.spice circuit/integrator.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+# Extract the core with Magic, then merge its parallel fingers and fold its smallest
+# coupling capacitors to ground for the channel runs
+extracted: build/extracted/core_reduced.spice
+
+build/extracted/core_reduced.spice: build/layout/core.gds layout/reduce.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice $@ --fold-below-ff 0.1
 
 # Draw the layout picture for the documents
 doc/core_layout.png: build/layout/core.gds layout/plot.py

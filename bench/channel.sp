@@ -2,6 +2,7 @@
 .param etf_temp=62.5 etf_mv=0.8
 .include circuit/channel.spice
 .include bench/etf.inc
+.include bench/step_marks.inc
 
 * supply and reference current
 vdd vdd 0 pwl(0 0 1u {vdd})

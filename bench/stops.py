@@ -27,7 +27,7 @@ SIGNALS = [(2.2e3, 5e-3), (3.1416e3, 5e-3), (4.4e3, 5e-3), (6.6e3, 5e-3), (3.141
 OPTIONS = "method=gear reltol=1e-3 vntol=1e-4 abstol=1e-9 trtol=1"
 
 
-def deck(corner, frequency, amplitude, stop_us, options, clocks):
+def deck(corner, frequency, amplitude, stop_us, options, clocks, marks=False):
     process, passives, diode, vdd, temp = CORNERS[corner]
     return f"""* clocks into comparator, {corner}, {frequency:g} Hz, {amplitude:g} V
 .lib {MODELS}/cornerMOSlv.lib mos_{process}
@@ -41,6 +41,7 @@ def deck(corner, frequency, amplitude, stop_us, options, clocks):
 .include {STDCELLS}
 .include {clocks}
 .include {ROOT}/circuit/comparator.spice
+{f".include {ROOT}/bench/step_marks.inc" if marks else ""}
 
 vdd vdd 0 {{vdd}}
 vref0 ref0_source 0 pulse({{vdd}} 0 325.889n 1n 1n 499n 1u)
@@ -79,7 +80,9 @@ def outcome(log, returncode):
 def run(name, text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("".join(f"osdi {OSDI / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    # One thread a run: ngspice's OpenMP device loop would take every core
+    models = "".join(f"osdi {OSDI / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + models)
     begin = time.time()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -93,6 +96,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=300)
     parser.add_argument("--options", default=OPTIONS)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--no-marks", action="store_true", help="leave out the bench's time-step marks")
     parser.add_argument("--clocks", default=str(ROOT / "circuit/clocks.spice"), help="clock block netlist to judge")
     parser.add_argument("--out", default=str(ROOT / "build/stops"))
     args = parser.parse_args()
@@ -100,7 +104,7 @@ def main():
     for corner in args.corners.split(","):
         for frequency, amplitude in SIGNALS:
             name = f"{corner}_{frequency:g}Hz_{amplitude * 1e3:g}mV"
-            jobs.append((name, deck(corner, frequency, amplitude, args.stop_us, args.options, pathlib.Path(args.clocks).resolve()), pathlib.Path(args.out) / name))
+            jobs.append((name, deck(corner, frequency, amplitude, args.stop_us, args.options, pathlib.Path(args.clocks).resolve(), not args.no_marks), pathlib.Path(args.out) / name))
     finished = 0
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for name, outcome, seconds in pool.map(lambda job: run(*job), jobs):

@@ -42,7 +42,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 
 - **Channel run time.** A first channel run with 314 PSP devices (374 with the bench's drivers) needed about 17 s of CPU a period at reltol = 1e-4, because ngspice tightens the truncation tolerance (trtol = 1) where XSPICE devices are present. The calibration DAC's bits are now single devices with ungated code switches (92 devices instead of 135), and the channel bench runs at reltol = 1e-3 with ngspice's own trtol (see the bench and the run times in the README).
 - **Loosened truncation tolerance.** With trtol = 7 (ngspice's `xtrtol`) six of eleven channel runs of one sign-off run stopped with a timestep too small (cut by 8 down to 6.25e-21 s) at a comparator clock or a reference edge, with "trouble with node ibias" or no cause named. The same run point also stopped with reltol = 1e-4, with gmin = 1e-10, with itl4 = 100, with abstol = 1e-10, with rshunt = 1e12, with cshunt = 1e-16 and with trapezoidal integration; each change either stopped at the same point or stopped elsewhere in the run. The calibration's integrator steps also varied by 0.2 mV rms from period to period and sat 3 % above those of a run at reltol = 1e-4, so a calibration could move by 40 weighted counts between two decks (about 2 deg after the correction at ss_hot). At ngspice's own trtol the stop of the first mismatch sample passes at reltol = 1e-3 and 1e-4, and that of ss_cold at 1e-4, and the steps agree with a run at reltol = 1e-4 within 0.15 % (tt, first 60 us).
-- **Timestep too small at the comparator clock (open).** At ngspice's own trtol four of eleven channel runs of one sign-off run (ss_cold, ss_hot and the 0 C and 125 C points at 0.8 mV) still stopped, each at a comparator clock (x.92 us), with the step cut by 8 below its minimum. In the saved nodes the clock block's slow ramp is crossing its inverter's threshold and the comparator is starting to decide. 1 to 2 fF of wire load on every internal node of `clocks` (kept, as estimated wire load) passed three of those points but stopped the typical run at 87.9 us, and trapezoidal integration stopped a typical run at 46.9 us. With backward Euler only (maxord = 1) the run stopped at the first comparator decision (0.92 us, integrator reset, equal inputs), also with itl4 = 200 and with gmin = 1e-9, and passed with the comparator's clock held low, with vntol = 1e-5 or 1e-4, with abstol = 1e-10 or 1e-9, or with reltol = 1e-2: the Newton updates there never fall below the default floors of 1 uV and 1 pA. The channel bench now sets vntol = 1e-4 and abstol = 1e-9; the typical run then passed its 87.9 us stop and the calibration's integrator steps stayed the same to five digits, but in the next CI run six of eleven runs still stopped (tt at 47.9 us, ff_cold at 178.3 us on a reference edge, the first two mismatch samples and the 0 C point at 0.8 mV), so the cause is not found and the stopped runs stand in `signoff/pending`. The runs that finish are all within 0.22 deg.
+- **Timestep too small at the comparator clock and the first reference's rise.** Six of eleven channel runs of one sign-off run stopped with the step cut by 8 below its minimum (6.25e-21 s), at a comparator clock's rise (x.919 us) or at the first reference's rise (x.326 us), and so did five of seven 300-period decks of the clock block driving the comparator alone. Each stop repeated exactly, and any change of the matrix (a `.meas` line, KLU, `pivrel`, wire loads) moved it elsewhere. The step before a stop was about 1.5 ns long and carried the clock block's ramp to its inverter's threshold, so the next step had to carry the inverter, the NAND, the clock driver and the comparator's whole decision at once. Its Newton iteration failed. ngspice then cuts the step by 8 and retries, and the kit's OSDI devices start each retry from the last iterate of the failed one, because they take no part in ngspice's per-device prediction and have no voltage limiting. Every retry failed down to the minimum step, and the node named in the message was simply the first free node of the netlist (`ibias` in the channel, `ref0` or `ref1` in the small decks). Smaller steps in those two windows prevent the first failure. The channel bench now includes `bench/step_marks.inc`, a source that only sets breakpoints every 0.5 to 1 ns from 326 to 330 ns and from 916 to 927 ns of every period, which bounds the step there to about 0.4 ns. `make stops` runs the small decks (4 corners, 7 input frequencies and amplitudes) with the marks. Two other remedies were tried: an RC delay of rppd into MIM in place of the starved pull-down and MOS gate load (its delay spread 2.24 times, and it stopped two of four small decks at tt), and MIM gate loads alone (a 3.1 times delay spread, which misses the 3 to 10 ns row at ss_hot).
 - **Time reversal in the cosimulation.** At ss_cold the Icarus shim reported a time reversal when ngspice rejected a time point that Icarus had already reached (0.5 ns back, with a 1 ps tick), and the run was void. The cosimulation's tick is now 10 ns, longer than the bench's largest step of 5 ns, so such a step back stays within one tick; the controller acts about 20 ns after its clock, so nothing it does waits on the tick.
 - **Clipped heater gate.** The bench ETF clipped v(heat)/vdd to 0..1 while heat sits at a rail, a kink on the solution itself. The gate is now linear; the stops above did not change with it.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
