@@ -47,13 +47,23 @@ Esource_n source_n 0 vol={vdd/2 - v(trim)/2}
 Rsource_p source_p inp 10k
 Rsource_n source_n inn 10k
 
+* Raise the convergence floors from 1 uV and 1 pA to 100 uV and 1 nA, as in the
+* channel bench, because the runs take about 70 s instead of 100 s. With either
+* floors one of 20 mismatch samples stops with a timestep too small at a
+* comparator clock (doc/failures.md), and the samples that finish with both agree
+* within 0.04 mV.
+.options vntol=1e-4 abstol=1e-9
+
 .control
 save v(comp) v(inp) v(inn)
 tran 1n 40u
+let end_time = time[length(time) - 1]
+set end_time = "$&end_time"
 
 * Read the input at 0.9 us of each period, before the clock edge and its kick,
 * and the decision at 0.99 us, before the next step.
 linearize v(comp) v(inp) v(inn)
+let complete = $end_time ge 39.9u
 let half = @vdd[dc]/2
 let difference = v(inp) - v(inn)
 let count = 39
@@ -81,11 +91,12 @@ while k < count
   let k = k + 1
 end
 
-* A search whose last decisions all agree has not reached the threshold,
-* so it prints no offset and the run fails.
-if (ones eq 0) or (ones eq tail)
-  echo search did not reach the threshold, $&ones of $&tail last decisions are 1
+* A transient that stopped early, or a search whose last decisions all agree,
+* prints no offset, so the run fails.
+if (complete eq 0) or (ones eq 0) or (ones eq tail)
+  echo no offset, transient complete $&complete, $&ones of $&tail last decisions are 1
 else
+  * offset, the differential input at which the decision changes
   let offset_mv = 1e3*total/tail
   let offset_abs_mv = abs(offset_mv)
   print offset_mv offset_abs_mv

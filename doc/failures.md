@@ -25,6 +25,8 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **DAC steer-node capacitance.** It carried its capacitance times the pulse height (up to 0.05 fC at code 14). A 4 kOhm rppd in the park path, equal to a thermopile half, holds the steer node at the same voltage parked and pulsing.
 - **DAC charge split.** The 55/45 split of the channel charge left about 0.04 fC after the half-size dummies. A current-free replica of the steering switches on the opposite input turns that residue into common mode.
 - **DAC leakage.** The long, low-threshold units leak about 1.3 nA into vcm_tp with dac_on low. This is a common-mode current and is left as it is.
+- **Offset bench started in a balanced latch.** With the comparator's clock high at the operating point, both latch nodes sat near mid-rail, and one of 20 mismatch samples stopped with a timestep too small at its second decision. The offset bench now starts with both references high, so the comparator is in reset at the operating point, and that sample finishes.
+- **Offset bench stops at a comparator clock (open).** With the reset start, one of 20 mismatch samples still stops with a timestep too small at a comparator clock, sample 18 at 31.9 us with ngspice's own floors and sample 14 at 24.9 us with vntol = 1e-4 and abstol = 1e-9. Each sample that finished in both runs gave the same offset within 0.04 mV. This is the stop of the channel runs (below), and the bench keeps the raised floors because its runs take about 70 s instead of 100 s.
 - **Bench rounding.** ngspice's `$&` prints six digits, which quantised the charge windows to 100 ps after 10 us (0.035 fC errors). The ideal share now uses the rounded window limits.
 
 ## Model and controller
