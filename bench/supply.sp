@@ -30,7 +30,8 @@ xclock clock_buffer clk_ctl drive 0 sg13g2_buf_1
 .meas tran idd_ma param='-1e3*supply_current'
 
 .save i(vdd)
-* Loosen the tolerances and integrate with the trapezoidal rule, which runs about four
-* times faster than gear at reltol = 1e-4 here (no cosimulation needs to step back).
-.options reltol=1e-3 method=trap
+* Integrate with the trapezoidal rule, which runs about 1.5 times faster than gear here
+* (no cosimulation needs to step back). Keep reltol at 1e-4, because at 1e-3 the run at
+* ff, 1.08 V, 125 C with wcs passives stopped with a timestep too small on a reference edge.
+.options reltol=1e-4 method=trap
 .tran 5n 12u 0 50n

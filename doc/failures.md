@@ -45,4 +45,5 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Timestep too small at the comparator clock (open).** At ngspice's own trtol four of eleven channel runs of one sign-off run (ss_cold, ss_hot and the 0 C and 125 C points at 0.8 mV) still stopped, each at a comparator clock (x.92 us), with the step cut by 8 below its minimum. In the saved nodes the clock block's slow ramp is crossing its inverter's threshold and the comparator is starting to decide. 1 to 2 fF of wire load on every internal node of `clocks` (kept, as estimated wire load) passed three of those points but stopped the typical run at 87.9 us, and trapezoidal integration stopped a typical run at 46.9 us. With backward Euler only (maxord = 1) the run stopped at the first comparator decision (0.92 us, integrator reset, equal inputs), also with itl4 = 200 and with gmin = 1e-9, and passed with the comparator's clock held low, with vntol = 1e-5 or 1e-4, with abstol = 1e-10 or 1e-9, or with reltol = 1e-2: the Newton updates there never fall below the default floors of 1 uV and 1 pA. The channel bench now sets vntol = 1e-4 and abstol = 1e-9; the typical run then passed its 87.9 us stop and the calibration's integrator steps stayed the same to five digits, but in the next CI run six of eleven runs still stopped (tt at 47.9 us, ff_cold at 178.3 us on a reference edge, the first two mismatch samples and the 0 C point at 0.8 mV), so the cause is not found and the stopped runs stand in `signoff/pending`. The runs that finish are all within 0.22 deg.
 - **Time reversal in the cosimulation.** At ss_cold the Icarus shim reported a time reversal when ngspice rejected a time point that Icarus had already reached (0.5 ns back, with a 1 ps tick), and the run was void. The cosimulation's tick is now 10 ns, longer than the bench's largest step of 5 ns, so such a step back stays within one tick; the controller acts about 20 ns after its clock, so nothing it does waits on the tick.
 - **Clipped heater gate.** The bench ETF clipped v(heat)/vdd to 0..1 while heat sits at a rail, a kink on the solution itself. The gate is now linear; the stops above did not change with it.
+- **Supply bench stop at a crossed corner.** At ff, 1.08 V and 125 C with wcs passives, the supply bench (trapezoidal rule, reltol = 1e-3) stopped with a timestep too small at 1.326 us, where ref0 starts to rise, with "trouble with node ibias" although every bias node was still. Before the stop, v(ref0) alternated between about 19 and 27 uV from one time point to the next, the trapezoidal rule's ringing. Gear at reltol = 1e-3 finished but read 0.262 mA against 0.249 mA at reltol = 1e-4 with either method. The bench now keeps the trapezoidal rule at reltol = 1e-4, and it finished at all eleven corners of `bench/crossed.toml` (the four locked ones and the seven crossed ones). Where both settings finished, the figure moved by at most 0.5 %.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
