@@ -64,6 +64,12 @@ To run the tests, run:
 
 It runs the Python tests of the model, the decoder and the bench scripts, the controller's sequence bench in Icarus, and `signoff run signoff/channel.toml`, whole. `.ci/run` installs what is missing and calls the same command.
 
+To run the block benches once at the crossed corners (for example ss at 1.32 V and 0 C, or ff transistors with wcs passives), which CI does not run, run:
+
+    make crossed
+
+It takes about 30 minutes on two cores and never runs the channel bench. The corners and the last recorded figures are in `doc/crossed_corners.md`.
+
 ## Channel
 
 | Port | Direction | Function |
