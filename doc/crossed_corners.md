@@ -49,6 +49,18 @@ Every row is met at every crossed corner. The nearest to its limit is clocks_sam
 
 In the first run the supply bench stopped at ff_hot_lv_wcs with a timestep too small at 1.326 us, where ref0 starts to rise, so supply_current had no value there. The deck then ran the trapezoidal rule at reltol = 1e-3, and v(ref0) rang by a few tens of microvolts from one time point to the next before the stop while every bias node was still. The bench now keeps the trapezoidal rule at reltol = 1e-4. It then finished at the four locked corners and the seven crossed ones, and where both settings finished the figure moved by at most 0.5 % (0.2412 to 0.2411 mA at tt, 0.2516 to 0.2503 mA at ff_cold). A run takes about 110 s instead of 50 s. Gear at reltol = 1e-3 also finished, but it read 0.262 mA at ff_hot_lv_wcs, 5 % above the 0.249 mA that both methods give at reltol = 1e-4.
 
-## Saturation margin at fast and hot corners
+## Saturation margin with hot devices and bcs passives
 
-The yield bench's smallest margin beyond the 50 mV of the specification is smallest where the devices are fast and hot. In 10 samples it was 5.1 mV at ff_hot, 7.8 mV at ff_hot_lv, 12.6 mV at ss_hot_bcs and 20.1 mV at ff_hot_lv_wcs, in the input pair (xmp2, xmp3) or the PMOS sources (xmp11). The input pair's drain sits near vfold (0.268 vdd) and its source a gate-source voltage above vcm_tp (about 0.21 vdd), so its vds shrinks as vdd rises and as the threshold falls. The specification holds the yield at the slow corner and 1.08 V alone, so these corners are no part of the row.
+The yield bench leaves the least margin beyond the specification's 50 mV where the devices are hot and the passives are bcs. In the 10 samples of `make crossed` the smallest margin was 5.1 mV at ff_hot, 7.8 mV at ff_hot_lv and 12.6 mV at ss_hot_bcs, so the same corners were run with 100 samples:
+
+    signoff sim bench/crossed.toml yield --samples 100 --corner ff_hot -j 2
+    signoff sim bench/crossed.toml yield --samples 100 --corner ss_hot,ss_hot_bcs,ff_hot_lv -j 2
+
+| Corner | Passing samples | Smallest margin (mV) | Device |
+|---|---|---|---|
+| ss_hot (locked) | 100 of 100 | 20.9 | xmn3 |
+| ss_hot_bcs | 100 of 100 | 6.9 | xmp11 |
+| ff_hot_lv | 100 of 100 | 1.5 | xmp11 |
+| ff_hot | 98 of 100 | -1.5 | xmp11 |
+
+At ff_hot, samples 19 and 39 miss by 1.5 mV and 0.1 mV, so the share would be 0.98 against 0.99 if the row held there. The specification holds the yield at the slow corner and 1.08 V alone, so the low_voltage_yield row is not missed. In both samples the OTA's PMOS source XMP11 has a vds of 0.21 V against a vdss of 0.16 V. The sources' vds is the drop of 5 uA across the bias block's rppd resistor XR1, less the P chopper switch. That drop barely moves with temperature and is lowest with bcs passives, while vdss rises with temperature. A longer XR1 would take the same millivolts from the PMOS cascodes, whose smallest margin at ss_hot is 26 mV in the same 100 samples, and from the output swing, so it is not changed here.
