@@ -18,11 +18,13 @@ To run every block bench at the seven crossed corners on two cores, run:
 
     make crossed
 
-It calls `signoff sim bench/crossed.toml` twice: once for ota_noise, ota_gain, cmfb_loop, startup, supply, clocks, comparator, caldac, core_bias, core_switch, core_tran and core_flicker (folder `build/crossed/blocks`), and once for the yield bench with 10 mismatch samples a corner (folder `build/crossed/yield`). Set `CROSSED_SAMPLES` for more samples and `CROSSED_JOBS` for more cores. The channel bench is never run here, because one run takes about 25 minutes of CPU. Each figure is judged against its row as if the row held at that corner, and the command fails when a run stops or a row is missed. The whole target takes about 30 minutes on two cores.
+It calls `signoff sim bench/crossed.toml` twice: once for ota_noise, ota_gain, cmfb_loop, startup, supply, clocks, comparator, caldac, core_bias, core_switch, core_tran and core_flicker (folder `build/crossed/blocks`), and once for the yield bench with 10 mismatch samples a corner (folder `build/crossed/yield`). Set `CROSSED_SAMPLES` for more samples and `CROSSED_JOBS` for more cores. The channel bench is never run here, because one run takes about 25 minutes of CPU. Each figure is judged against its row as if the row held at that corner, and each call ends with one line a row that says whether it was met, missed or not measured. The target fails when a run stops. The whole target takes about 30 minutes on two cores.
+
+The crossed corners cannot carry rows of their own in `signoff/channel.toml`. A row may name only corners that its configuration defines, and a corner defined there would hold every row that has no corner list of its own, the channel bench's rows too.
 
 ## Results
 
-Every figure below comes from the schematic with its estimated wire loads. The figures come from `make crossed` at commit 4263ce4, except supply_current, which comes from `signoff sim bench/crossed.toml supply --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_hv,ff_hot_lv,ff_hot,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_lv_wcs -j 2` after the supply bench was changed (see below). The yield rows rest on 10 samples a corner, which is enough for a look but not for the 0.99 of the specification's 100 samples. A row that the locked file holds at fewer corners (ota_dc_gain, supply_current, low_voltage_yield, yield_open_reset) is shown at every crossed corner all the same.
+Every figure below comes from the schematic with its estimated wire loads. The figures come from one run of `make crossed` at commit 3cd00f3, which exited with 0. The yield rows rest on 10 samples a corner, which is enough for a look but not for the 0.99 of the specification's 100 samples. A row that `signoff/channel.toml` holds at fewer corners (ota_dc_gain, supply_current, low_voltage_yield, yield_open_reset) is shown at every crossed corner all the same.
 
 | Row | Limit | ss_cold_hv | ff_hot_lv | ff_hot | ss_hot_bcs | ss_cold_bcs | ff_cold_wcs | ff_hot_lv_wcs |
 |---|---|---|---|---|---|---|---|---|
@@ -47,7 +49,7 @@ Every row is met at every crossed corner. The nearest to its limit is clocks_sam
 
 ## Supply bench
 
-In the first run the supply bench stopped at ff_hot_lv_wcs with a timestep too small at 1.326 us, where ref0 starts to rise, so supply_current had no value there. The deck then ran the trapezoidal rule at reltol = 1e-3, and v(ref0) rang by a few tens of microvolts from one time point to the next before the stop while every bias node was still. The bench now keeps the trapezoidal rule at reltol = 1e-4. It then finished at the four locked corners and the seven crossed ones, and where both settings finished the figure moved by at most 0.5 % (0.2412 to 0.2411 mA at tt, 0.2516 to 0.2503 mA at ff_cold). A run takes about 110 s instead of 50 s. Gear at reltol = 1e-3 also finished, but it read 0.262 mA at ff_hot_lv_wcs, 5 % above the 0.249 mA that both methods give at reltol = 1e-4.
+In the first run of `make crossed` (commit 4263ce4) the supply bench stopped at ff_hot_lv_wcs with a timestep too small at 1.326 us, where ref0 starts to rise, so supply_current had no value there. The deck then ran the trapezoidal rule at reltol = 1e-3, and v(ref0) rang by a few tens of microvolts from one time point to the next before the stop while every bias node was still. The bench now keeps the trapezoidal rule at reltol = 1e-4. It then finished at the four locked corners and the seven crossed ones (`signoff sim bench/crossed.toml supply --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_hv,ff_hot_lv,ff_hot,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_lv_wcs -j 2`), and where both settings finished the figure moved by at most 0.5 % (0.2412 to 0.2411 mA at tt, 0.2516 to 0.2503 mA at ff_cold). A run takes about 110 s instead of 50 s. Gear at reltol = 1e-3 also finished, but it read 0.262 mA at ff_hot_lv_wcs, 5 % above the 0.249 mA that both methods give at reltol = 1e-4.
 
 ## Saturation margin with hot devices and bcs passives
 
