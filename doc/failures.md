@@ -47,6 +47,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Timestep too small at the comparator clock and the first reference's rise.** Six of eleven channel runs of one sign-off run stopped with the step cut by 8 below its minimum (6.25e-21 s), at a comparator clock's rise (x.919 us) or at the first reference's rise (x.326 us), and so did five of seven 300-period decks of the clock block driving the comparator alone. Each stop repeated exactly, and any change of the matrix (a `.meas` line, KLU, `pivrel`, wire loads) moved it elsewhere. The step before a stop was about 1.5 ns long and carried the clock block's ramp to its inverter's threshold, so the next step had to carry the inverter, the NAND, the clock driver and the comparator's whole decision at once. Its Newton iteration failed. ngspice then cuts the step by 8 and retries, and the kit's OSDI devices start each retry from the last iterate of the failed one, because they take no part in ngspice's per-device prediction and have no voltage limiting. Every retry failed down to the minimum step, and the node named in the message was simply the first free node of the netlist (`ibias` in the channel, `ref0` or `ref1` in the small decks). Smaller steps in those two windows prevent the first failure. The channel bench now includes `bench/step_marks.inc`, a source that only sets breakpoints every 0.5 to 1 ns from 326 to 330 ns and from 916 to 927 ns of every period, which bounds the step there to about 0.4 ns. `make stops` runs the small decks (4 corners, 7 input frequencies and amplitudes) with the marks. Two other remedies were tried: an RC delay of rppd into MIM in place of the starved pull-down and MOS gate load (its delay spread 2.24 times, and it stopped two of four small decks at tt), and MIM gate loads alone (a 3.1 times delay spread, which misses the 3 to 10 ns row at ss_hot).
 - **Time reversal in the cosimulation.** At ss_cold the Icarus shim reported a time reversal when ngspice rejected a time point that Icarus had already reached (0.5 ns back, with a 1 ps tick), and the run was void. The cosimulation's tick is now 10 ns, longer than the bench's largest step of 5 ns, so such a step back stays within one tick; the controller acts about 20 ns after its clock, so nothing it does waits on the tick.
 - **Clipped heater gate.** The bench ETF clipped v(heat)/vdd to 0..1 while heat sits at a rail, a kink on the solution itself. The gate is now linear; the stops above did not change with it.
+- **Supply bench stop at a crossed corner.** At ff, 1.08 V and 125 C with wcs passives, the supply bench (trapezoidal rule, reltol = 1e-3) stopped with a timestep too small at 1.326 us, where ref0 starts to rise, with "trouble with node ibias" although every bias node was still. Before the stop, v(ref0) alternated between about 19 and 27 uV from one time point to the next, the trapezoidal rule's ringing. Gear at reltol = 1e-3 finished but read 0.262 mA against 0.249 mA at reltol = 1e-4 with either method. The bench now keeps the trapezoidal rule at reltol = 1e-4, and it finished at all eleven corners of `bench/crossed.toml` (the four locked ones and the seven crossed ones). Where both settings finished, the figure moved by at most 0.5 %.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
 
 ## Layout
