@@ -58,16 +58,12 @@ xcode0 code0 code0_b vdd 0 sg13g2_inv_2
 
 * Tolerances. reltol = 1e-3 with ngspice's own truncation tolerance for circuits
 * with XSPICE devices (trtol = 1) gives the calibration's integrator steps within
-* 0.15 % of a run at reltol = 1e-4 in about 60 % of its time (tt, first 60 us).
-* trtol = 7 stopped runs with a timestep too small at clock and reference edges
-* and moved the steps by 3 %. The floors of the convergence tests are raised from
-* 1 uV and 1 pA to 100 uV and 1 nA: at a comparator decision the Newton updates
-* stayed above the default floors, and runs stopped with a timestep too small at
-* every step size. The raised floors leave the integrator steps unchanged to five
-* digits (tt, first 60 us). Runs still stop at other comparator clocks and reference
-* edges (doc/failures.md). Gear integration and the 5 ns step stay: with a 1 ps
-* cosimulation tick trapezoidal integration made the cosimulation step back in
-* time, and a 20 ns step stopped at a reference edge.
+* 0.05 % of a run at reltol = 1e-4 with a 1 ns step cap (tt, extracted core,
+* periods 12 to 19). trtol = 7 moved the steps by 3 %, and a 20 ns step cap saved
+* a tenth of the run but moved them by 0.37 %. The floors of the convergence tests
+* are raised from 1 uV and 1 pA to 100 uV and 1 nA, because at a comparator
+* decision the Newton updates stayed above the default floors. The step marks
+* included above keep every step short where the clocks and the comparator switch.
 .options reltol=1e-3 vntol=1e-4 abstol=1e-9
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 5n 273.5u

@@ -12,6 +12,7 @@ Vref0 ref0_source 0 pulse(0 {vdd} 825.889n 1n 1n 499n 1u)
 Vref1 ref1_source 0 pulse(0 {vdd} 914.778n 1n 1n 499n 1u)
 Xref0 ref0 ref0_source vdd 0 sg13g2_inv_4
 Xref1 ref1 ref1_source vdd 0 sg13g2_inv_4
+.include bench/step_marks.inc
 
 * clocks and comparator as wired in the channel
 Xclocks vdd 0 ref0 ref1 clk_cmp clk_ctl clocks

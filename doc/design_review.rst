@@ -448,3 +448,104 @@ R4. The impedance's factor exp(-q(s - a))
    * - Covered by
      - ``test_etf.ImpedanceTest`` (the point-source limit and a sum of point
        sources over the sphere).
+
+Review of the first whole channel
+---------------------------------
+
+F1. Channel runs stop on round-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Six of eleven sign-off runs of the channel stopped with a timestep too
+       small, at a comparator clock's rise or at the first reference's rise, and
+       so did five of seven 300-period decks of the clock block driving the
+       comparator alone.
+   * - Severity
+     - serious
+   * - Fix
+     - A step that carried the clock block's ramp through its inverter's
+       threshold had to carry the whole gate chain and the comparator's
+       decision, and its Newton iteration failed. Every shorter retry started
+       from the failed iterate of the kit's OSDI devices and failed too. The
+       channel bench includes ``bench/step_marks.inc``, which bounds the step
+       to about 0.4 ns in those two windows of every period
+       (``doc/failures.md``).
+   * - Covered by
+     - ``make stops``: 28 of 28 decks of the clock block and comparator (four
+       corners, seven inputs, 120 periods each) finish with the marks.
+       SPAN_PASS_TEXT
+
+F2. The common-mode loop in hold is held by no row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Hold detaches the integrator and leaves 0.7 pF per side on the OTA, and
+       ``cmfb_loop`` ran only with hold off.
+   * - Severity
+     - serious
+   * - Fix
+     - None needed in the circuit. The project row ``cm_phase_margin_hold``
+       runs ``cmfb_loop`` with ``hold_on = 1`` at every corner, at least
+       55 deg. The unity-gain frequency rises from 5 to 7 MHz to 12 to 21 MHz
+       in hold, so the margin is thin at ff_cold.
+   * - Covered by
+     - row ``cm_phase_margin_hold``: HOLD_TEXT
+
+F3. CI time
+~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - A channel run took 23 to 25 minutes of CPU, about 580 time points a
+       period with 200 of them forced by the 5 ns step cap, and the extracted
+       core with its 297 transistors and 1,883 coupling capacitors made the
+       same 30 us of a run take 2.1 times as long as the schematic.
+   * - Severity
+     - serious
+   * - Fix
+     - The channel runs simulate Magic's extraction with each device's
+       fingers merged and coupling capacitors under 0.1 fF folded to ground
+       (``layout/reduce.py``, ``make extracted``): 133 transistors and 695
+       capacitors, at the schematic's speed. The 5 ns step cap stays, because
+       a 20 ns cap saved a tenth of the run and moved the integrator steps by
+       0.37 % against the reference run.
+   * - Covered by
+     - ``bench/runstats.py`` on 30 us runs at tt (the first 11 periods, then
+       19 periods of calibration): TIME_TEXT
+
+F4. The comparator's offset enters the residual at 1.6 mV
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The comparator's offset shifts each count by V_os/s codes, and after the
+       correction the residual keeps about V_os/s at 1.6 mV.
+   * - Severity
+     - minor
+   * - Fix
+     - None in this release. Over 19 fixed-seed samples at tt the offset has a
+       sigma of 4.83 mV and a mean of +0.78 mV (``comparator_offset`` bench,
+       schematic comparator; the 20th sample stops with a timestep too
+       small). The calibration's step at code 14 is about 10 mV a period
+       (extracted core, tt), so a 0.8 mV ETF steps about 5 mV and a 1.6 mV
+       ETF about 10 mV. At 1.6 mV the residual then keeps about 0.48 code
+       (0.12 deg) rms, 1.45 codes (0.37 deg) at 3 sigma, which takes more than
+       the 0.8 code that the budget shares among DAC charge, chop residue,
+       offset and kickback. At 0.8 mV the term cancels. Swapping the
+       comparator's inputs and the bit's meaning with the chop would cancel
+       it at every amplitude; that is not built, and no row holds the
+       residual at 1.6 mV with mismatch.
+   * - Covered by
+     - rows ``comparator_offset`` (sigma) and ``comparator_offset_mean`` over
+       20 fixed-seed samples at tt, reported without a limit; row
+       ``residual_mismatch``.

@@ -54,11 +54,11 @@ The transient benches are noiseless, because ngspice's devices make no noise in 
 
 You need the tools that the project runs but does not build: `signoff`, the sign-off command of this project, ngspice 45 with OSDI and `d_cosim` for Icarus, Icarus Verilog 13, Python 3.11 with numpy, GNU make, KLayout 0.30 with the kit's PCells, Magic and netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
-To calibrate and convert once at the typical corner, with the ETF at 125 C and 0.8 mV, run:
+To calibrate and convert once at the typical corner, with the ETF at mid-span (62.5 C) and 0.8 mV, run:
 
     make channel
 
-It builds the controller for cosimulation and prints, among the bench's figures, the calibrated phase (`calibrated_deg`), its error against the model's phase (`error_deg`) and the error before calibration (`precal_deg`). In the CI run this point read +0.03 deg after about 24 minutes of CPU. The same run at mid-span (62.5 C) stops with a timestep too small at 47.9 us, which is why this command converts at 125 C.
+It builds the controller for cosimulation, draws and extracts the core, and prints, among the bench's figures, the calibrated phase (`calibrated_deg`), its error against the model's phase (`error_deg`) and the error before calibration (`precal_deg`). MAKE_CHANNEL_TEXT
 
 To run the tests, run:
 
@@ -149,7 +149,9 @@ Each device unit takes its gate, drain and source on Metal2 to Metal3 tracks in 
 
 `signoff run signoff/core.toml` checks the layout with the kit's KLayout DRC deck, matches it with netgen after Magic's extraction, and simulates the row `core_ota_noise` on the extracted netlist (capacitance only). In the run of 2026-12-20 it passed: DRC clean, 139 devices and 19 ports matched, 5,351 fF of wiring capacitance, noise 9.37 to 12.79 nV/rtHz at 1 MHz (worst ss_hot, limit 15), and the planted fault `ring_tie_via` (rings drawn without their tie via) caught by LVS. `signoff extract signoff/core.toml core` writes the extracted netlist to `build/extracted/core.spice` in about 4 s.
 
-The channel configuration simulates the same extracted core. The short benches that hold the core gave, one run each on 2026-12-20:
+The channel configuration simulates a reduced form of the same extraction, because Magic's netlist has one transistor for each finger and 1,883 coupling capacitors, which made a channel run twice as slow as on the schematic. `make extracted` runs `signoff extract signoff/core.toml core` and then `layout/reduce.py`, which merges each device's fingers into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF to ground from both nets. The result, `build/extracted/core_reduced.spice`, has 133 transistors and 695 capacitors and keeps all of Magic's capacitance; `signoff` matches it against the schematic before it simulates it. Its integrator steps differ from those of Magic's whole netlist by 0.8 % (tt, 30 us runs, `doc/failures.md`).
+
+The short benches that hold the core gave, one run each on 2026-12-20 with Magic's whole netlist:
 
 | Bench (corner) | Figure | Extracted core | Schematic, no wire loads |
 |---|---|---|---|
