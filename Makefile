@@ -7,6 +7,10 @@ VVP ?= vvp
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 BUILD := build/rtl
+
+# The eleven channel runs start together: in two waves of eight and three, five
+# cores would idle through the second
+SIGNOFF_JOBS ?= 12
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
@@ -19,7 +23,7 @@ signoff: rtl layout extracted
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run signoff/channel.toml
+	$(SIGNOFF) run signoff/channel.toml -j $(SIGNOFF_JOBS)
 
 # Calibrate and convert once at the typical corner, with the ETF at mid-span and 0.8 mV
 channel: rtl layout extracted

@@ -476,7 +476,9 @@ F1. Channel runs stop on round-off
    * - Covered by
      - ``make stops``: 28 of 28 decks of the clock block and comparator (four
        corners, seven inputs, 120 periods each) finish with the marks.
-       SPAN_PASS_TEXT
+       The locked channel runs of ``signoff run signoff/channel.toml`` on the
+       reduced extraction (README). The eight further span points (20, 45,
+       80 and 105 C at 0.8 and 1.6 mV) were not run.
 
 F2. The common-mode loop in hold is held by no row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -490,12 +492,17 @@ F2. The common-mode loop in hold is held by no row
    * - Severity
      - serious
    * - Fix
-     - None needed in the circuit. The project row ``cm_phase_margin_hold``
-       runs ``cmfb_loop`` with ``hold_on = 1`` at every corner, at least
-       55 deg. The unity-gain frequency rises from 5 to 7 MHz to 12 to 21 MHz
-       in hold, so the margin is thin at ff_cold.
+     - Not yet found. The project row ``cm_phase_margin_hold`` runs
+       ``cmfb_loop`` with ``hold_on = 1`` at every corner, at least 55 deg. In
+       hold each OTA output carries only its 0.7 pF and the wiring, and the
+       loop's unity gain rises from 5 to 7 MHz to 12 to 21 MHz. More
+       capacitance on the OTA side would add margin but lose more of the
+       integrator's state at each output swap (``doc/failures.md``).
    * - Covered by
-     - row ``cm_phase_margin_hold``: HOLD_TEXT
+     - row ``cm_phase_margin_hold`` (pending): on the schematic core 57.2 (tt),
+       58.2 (ss_hot), 56.3 (ss_cold) and 55.3 deg (ff_cold); on the reduced
+       extraction 54.5, 56.3, 55.1 and 51.8 deg, one ``signoff sim`` run at
+       each corner.
 
 F3. CI time
 ~~~~~~~~~~~
@@ -519,7 +526,11 @@ F3. CI time
        0.37 % against the reference run.
    * - Covered by
      - ``bench/runstats.py`` on 30 us runs at tt (the first 11 periods, then
-       19 periods of calibration): TIME_TEXT
+       19 periods of calibration): 296 s of CPU on the schematic without the
+       step marks (589 time points a period in calibration), 619 s on
+       Magic's whole netlist with the marks (785), 335 s on the reduced
+       netlist with the marks, 559 s on the whole netlist with a 20 ns cap.
+       A whole channel run's CPU time is in the README.
 
 F4. The comparator's offset enters the residual at 1.6 mV
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -58,7 +58,7 @@ To calibrate and convert once at the typical corner, with the ETF at mid-span (6
 
     make channel
 
-It builds the controller for cosimulation, draws and extracts the core, and prints, among the bench's figures, the calibrated phase (`calibrated_deg`), its error against the model's phase (`error_deg`) and the error before calibration (`precal_deg`). MAKE_CHANNEL_TEXT
+It builds the controller for cosimulation, draws and extracts the core, and prints, among the bench's figures, the calibrated phase (`calibrated_deg`), its error against the model's phase (`error_deg`) and the error before calibration (`precal_deg`). The figures of this point are in the results table (row `residual` at tt).
 
 To run the tests, run:
 
@@ -172,4 +172,4 @@ One channel run (power-up, 8 settling periods, the 128-period calibration and on
 
 ## Status
 
-The core is drawn and signed off in `signoff/core.toml`, and every channel row now simulates the extracted core; the results table above still holds the schematic run. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the datasheet, the recorded long sweeps and two of the four planted faults are not built. Each of them stands in `signoff/pending` with its reason, as do the four channel rows whose runs stop with a timestep too small in six of eleven runs. The design review of the plan, with the test that covers each finding, is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
+The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every channel run finish (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold on the extracted core at tt and ff_cold, and the comparator's offset bench still stops in one of 20 mismatch samples; both stand in `signoff/pending` with their figures. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the datasheet, the recorded long sweeps and two of the four planted faults are not built, and each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
