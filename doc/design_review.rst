@@ -468,17 +468,21 @@ F1. Channel runs stop on round-off
    * - Fix
      - A step that carried the clock block's ramp through its inverter's
        threshold had to carry the whole gate chain and the comparator's
-       decision, and its Newton iteration failed. Every shorter retry started
-       from the failed iterate of the kit's OSDI devices and failed too. The
+       decision, and its Newton iteration failed. No shorter retry recovered,
+       which fits ngspice restarting the kit's OSDI devices, which have no
+       per-device prediction or voltage limiting, from the failed iterate. The
        channel bench includes ``bench/step_marks.inc``, which bounds the step
        to about 0.4 ns in those two windows of every period
        (``doc/failures.md``).
    * - Covered by
      - ``make stops``: 28 of 28 decks of the clock block and comparator (four
        corners, seven inputs, 120 periods each) finish with the marks.
-       The locked channel runs of ``signoff run signoff/channel.toml`` on the
-       reduced extraction (README). The eight further span points (20, 45,
-       80 and 105 C at 0.8 and 1.6 mV) were not run.
+       All eleven locked channel runs of ``signoff run signoff/channel.toml``
+       finished on the reduced extraction, in a run on commit b4c5ddb (eight
+       of them) and in the CI run on d111eea (all eleven), within 0.24 deg
+       after calibration. The eight further span points (20, 45, 80 and
+       105 C at 0.8 and 1.6 mV) were not run. The offset bench, which holds
+       the comparator at its threshold, still stops in one of 20 samples.
 
 F2. The common-mode loop in hold is held by no row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -530,7 +534,8 @@ F3. CI time
        step marks (589 time points a period in calibration), 619 s on
        Magic's whole netlist with the marks (785), 335 s on the reduced
        netlist with the marks, 559 s on the whole netlist with a 20 ns cap.
-       A whole channel run's CPU time is in the README.
+       A whole channel run took 3,338 to 3,662 s of analysis time on the
+       reduced extraction against 1,431 s on the schematic before (README).
 
 F4. The comparator's offset enters the residual at 1.6 mV
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -14,41 +14,41 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from one run made before the core was drawn: the CI run of 2026-12-20, `.ci/run` on a clean clone of commit 7608be6, whose `signoff run signoff/channel.toml` simulated every row in ngspice. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit d111eea (2026-12-20), whose `signoff run signoff/channel.toml` simulated every row in ngspice. That run ended in SIGNOFF FAIL only because `signoff/pending` still listed the two reported offset rows, whose stretch rows gate nothing; the list no longer holds them. The rows that hold the core (the channel rows, the OTA rows, `startup`, `supply_current`, `demodulator_sign`) ran on the core's reduced extraction (section Layout); `low_voltage_yield`, `yield_open_reset`, `reset_switch` and `flicker_check` include the core's schematic files, and the other blocks are schematics with estimated wire loads. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
 
-| Row | Limit | Figure | State |
-|---|---|---|---|
-| residual | -0.75 to 0.75 deg at each corner | -0.17 deg at ss_cold, -0.21 deg at ss_hot; the tt and ff_cold runs stop | open (pending) |
-| precal_error | reported, no limit | +0.49 deg at ss_cold and ss_hot | reported |
-| residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | -0.21 deg in sample 3; samples 1 and 2 stop | open (pending) |
-| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.03 deg (125 C, 0.8 mV), -0.05 deg (0 C, 1.6 mV), +0.03 deg (125 C, 1.6 mV); the 0 C run at 0.8 mV stops | open (pending) |
-| calibration_dac_drift | at most 0.5 % | 0.13 % (ss_cold), 0.08 % (ss_hot); the tt and ff_cold runs stop | open (pending) |
-| ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.78 nV/rtHz, worst ss_hot | met |
-| ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | met |
-| cm_phase_margin | at least 55 deg | 83.5 (ff_cold) to 103.5 deg | met |
-| startup | at most 50 mV | 0.95 to 3.86 mV, worst ff_cold | met |
-| low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | met |
-| supply_current | at most 0.6 mA at tt | 0.241 mA | met |
-| controller_reset | no unknown output in reset | 0 | met |
-| caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | met |
-| comparator_delay | at most 10 ns | 0.82 to 2.18 ns, worst ss_cold | met |
-| clocks_sample | 3 to 10 ns | 3.64 (ff_cold) to 8.66 ns | met |
-| clocks_control | 10 to 50 ns | 13.2 (ff_cold) to 30.4 ns | met |
-| reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | met |
-| thermopile_cm | 0.2 to 0.3 V | 0.219 (ss_hot) to 0.269 V | met |
-| thermopile_cm_load | at most 2 mV | 0.10 to 0.24 mV | met |
-| demodulator_sign | at least 5 mV | 15.7 (ss_hot) to 25.8 mV | met |
-| flicker_check | 0.98 to 1.02 | 1.000 | met |
-| yield_open_reset | at most 0.5 (a negative case) | 0 of 20 samples pass at ss_hot | met |
-| model_agreement, phase_noise, controller_bench, flow rows | | not built | open (pending) |
-
-Six of the eleven channel runs stop with a timestep too small at a comparator clock or a reference edge; the cause is not found (`doc/failures.md`), and those rows stand in `signoff/pending` with what the finished runs measured. Every channel run that finishes is within 0.22 deg.
-
-The figures of the drawn core, extracted, are in the section Layout below.
-
-The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
+| Row | Limit | Figure | Netlist | State |
+|---|---|---|---|---|
+| residual | -0.75 to 0.75 deg at each corner | -0.04 (tt), +0.23 (ss_hot), +0.06 (ss_cold), +0.13 deg (ff_cold) | extracted | met |
+| precal_error | reported, no limit | -1.29 (tt), -2.57 (ss_hot), -3.08 (ss_cold), -0.27 deg (ff_cold) | extracted | reported |
+| residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | +0.002, +0.029, +0.029 deg | extracted | met |
+| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.20 deg at 0 C and +0.02 deg at 125 C, at both amplitudes (the same counts, 25 at 0 C) | extracted | met |
+| calibration_dac_drift | at most 0.5 % | 0.005 (ss_cold) to 0.37 % (tt) | extracted | met |
+| ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.79 nV/rtHz, worst ss_hot | extracted | met |
+| ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | extracted | met |
+| cm_phase_margin | at least 55 deg | 83.9 (ff_cold) to 103.2 deg | extracted | met |
+| cm_phase_margin_hold | at least 55 deg, hold on | 51.8 (ff_cold), 54.5 (tt), 55.1 (ss_cold), 56.3 deg (ss_hot) | extracted | open (pending) |
+| startup | at most 50 mV | 0.96 to 3.86 mV, worst ff_cold | extracted | met |
+| low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | schematic | met |
+| supply_current | at most 0.6 mA at tt | 0.243 mA | extracted | met |
+| controller_reset | no unknown output in reset | 0 | RTL | met |
+| caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | schematic | met |
+| comparator_delay | at most 10 ns | 0.82 to 2.18 ns, worst ss_cold | schematic | met |
+| clocks_sample | 3 to 10 ns | 3.64 (ff_cold) to 8.66 ns | schematic | met |
+| clocks_control | 10 to 50 ns | 13.2 (ff_cold) to 30.4 ns | schematic | met |
+| reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | schematic | met |
+| thermopile_cm | 0.2 to 0.3 V | 0.219 (ss_hot) to 0.269 V | schematic | met |
+| thermopile_cm_load | at most 2 mV | 0.10 to 0.24 mV | schematic | met |
+| demodulator_sign | at least 5 mV | 14.8 (ss_hot) to 24.3 mV | extracted | met |
+| flicker_check | 0.98 to 1.02 | 1.000 | schematic | met |
+| yield_open_reset | at most 0.5 (a negative case) | 0 of 20 samples pass at ss_hot | schematic | met |
+| comparator_offset, comparator_offset_mean | reported, no limit | not measured: sample 2 of 20 stops with a timestep too small; the other 19 give a sigma of 4.83 mV and a mean of +0.78 mV (`signoff sim` on the same commit) | schematic | reported |
+| model_agreement, phase_noise, controller_bench, flow rows | | not built | | open (pending) |
 
 The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
+
+Every locked channel run finished; none stopped with a timestep too small. The figures of the drawn core, extracted, are in the section Layout below.
+
+The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
 
 ## Getting started
 
@@ -168,7 +168,7 @@ Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--schema
 
 ## Run time
 
-One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) took 1,431 s of ngspice analysis time at tt (the 125 C, 0.8 mV point of the CI run; 1,355 to 1,508 s for the runs that finished), so the channel bench's limit is 90 minutes. The whole CI run (`.ci/run` on a clean clone, the Python tests, the controller benches and `signoff run` with its eleven channel runs on 8 cores) took 2,095 s of wall time and 13,412 s of user CPU plus 83 s of system CPU (`/usr/bin/time`); six of its channel runs stopped early, so a run in which all finish takes longer.
+One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run below, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes. The whole CI run (`.ci/run` on a clean clone of d111eea with an empty HOME: the Python tests, the controller benches, the layout and its extraction, `signoff run` on both configurations) took 1 h 30 min of wall time and 41,462 s of user CPU plus 237 s of system CPU (`/usr/bin/time`). On a machine with fewer than eight cores it would not fit in two hours.
 
 ## Status
 

@@ -26,7 +26,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **DAC charge split.** The 55/45 split of the channel charge left about 0.04 fC after the half-size dummies. A current-free replica of the steering switches on the opposite input turns that residue into common mode.
 - **DAC leakage.** The long, low-threshold units leak about 1.3 nA into vcm_tp with dac_on low. This is a common-mode current and is left as it is.
 - **Offset bench started in a balanced latch.** With the comparator's clock high at the operating point, both latch nodes sat near mid-rail, and one of 20 mismatch samples stopped with a timestep too small at its second decision. The offset bench now starts with both references high, so the comparator is in reset at the operating point, and that sample finishes.
-- **Offset bench stops at a comparator clock (open).** With the reset start, one of 20 mismatch samples still stops with a timestep too small at a comparator clock: sample 18 at 31.9 us with ngspice's own floors, sample 14 at 24.9 us with vntol = 1e-4 and abstol = 1e-9, and, with the channel's step marks included, sample 2 at 29.92 us. The search holds the comparator's inputs at its threshold, so every decision starts from a near balance, and a step of up to 0.4 ns still spans the latch's regeneration. Each sample that finished in two runs gave the same offset within 0.04 mV. The 19 samples of the last run give a sigma of 4.83 mV and a mean of +0.78 mV, and the rows stand in `signoff/pending`.
+- **Offset bench stops at a comparator clock (open).** With the reset start, one of 20 mismatch samples still stops with a timestep too small at a comparator clock: sample 18 at 31.9 us with ngspice's own floors, sample 14 at 24.9 us with vntol = 1e-4 and abstol = 1e-9, and, with the channel's step marks included, sample 2 at 29.92 us. The search holds the comparator's inputs at its threshold, so every decision starts from a near balance, and a step of up to 0.4 ns still spans the latch's regeneration. Each sample that finished in two runs gave the same offset within 0.04 mV. The 19 samples of the last run give a sigma of 4.83 mV and a mean of +0.78 mV. The two offset rows are reported rows without a limit, so `signoff run` prints them as not measured and they gate nothing.
 - **Bench rounding.** ngspice's `$&` prints six digits, which quantised the charge windows to 100 ps after 10 us (0.035 fC errors). The ideal share now uses the rounded window limits.
 
 ## Model and controller
@@ -44,12 +44,14 @@ Each entry is a failure met while the first circuits were designed, with its cau
 
 - **Channel run time.** A first channel run with 314 PSP devices (374 with the bench's drivers) needed about 17 s of CPU a period at reltol = 1e-4, because ngspice tightens the truncation tolerance (trtol = 1) where XSPICE devices are present. The calibration DAC's bits are now single devices with ungated code switches (92 devices instead of 135), and the channel bench runs at reltol = 1e-3 with ngspice's own trtol (see the bench and the run times in the README).
 - **Loosened truncation tolerance.** With trtol = 7 (ngspice's `xtrtol`) six of eleven channel runs of one sign-off run stopped with a timestep too small (cut by 8 down to 6.25e-21 s) at a comparator clock or a reference edge, with "trouble with node ibias" or no cause named. The same run point also stopped with reltol = 1e-4, with gmin = 1e-10, with itl4 = 100, with abstol = 1e-10, with rshunt = 1e12, with cshunt = 1e-16 and with trapezoidal integration; each change either stopped at the same point or stopped elsewhere in the run. The calibration's integrator steps also varied by 0.2 mV rms from period to period and sat 3 % above those of a run at reltol = 1e-4, so a calibration could move by 40 weighted counts between two decks (about 2 deg after the correction at ss_hot). At ngspice's own trtol the stop of the first mismatch sample passes at reltol = 1e-3 and 1e-4, and that of ss_cold at 1e-4, and the steps agree with a run at reltol = 1e-4 within 0.15 % (tt, first 60 us).
-- **Timestep too small at the comparator clock and the first reference's rise.** Six of eleven channel runs of one sign-off run stopped with the step cut by 8 below its minimum (6.25e-21 s), at a comparator clock's rise (x.919 us) or at the first reference's rise (x.326 us), and so did five of seven 300-period decks of the clock block driving the comparator alone. Each stop repeated exactly, and any change of the matrix (a `.meas` line, KLU, `pivrel`, wire loads) moved it elsewhere. The step before a stop was about 1.5 ns long and carried the clock block's ramp to its inverter's threshold, so the next step had to carry the inverter, the NAND, the clock driver and the comparator's whole decision at once. Its Newton iteration failed. ngspice then cuts the step by 8 and retries, and the kit's OSDI devices start each retry from the last iterate of the failed one, because they take no part in ngspice's per-device prediction and have no voltage limiting. Every retry failed down to the minimum step, and the node named in the message was simply the first free node of the netlist (`ibias` in the channel, `ref0` or `ref1` in the small decks). Smaller steps in those two windows prevent the first failure. The channel bench now includes `bench/step_marks.inc`, a source that only sets breakpoints every 0.5 to 1 ns from 326 to 330 ns and from 916 to 927 ns of every period, which bounds the step there to about 0.4 ns. `make stops` runs the small decks (4 corners, 7 input frequencies and amplitudes) with the marks: all 28 finished 120 periods each, where the same decks without marks had stopped one of seven at tt. A calibration period of the channel now takes about 785 time points with the marks and the extracted core, against 589 on the schematic without marks (tt, periods 12 to 30, `bench/runstats.py`). Two other remedies were tried: an RC delay of rppd into MIM in place of the starved pull-down and MOS gate load (its delay spread 2.24 times, and it stopped two of four small decks at tt), and MIM gate loads alone (a 3.1 times delay spread, which misses the 3 to 10 ns row at ss_hot).
+- **Timestep too small at the comparator clock and the first reference's rise.** Six of eleven channel runs of one sign-off run stopped with the step cut by 8 below its minimum (6.25e-21 s), at a comparator clock's rise (x.919 us) or at the first reference's rise (x.326 us), and so did five of seven 300-period decks of the clock block driving the comparator alone. Each stop repeated exactly, and any change of the matrix (a `.meas` line, KLU, `pivrel`, wire loads) moved it elsewhere. The step before a stop was about 1.5 ns long and carried the clock block's ramp to its inverter's threshold, so the next step had to carry the inverter, the NAND, the clock driver and the comparator's whole decision at once. Its Newton iteration failed. ngspice then cuts the step by 8 and retries without restoring the last accepted solution, and, as ngspice's transient and OSDI code read, the kit's OSDI devices take no part in the per-device prediction of the built-in models and have no voltage limiting, so each retry starts from the failed iterate. That fits what was seen: every retry failed down to the minimum step, and the node named in the message was the first free node of the netlist (`ibias` in the channel, `ref0` or `ref1` in the small decks), not a node of the clock block. The mechanism was inferred from the source and the symptoms, not traced in the simulator. Smaller steps in those two windows avoid the first failure. The channel bench now includes `bench/step_marks.inc`, a source that only sets breakpoints every 0.5 to 1 ns from 326 to 330 ns and from 916 to 927 ns of every period, which bounds the step there to about 0.4 ns. `make stops` runs the small decks (4 corners, 7 input frequencies and amplitudes) with the marks: all 28 finished 120 periods each, where the same decks without marks had stopped one of seven at tt. A calibration period of the channel now takes about 785 time points with the marks and the extracted core, against 589 on the schematic without marks (tt, periods 12 to 30, `bench/runstats.py`). Two other remedies were tried: an RC delay of rppd into MIM in place of the starved pull-down and MOS gate load (its delay spread 2.24 times, and it stopped two of four small decks at tt), and MIM gate loads alone (a 3.1 times delay spread, which misses the 3 to 10 ns row at ss_hot).
 - **Extracted core too slow for CI.** Magic's netlist of the drawn core has 297 transistors, one for each finger, and 1,883 coupling capacitors, against 79 transistors in the schematic. The first 30 us of a channel run took 619 s of CPU against 296 s on the schematic (tt), so eleven runs would not fit in CI's two hours. `layout/reduce.py` merges the fingers of each device into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF (1.1 % of the wiring capacitance) to ground from both nets, which leaves 133 transistors and 695 capacitors and took 335 s for the same 30 us. Its integrator steps differ from those of Magic's whole netlist by 0.8 % (tt, periods 12 to 19), about as much as the merging alone (0.75 %). A 20 ns step cap in place of 5 ns saved another tenth but moved the steps by 0.37 % against a run at reltol = 1e-4, so the 5 ns cap stays.
 - **Time reversal in the cosimulation.** At ss_cold the Icarus shim reported a time reversal when ngspice rejected a time point that Icarus had already reached (0.5 ns back, with a 1 ps tick), and the run was void. The cosimulation's tick is now 10 ns, longer than the bench's largest step of 5 ns, so such a step back stays within one tick; the controller acts about 20 ns after its clock, so nothing it does waits on the tick.
 - **Clipped heater gate.** The bench ETF clipped v(heat)/vdd to 0..1 while heat sits at a rail, a kink on the solution itself. The gate is now linear; the stops above did not change with it.
 - **Supply bench stop at a crossed corner.** At ff, 1.08 V and 125 C with wcs passives, the supply bench (trapezoidal rule, reltol = 1e-3) stopped with a timestep too small at 1.326 us, where ref0 starts to rise, with "trouble with node ibias" although every bias node was still. Before the stop, v(ref0) alternated between about 19 and 27 uV from one time point to the next, the trapezoidal rule's ringing. Gear at reltol = 1e-3 finished but read 0.262 mA against 0.249 mA at reltol = 1e-4 with either method. The bench now keeps the trapezoidal rule at reltol = 1e-4, and it finished at all eleven corners of `bench/crossed.toml` (the four locked ones and the seven crossed ones). Where both settings finished, the figure moved by at most 0.5 %.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
+
+- **CM loop margin in hold on the extracted core (open).** With hold on, the CM loop has 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carries only its 0.7 pF and the wiring, so the loop's unity gain sits at 12 to 21 MHz, where the extracted wiring adds phase. More OTA-side capacitance would lose more of the integrator's state at each swap, so the row stands pending while a fix is found.
 
 ## Layout
 
