@@ -525,7 +525,7 @@ F3. CI time
      - The channel runs simulate Magic's extraction with each device's
        fingers merged and coupling capacitors under 0.1 fF folded to ground
        (``layout/reduce.py``, ``make extracted``): 133 transistors and 695
-       capacitors, at the schematic's speed. The 5 ns step cap stays, because
+       capacitors, within 15 % of the schematic's time for the same 30 us. The 5 ns step cap stays, because
        a 20 ns cap saved a tenth of the run and moved the integrator steps by
        0.37 % against the reference run.
    * - Covered by

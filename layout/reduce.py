@@ -62,7 +62,7 @@ def reduce(lines, fold_below=0.0, ground="vss"):
             passed.append(line)
         else:
             raise ValueError(f"unexpected line: {line!r}")
-    if inside or not any(line.split()[:1] == [".ends"] or line.lower().startswith(".ends") for line in tail):
+    if inside or not any(line.lower().startswith(".ends") for line in tail):
         raise ValueError("no .subckt ... .ends in the netlist")
 
     body = []
