@@ -496,17 +496,18 @@ F2. The common-mode loop in hold is held by no row
    * - Severity
      - serious
    * - Fix
-     - Not yet found. The project row ``cm_phase_margin_hold`` runs
-       ``cmfb_loop`` with ``hold_on = 1`` at every corner, at least 55 deg. In
-       hold each OTA output carries only its 0.7 pF and the wiring, and the
-       loop's unity gain rises from 5 to 7 MHz to 12 to 21 MHz. More
-       capacitance on the OTA side would add margin but lose more of the
-       integrator's state at each output swap (``doc/failures.md``).
+     - The project row ``cm_phase_margin_hold`` runs ``cmfb_loop`` with
+       ``hold_on = 1`` at every corner, at least 55 deg. On the reduced
+       extraction it read 54.5 deg at tt and 51.8 deg at ff_cold with 0.7 pF
+       on each OTA output. The OTA-side capacitors are now 1.7 pF (1.0 and
+       1.35 pF were tried first, ``doc/failures.md``). They carry no
+       differential charge in hold, so they take about 6.6 % of the state
+       when the integrator is reconnected.
    * - Covered by
-     - row ``cm_phase_margin_hold`` (pending): on the schematic core 57.2 (tt),
-       58.2 (ss_hot), 56.3 (ss_cold) and 55.3 deg (ff_cold); on the reduced
-       extraction 54.5, 56.3, 55.1 and 51.8 deg, one ``signoff sim`` run at
-       each corner.
+     - row ``cm_phase_margin_hold``: 59.4 (tt), 61.3 (ss_hot), 57.9 (ss_cold)
+       and 57.5 deg (ff_cold) on the reduced extraction, one ``signoff sim``
+       run of ``cmfb_loop`` at the four corners on commit 21a2e0c. CI runs
+       the row at every landing.
 
 F3. CI time
 ~~~~~~~~~~~

@@ -51,7 +51,16 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Supply bench stop at a crossed corner.** At ff, 1.08 V and 125 C with wcs passives, the supply bench (trapezoidal rule, reltol = 1e-3) stopped with a timestep too small at 1.326 us, where ref0 starts to rise, with "trouble with node ibias" although every bias node was still. Before the stop, v(ref0) alternated between about 19 and 27 uV from one time point to the next, the trapezoidal rule's ringing. Gear at reltol = 1e-3 finished but read 0.262 mA against 0.249 mA at reltol = 1e-4 with either method. The bench now keeps the trapezoidal rule at reltol = 1e-4, and it finished at all eleven corners of `bench/crossed.toml` (the four locked ones and the seven crossed ones). Where both settings finished, the figure moved by at most 0.5 %.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
 
-- **CM loop margin in hold on the extracted core (open).** With hold on, the CM loop has 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carries only its 0.7 pF and the wiring, so the loop's unity gain sits at 12 to 21 MHz, where the extracted wiring adds phase. More OTA-side capacitance would lose more of the integrator's state at each swap, so the row stands pending while a fix is found.
+- **CM loop margin in hold on the extracted core.** With hold on, the CM loop had 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carried only its 0.7 pF and the wiring, so the loop's unity gain sat at 12 to 21 MHz, where the extracted wiring adds phase. The OTA-side capacitors were raised in three recorded steps, each drawn, extracted and run at the four corners with `signoff sim signoff/channel.toml cmfb_loop --at hold_on=0,1`:
+
+  | OTA-side capacitor | tt | ss_hot | ss_cold | ff_cold | worst crossed corner (schematic) |
+  |---|---|---|---|---|---|
+  | 0.7 pF (before) | 54.5 | 56.3 | 55.1 | 51.8 | |
+  | 1.0 pF | 56.4 | 57.9 | 55.6 | 54.1 | |
+  | 1.35 pF | 57.9 | 59.5 | 56.5 | 56.0 | 54.3 (ss_cold_bcs) |
+  | 1.7 pF (kept) | 59.4 | 61.3 | 57.9 | 57.5 | 55.7 (ss_cold_bcs) |
+
+  The margin with hold off rose too (82.1 deg at ff_cold). The capacitors carry no differential charge in hold, because the equaliser shorts the OTA outputs, so at reconnection they take about 1.7 / 25.7 of the state (6.6 %, from the capacitances per side), the same in the calibration and in every conversion. The core grew from 284.6 to 308.6 um in height.
 
 ## Layout
 
