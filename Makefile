@@ -7,14 +7,18 @@ VVP ?= vvp
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 BUILD := build/rtl
+MODEL_BUILD := build/model
 
 # The eleven channel runs start together: in two waves of eight and three, five
 # cores would idle through the second
 SIGNOFF_JOBS ?= 12
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
+MODEL := model/channel_model.sv $(CONTROLLER)
+PAMPHASE := $(wildcard pamphase/*.py)
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
-.PHONY: test signoff channel crossed rtl layout extracted controller-reset controller-sequence model-test generated stops
+.PHONY: test signoff channel crossed rtl layout extracted controller controller-reset controller-sequence \
+	controller-bench model model-verilator model-test generated stops
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
@@ -85,6 +89,43 @@ controller-reset: $(BUILD)/controller_reset_tb.vvp
 
 controller-sequence: $(BUILD)/controller_sequence_tb.vvp
 	$(VVP) -n $<
+
+# The controller's reset test and its bench around the channel model, as signoff runs them
+controller: controller-reset controller-bench
+
+# Build the channel model's run with Icarus or Verilator
+model: $(MODEL_BUILD)/model_run.vvp
+
+model-verilator: $(MODEL_BUILD)/verilator/model_run
+
+$(MODEL_BUILD)/model_run.vvp: model/model_run.sv model/build.sh $(MODEL)
+	model/build.sh icarus
+
+$(MODEL_BUILD)/verilator/model_run: model/model_run.sv model/build.sh $(MODEL)
+	model/build.sh verilator
+
+$(MODEL_BUILD):
+	mkdir -p $@
+
+# Ideal parameters at mid-span and 0.8 mV, with a signal-path delay of 1 deg, and with
+# the ETF delayed beyond each end of the reference span
+BENCH_PARAMETERS := $(MODEL_BUILD)/ideal.params $(MODEL_BUILD)/delayed.params \
+	$(MODEL_BUILD)/below.params $(MODEL_BUILD)/above.params
+DELAY_ideal := 0
+DELAY_delayed := 1
+DELAY_below := -30
+DELAY_above := 30
+
+$(MODEL_BUILD)/%.params: $(PAMPHASE) | $(MODEL_BUILD)
+	$(PYTHON) -m pamphase model-params 62.5 --mv 0.8 --delay $(DELAY_$*) > $@.new
+	mv $@.new $@
+
+$(MODEL_BUILD)/controller_bench_tb.vvp: tests/controller_bench_tb.sv $(MODEL) | $(MODEL_BUILD)
+	$(COMPILE) $< model/channel_model.sv rtl/controller.sv
+
+controller-bench: $(MODEL_BUILD)/controller_bench_tb.vvp $(BENCH_PARAMETERS)
+	$(VVP) -n $< +params=$(MODEL_BUILD)/ideal.params +delayed=$(MODEL_BUILD)/delayed.params \
+		+below=$(MODEL_BUILD)/below.params +above=$(MODEL_BUILD)/above.params
 
 model-test:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import deck, etf, loop, rtl
+from . import deck, etf, loop, model, rtl
 
 
 def number(text):
@@ -46,6 +46,14 @@ def parser():
     commands.add_parser("gain", help="delay gain g of the calibration")
     commands.add_parser("etf-deck", help="write the bench ETF subcircuit")
     commands.add_parser("rtl-constants", help="write the controller's calibration constants")
+
+    item = commands.add_parser("model-params", help="write an ideal parameter file of the channel model")
+    item.add_argument("temperature", type=number, help="ETF temperature in C")
+    item.add_argument("--mv", type=number, default=0.8, help="ETF fundamental in mV (0.8)")
+    item.add_argument("--delay", type=number, default=0.0,
+                      help="signal-path delay of the ETF and the DAC in degrees (0)")
+    item.add_argument("--gain", type=number, default=model.IDEAL_GAIN,
+                      help=f"integrator step in V per mV demodulated ({model.IDEAL_GAIN:g})")
     return main
 
 
@@ -67,6 +75,12 @@ def run(arguments):
         return f"{loop.decode(arguments.code, arguments.length):.4f}"
     if arguments.command == "gain":
         return f"{loop.delay_gain():.6f}"
+    if arguments.command == "model-params":
+        values = model.ideal_parameters(arguments.temperature, arguments.mv, arguments.delay,
+                                        arguments.gain)
+        title = (f"Ideal channel model: ETF at {arguments.temperature:g} C and {arguments.mv:g} mV, "
+                 f"delay {arguments.delay:g} deg (python3 -m pamphase model-params)")
+        return model.parameter_file(values, title).rstrip("\n")
     if arguments.command == "etf-deck":
         return deck.etf_deck().rstrip("\n")
     return rtl.calibration_header().rstrip("\n")
