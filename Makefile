@@ -107,25 +107,28 @@ $(MODEL_BUILD)/verilator/model_run: model/model_run.sv model/build.sh $(MODEL)
 $(MODEL_BUILD):
 	mkdir -p $@
 
-# Ideal parameters at mid-span and 0.8 mV, with a signal-path delay of 1 deg, and with
-# the ETF delayed beyond each end of the reference span
-BENCH_PARAMETERS := $(MODEL_BUILD)/ideal.params $(MODEL_BUILD)/delayed.params \
-	$(MODEL_BUILD)/below.params $(MODEL_BUILD)/above.params
-DELAY_ideal := 0
-DELAY_delayed := 1
-DELAY_below := -30
-DELAY_above := 30
+# Ideal parameters at mid-span and 0.8 mV. The bench also needs a signal-path delay of
+# 1 deg, the ETF beyond each end of the span, counts at the edges of the overrange
+# band (2 and 3 of 16 and 20, then 14 and 17), and a comparator that decides 1 at zero.
+BENCH_FILES := ideal delayed below above low high offset
+BENCH_PARAMETERS := $(foreach name,$(BENCH_FILES),$(MODEL_BUILD)/$(name).params)
+OPTIONS_ideal :=
+OPTIONS_delayed := --delay 1
+OPTIONS_below := --delay -30
+OPTIONS_above := --delay 30
+OPTIONS_low := --delay -13
+OPTIONS_high := --delay 12
+OPTIONS_offset := --comparator-offset 0.001
 
 $(MODEL_BUILD)/%.params: $(PAMPHASE) | $(MODEL_BUILD)
-	$(PYTHON) -m pamphase model-params 62.5 --mv 0.8 --delay $(DELAY_$*) > $@.new
+	$(PYTHON) -m pamphase model-params 62.5 --mv 0.8 $(OPTIONS_$*) > $@.new
 	mv $@.new $@
 
 $(MODEL_BUILD)/controller_bench_tb.vvp: tests/controller_bench_tb.sv $(MODEL) | $(MODEL_BUILD)
 	$(COMPILE) $< model/channel_model.sv rtl/controller.sv
 
 controller-bench: $(MODEL_BUILD)/controller_bench_tb.vvp $(BENCH_PARAMETERS)
-	$(VVP) -n $< +params=$(MODEL_BUILD)/ideal.params +delayed=$(MODEL_BUILD)/delayed.params \
-		+below=$(MODEL_BUILD)/below.params +above=$(MODEL_BUILD)/above.params
+	$(VVP) -n $< +params=$(MODEL_BUILD)/ideal.params +folder=$(MODEL_BUILD)
 
 model-test:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -54,6 +54,8 @@ def parser():
                       help="signal-path delay of the ETF and the DAC in degrees (0)")
     item.add_argument("--gain", type=number, default=model.IDEAL_GAIN,
                       help=f"integrator step in V per mV demodulated ({model.IDEAL_GAIN:g})")
+    item.add_argument("--comparator-offset", type=number, default=0.0,
+                      help="comparator offset in V (0)")
     return main
 
 
@@ -77,9 +79,10 @@ def run(arguments):
         return f"{loop.delay_gain():.6f}"
     if arguments.command == "model-params":
         values = model.ideal_parameters(arguments.temperature, arguments.mv, arguments.delay,
-                                        arguments.gain)
+                                        arguments.gain, comparator_offset=arguments.comparator_offset)
         title = (f"Ideal channel model: ETF at {arguments.temperature:g} C and {arguments.mv:g} mV, "
-                 f"delay {arguments.delay:g} deg (python3 -m pamphase model-params)")
+                 f"delay {arguments.delay:g} deg, comparator offset {arguments.comparator_offset:g} V "
+                 f"(written by python3 -m pamphase model-params)")
         return model.parameter_file(values, title).rstrip("\n")
     if arguments.command == "etf-deck":
         return deck.etf_deck().rstrip("\n")

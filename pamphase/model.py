@@ -22,10 +22,11 @@ IDEAL_CLOCK_LAG_NS = 15.0
 
 
 def ideal_parameters(temperature, millivolts, delay=0.0, gain=IDEAL_GAIN, dac_mv=IDEAL_DAC_MV,
-                     clock_lag_ns=IDEAL_CLOCK_LAG_NS):
+                     clock_lag_ns=IDEAL_CLOCK_LAG_NS, comparator_offset=0.0):
     """Parameters of the ideal loop: steps from the ETF and DAC models, no offset or leakage
 
-    delay is a signal-path delay in degrees, applied to the ETF and the DAC alike.
+    delay is a signal-path delay in degrees, applied to the ETF and the DAC alike. A
+    comparator offset in V may be given for benches that need a decision at zero input.
     """
     temperature = etf.check_temperature(temperature)
     millivolts = etf.check_amplitude(millivolts)
@@ -33,6 +34,7 @@ def ideal_parameters(temperature, millivolts, delay=0.0, gain=IDEAL_GAIN, dac_mv
     gain = etf.check_number(gain, "gain")
     dac_mv = etf.check_number(dac_mv, "DAC pulse height")
     clock_lag_ns = etf.check_number(clock_lag_ns, "clock lag")
+    comparator_offset = etf.check_number(comparator_offset, "comparator offset")
     if not gain > 0 or not dac_mv > 0 or not clock_lag_ns > 0:
         raise ValueError("the gain, the DAC pulse height and the clock lag must be positive")
 
@@ -49,7 +51,7 @@ def ideal_parameters(temperature, millivolts, delay=0.0, gain=IDEAL_GAIN, dac_mv
         "leakage": 0.0,
         "hold_loss": 0.0,
         "output_offset_v": 0.0,
-        "comparator_offset_v": 0.0,
+        "comparator_offset_v": comparator_offset,
         "comparator_delay_ns": 0.0,
         "clock_lag_ns": clock_lag_ns,
     }

@@ -23,7 +23,7 @@ module controller_bench_tb;
 
   channel_model channel (.*);
 
-  string ideal_file, delayed_file, below_file, above_file;
+  string folder;
   string where = "reset";
   int failures = 0;
   int checks = 0;
@@ -39,8 +39,9 @@ module controller_bench_tb;
   // Record waiting for the clock that ends its conversion
   record_t pending = NOTHING;
   int pending_periods, pending_count;
-  real pending_ratio;
+  real pending_ratio, pending_shift;
   bit pending_beyond;
+  logic [3:0] edges_seen = '0;
 
   // Codes of the calibration's last four counted periods
   int tail_codes [4] = '{7, 4, 2, 1};
@@ -65,6 +66,16 @@ module controller_bench_tb;
 
   function automatic real etf_ratio();
     return channel.etf_step[0] / (channel.etf_step[0] - channel.etf_step[1]);
+  endfunction
+
+  // A comparator offset c within (x1, x0] moves the count's interval by c / (x0 - x1)
+  function automatic real comparator_shift();
+    return channel.comparator_offset
+           / (channel.gain * channel.etf_mv * (channel.etf_step[0] - channel.etf_step[1]));
+  endfunction
+
+  function automatic string file(input string name);
+    return {folder, "/", name, ".params"};
   endfunction
 
   function automatic bit etf_beyond();
@@ -145,6 +156,9 @@ module controller_bench_tb;
             $sformatf("result %.4f, expected %.4f from count %0d", value, expected, pending_count));
       check(overrange === (pending_count <= OVERRANGE_CODES || pending_count >= pending_periods - OVERRANGE_CODES),
             $sformatf("overrange %b at count %0d of %0d", overrange, pending_count, pending_periods));
+      edges_seen |= {pending_count == OVERRANGE_CODES, pending_count == OVERRANGE_CODES + 1,
+                     pending_count == pending_periods - OVERRANGE_CODES - 1,
+                     pending_count == pending_periods - OVERRANGE_CODES};
 
       // Result against the model's phase. The count lies in [(N - 1) mu, (N - 1) mu + 1),
       // and the correction within g N / 1750 times the calibration's spread of its
@@ -153,7 +167,8 @@ module controller_bench_tb;
         check(overrange === 1'b1, "overrange is not set with the ETF beyond the references");
       end else begin
         share = gain * pending_periods / CAL_WEIGHT_TOTAL * weighted_spread;
-        expected = (pending_periods - 1) * pending_ratio - gain * pending_periods * (dac_ratio - 0.5);
+        expected = (pending_periods - 1) * pending_ratio - gain * pending_periods * (dac_ratio - 0.5)
+                   + pending_shift;
         low = expected - share - tolerance;
         high = expected + 1.0 + share + tolerance;
         check(value >= low && value <= high,
@@ -217,6 +232,7 @@ module controller_bench_tb;
       pending_periods = periods;
       pending_count = count;
       pending_ratio = etf_ratio();
+      pending_shift = comparator_shift();
       pending_beyond = etf_beyond();
       pending = CONVERSION;
     end
@@ -259,9 +275,8 @@ module controller_bench_tb;
   endtask
 
   initial begin
-    if (!$value$plusargs("params=%s", ideal_file) || !$value$plusargs("delayed=%s", delayed_file)
-        || !$value$plusargs("below=%s", below_file) || !$value$plusargs("above=%s", above_file))
-      $fatal(1, "give +params, +delayed, +below and +above parameter files");
+    if (!$value$plusargs("folder=%s", folder))
+      $fatal(1, "give the folder of the parameter files as +folder=DIR");
     gain = GAIN_Q / 2.0 ** GAIN_FRACTION_BITS;
 
     $display("reset with the clocks running");
@@ -284,9 +299,18 @@ module controller_bench_tb;
     convert(201, 128);
 
     $display("ETF beyond each end of the span");
-    convert(128, 128, below_file);
-    convert(128, 16, above_file);
-    convert(16, 128, ideal_file);
+    convert(128, 128, file("below"));
+    convert(128, 16, file("above"));
+
+    $display("counts at the edges of the overrange band");
+    convert(16, 20, file("low"));
+    convert(20, 16);
+    convert(16, 20, file("high"));
+    convert(20, 128);
+
+    $display("comparator deciding 1 at zero input");
+    convert(128, 16, file("offset"));
+    convert(16, 128, file("ideal"));
 
     $display("reset in the middle of a conversion");
     where = "conversion stopped by reset";
@@ -298,7 +322,7 @@ module controller_bench_tb;
       next_period();
       expect_reset();
     end
-    channel.load(delayed_file);
+    channel.load(file("delayed"));
     #(PERIOD_NS / 4) rst_n = 1'b1;
     period = -1;
 
@@ -312,6 +336,7 @@ module controller_bench_tb;
     where = "end";
     next_period();
     check_pending();
+    check(edges_seen == 4'b1111, $sformatf("counts 2, 3, N - 3 and N - 2 seen: %b", edges_seen));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
