@@ -124,8 +124,12 @@ module controller_bench_tb;
   task automatic check_pending();
     real value, expected, tolerance, low, high, share;
     int error;
+    string stage;
+
+    stage = where;
 
     if (pending == CALIBRATION) begin
+      where = "end of the calibration";
       check(ready === 1'b1, "ready is not set after the calibration");
       check(valid === 1'b0, "valid is set after the calibration");
       check(channel.control.weighted == calibration_weighted,
@@ -143,6 +147,7 @@ module controller_bench_tb;
                calibration_weighted, value, dac_ratio, weighted_spread);
 
     end else if (pending == CONVERSION) begin
+      where = $sformatf("end of the conversion of %0d periods", pending_periods);
       value = $itor(result) / 2.0 ** RESULT_FRACTION_BITS;
       $display("conversion of %0d periods ended: count %0d result %.4f overrange %b", pending_periods,
                pending_count, value, overrange);
@@ -180,6 +185,7 @@ module controller_bench_tb;
       check(valid === 1'b0, "valid is set with no conversion ended");
     end
     pending = NOTHING;
+    where = stage;
   endtask
 
   // Run one calibration or conversion, loading parameters in its reset period
