@@ -1,0 +1,195 @@
+"""Channel model tests"""
+
+import importlib.util
+import math
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from pamphase import etf, loop, model
+
+ROOT = Path(__file__).resolve().parent.parent
+ICARUS = ROOT / "build" / "model" / "model_run.vvp"
+VERILATOR = ROOT / "build" / "model" / "verilator" / "model_run"
+SPEC = importlib.util.spec_from_file_location("channel_post", ROOT / "bench" / "channel_post.py")
+post = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(post)
+
+# Rounding of the controller: Q.8 results and the correction per weighted count in Q.20
+RESULT_LSB = 2.0 ** -8
+SCALE_LSB = 2.0 ** -20
+
+
+def build(tool):
+    print(f"building the model with {tool}")
+    run = subprocess.run([str(ROOT / "model" / "build.sh"), tool], cwd=ROOT, capture_output=True,
+                         text=True, timeout=600)
+    if run.returncode != 0:
+        raise RuntimeError(f"model/build.sh {tool} failed:\n{run.stdout}\n{run.stderr}")
+
+
+def run_model(text, binary=ICARUS, arguments=None):
+    """Run the model on a parameter file's text; returns (exit code, output, record)"""
+    with tempfile.TemporaryDirectory() as folder:
+        parameters = Path(folder) / "channel.params"
+        log = Path(folder) / "controller.log"
+        parameters.write_text(text)
+        if arguments is None:
+            arguments = [f"+params={parameters}", f"+log={log}"]
+        command = (["vvp", "-n", str(binary)] if binary.suffix == ".vvp" else [str(binary)]) + arguments
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+        record = log.read_text() if log.exists() else ""
+    return run.returncode, run.stdout + run.stderr, record
+
+
+def ideal(temperature=62.5, millivolts=0.8, **changes):
+    values = model.ideal_parameters(temperature, millivolts)
+    values.update(changes)
+    return model.parameter_file(values, "test case")
+
+
+class IdealModelTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        build("icarus")
+
+    def convert(self, text):
+        code, output, record = run_model(text)
+        self.assertEqual(code, 0, output)
+        return post.read_record(record)
+
+    def test_against_loop(self):
+        # Known counts of the ideal loop, and the loop itself, at the span's ends and middle
+        counts = {0.0: 29, 62.5: 64, 125.0: 99}
+        weighted, correction = loop.calibrate(model.IDEAL_DAC_MV)
+        for temperature in (0.0, 62.5, 125.0):
+            for millivolts in (0.8, 1.6):
+                with self.subTest(temperature=temperature, millivolts=millivolts):
+                    print(f"model at {temperature:g} C and {millivolts:g} mV")
+                    calibration, conversion = self.convert(ideal(temperature, millivolts))
+                    count = loop.convert(loop.etf_steps(temperature, millivolts))[0]
+                    self.assertEqual(count, counts[temperature])
+                    self.assertEqual(conversion["count"], count)
+                    self.assertEqual(calibration["weighted"], weighted)
+                    self.assertEqual(calibration["weighted"], 875)
+                    self.assertAlmostEqual(calibration["correction"], correction, delta=1e-6)
+                    self.assertAlmostEqual(conversion["result"],
+                                           loop.calibrated_result(count, correction), delta=RESULT_LSB / 2)
+                    self.assertFalse(conversion["overrange"])
+
+                    # The decoder reads the result within half a code (about 0.13 deg)
+                    self.assertAlmostEqual(loop.decode(conversion["result"]), etf.phase(temperature),
+                                           delta=0.13)
+
+    def test_delay(self):
+        # A 1 deg signal-path delay: W = 903 and a correction of 4.0509 codes
+        values = model.ideal_parameters(62.5, 0.8, delay=1.0)
+        calibration, conversion = self.convert(model.parameter_file(values, "delay"))
+        weighted, correction = loop.calibrate(model.IDEAL_DAC_MV, delay=1.0)
+        count = loop.convert(loop.etf_steps(62.5, 0.8, 1.0))[0]
+        self.assertEqual((calibration["weighted"], conversion["count"]), (903, 68))
+        self.assertEqual((calibration["weighted"], conversion["count"]), (weighted, count))
+        tolerance = SCALE_LSB / 2 * abs(weighted - 875) + 1e-6
+        self.assertAlmostEqual(calibration["correction"], correction, delta=tolerance)
+        self.assertAlmostEqual(conversion["result"], loop.calibrated_result(count, correction),
+                               delta=RESULT_LSB / 2 + tolerance)
+
+    def test_output_offset(self):
+        # An offset after the choppers changes sign at the chop, as in the loop with swap;
+        # 0.05 mV demodulated moves the calibration by 7 weighted counts but not the count
+        offset = 0.05
+        text = ideal(output_offset_v=model.IDEAL_GAIN * offset)
+        calibration, conversion = self.convert(text)
+        weighted, _ = loop.calibrate(model.IDEAL_DAC_MV, offset=offset)
+        count = loop.convert(loop.etf_steps(62.5, 0.8), offset=offset)[0]
+        self.assertEqual((calibration["weighted"], conversion["count"]), (882, 64))
+        self.assertEqual((calibration["weighted"], conversion["count"]), (weighted, count))
+
+    def test_leakage(self):
+        # Leakage pulls the count towards half the span: 29 rises at 0 C
+        _, conversion = self.convert(ideal(0.0, 0.8, leakage=0.2))
+        self.assertGreater(conversion["count"], 29)
+        self.assertLess(conversion["count"], 64)
+
+    def test_overrange(self):
+        values = model.ideal_parameters(62.5, 0.8)
+        values |= {"etf_step0": -0.1, "etf_step1": -0.3}
+        _, conversion = self.convert(model.parameter_file(values, "below the span"))
+        self.assertEqual(conversion["count"], 0)
+        self.assertTrue(conversion["overrange"])
+
+    def test_late_decision(self):
+        # A decision at or after the controller's clock is flagged and fails the run
+        for delay in (15.0, 20.0):
+            with self.subTest(delay=delay):
+                code, output, _ = run_model(ideal(comparator_delay_ns=delay))
+                self.assertNotEqual(code, 0)
+                self.assertIn("not before the controller clock", output)
+                self.assertRegex(output, r"late_decisions = [1-9]")
+        code, output, _ = run_model(ideal(comparator_delay_ns=14.9))
+        self.assertEqual(code, 0, output)
+        self.assertIn("late_decisions = 0", output)
+
+    def test_refusals(self):
+        text = ideal()
+        lines = text.splitlines()
+        cases = [("\n".join(line for line in lines if not line.startswith("leakage")), "lacks leakage"),
+                 (text.replace("etf_mv = 0.8", "etf_mv = 0.8x"), "is not a number"),
+                 (text.replace("etf_mv = 0.8", "etf_mv = nan"), "is not a number"),
+                 (text.replace("etf_mv = 0.8", "etf_mv = "), "is not 'name = value'"),
+                 (text.replace("etf_mv = 0.8", "etf_mv 0.8"), "is not 'name = value'"),
+                 (text.replace("etf_mv = 0.8", "etf_mv = 0.8 0.9"), "is not 'name = value'"),
+                 (text + "etf_mv = 0.8\n", "given twice"),
+                 (text + "etf_gain = 1\n", "unknown parameter 'etf_gain'"),
+                 (text.replace("leakage = 0.0", "leakage = 1.5"), "must lie in 0 to 1"),
+                 (text.replace("gain_v_per_mv = 0.125", "gain_v_per_mv = 0"), "must be positive"),
+                 ("", "lacks gain_v_per_mv")]
+        for parameters, message in cases:
+            with self.subTest(message=message):
+                code, output, record = run_model(parameters)
+                self.assertNotEqual(code, 0)
+                self.assertIn(message, output)
+                self.assertEqual(record, "")
+
+        code, output, _ = run_model(text, arguments=[])
+        self.assertNotEqual(code, 0)
+        self.assertIn("no parameter file", output)
+        code, output, _ = run_model(text, arguments=["+params=no_such_file.params"])
+        self.assertNotEqual(code, 0)
+        self.assertIn("cannot open", output)
+
+    def test_comments_and_order(self):
+        # Comments, blank lines and any order of the lines read the same
+        text = ideal()
+        lines = text.splitlines()
+        shuffled = "\n\n# reordered\n" + "\n".join(reversed(lines[1:])) + "  # last\n"
+        self.assertEqual(self.convert(shuffled), self.convert(text))
+
+
+class SimulatorTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        build("icarus")
+        build("verilator")
+
+    def test_same_records(self):
+        # Icarus and Verilator give the same record for the same parameters
+        cases = [ideal(0.0, 1.6), ideal(125.0, 0.8),
+                 model.parameter_file(model.ideal_parameters(62.5, 0.8, delay=1.0), "delay"),
+                 ideal(62.5, 0.8, leakage=0.01, hold_loss=0.03, output_offset_v=0.002,
+                       comparator_offset_v=-0.004, comparator_delay_ns=2.0, gain_v_per_mv=0.11)]
+        for index, text in enumerate(cases):
+            with self.subTest(case=index):
+                icarus = run_model(text, ICARUS)
+                verilator = run_model(text, VERILATOR)
+                self.assertEqual(icarus[0], 0, icarus[1])
+                self.assertEqual(verilator[0], 0, verilator[1])
+                self.assertTrue(icarus[2])
+                self.assertEqual(icarus[2], verilator[2])
+
+
+if __name__ == "__main__":
+    unittest.main()
