@@ -1,8 +1,8 @@
 """Channel model tests"""
 
 import importlib.util
-import math
 import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -47,6 +47,41 @@ def ideal(temperature=62.5, millivolts=0.8, **changes):
     values = model.ideal_parameters(temperature, millivolts)
     values.update(changes)
     return model.parameter_file(values, "test case")
+
+
+class ParameterFileTest(unittest.TestCase):
+
+    def test_command(self):
+        # The command writes every parameter, each reading back to the model's value
+        run = subprocess.run([sys.executable, "-m", "pamphase", "model-params", "125", "--mv", "1.6",
+                              "--delay", "-2"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        lines = run.stdout.splitlines()
+        self.assertTrue(lines[0].startswith("# Ideal channel model: ETF at 125 C and 1.6 mV"))
+        values = dict(line.split(" = ") for line in lines[1:])
+        self.assertEqual(list(values), list(model.NAMES))
+        expected = model.ideal_parameters(125.0, 1.6, delay=-2.0)
+        for name in model.NAMES:
+            self.assertEqual(float(values[name]), expected[name], name)
+        self.assertEqual(float(values["etf_step0"]), loop.etf_steps(125.0, 1.0, -2.0)[0])
+        self.assertEqual(float(values["dac_step1"]), loop.dac_steps(1.0, -2.0)[1])
+        # The unit of loop.calibrate, 1.4 / 14 as rounded
+        self.assertEqual(float(values["dac_mv_per_code"]), 1.4 / 14)
+        self.assertAlmostEqual(float(values["dac_mv_per_code"]), 0.1, delta=1e-15)
+
+    def test_refusals(self):
+        for arguments, message in [(("300",), "outside the model's range"),
+                                   (("62.5", "--mv", "0"), "must be positive"),
+                                   (("62.5", "--gain", "-1"), "must be positive"),
+                                   (("62.5", "--delay", "nan"), "must be finite")]:
+            with self.subTest(arguments=arguments):
+                run = subprocess.run([sys.executable, "-m", "pamphase", "model-params", *arguments],
+                                     cwd=ROOT, capture_output=True, text=True, timeout=120)
+                self.assertNotEqual(run.returncode, 0)
+                self.assertEqual(run.stdout, "")
+                self.assertIn(message, run.stderr)
+        with self.assertRaisesRegex(ValueError, "parameters missing: leakage"):
+            model.parameter_file({name: 0.0 for name in model.NAMES if name != "leakage"}, "test")
 
 
 class IdealModelTest(unittest.TestCase):
