@@ -42,7 +42,10 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit d111
 | flicker_check | 0.98 to 1.02 | 1.000 | schematic | met |
 | yield_open_reset | at most 0.5 (a negative case) | 0 of 20 samples pass at ss_hot | schematic | met |
 | comparator_offset, comparator_offset_mean | reported, no limit | not measured: sample 2 of 20 stops with a timestep too small; the other 19 give a sigma of 4.83 mV and a mean of +0.78 mV (`signoff sim` on the same commit) | schematic | reported |
-| model_agreement, phase_noise, controller_bench, flow rows | | not built | | open (pending) |
+| controller_bench | no failed check | 0 of 13,804 checks failed | RTL and model | met (see below) |
+| model_agreement, phase_noise, flow rows | | not built | | open (pending) |
+
+The row `controller_bench` was not part of that run. Its figure comes from `signoff sim signoff/channel.toml controller --corner tt -j 1` on the commit that added the bench (2026-12-20), which also printed `unknown_outputs = 0`.
 
 The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
 
@@ -64,7 +67,7 @@ To run the tests, run:
 
     make test
 
-It runs the Python tests of the model, the decoder and the bench scripts, the controller's sequence bench in Icarus, draws the core's layout, and runs `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, whole. `.ci/run` installs what is missing and calls the same command.
+It runs the Python tests of the model, the decoder, the channel's real-number model and the bench scripts, the controller's sequence bench in Icarus, draws the core's layout, and runs `signoff run signoff/core.toml` and `signoff run signoff/channel.toml`, whole. `.ci/run` installs what is missing and calls the same command.
 
 To run the block benches once at the crossed corners (for example ss at 1.32 V and 0 C, or ff transistors with wcs passives), which CI does not run, run:
 
@@ -115,6 +118,64 @@ The controller (`rtl/controller.sv`) runs at one clock a period. After reset it 
 | valid, ready, overrange | result strobe, calibration done, count within two codes of 0 or N |
 
 The gain g (1.978, the ratio of the ETF's and the DAC's sensitivities to a signal-path delay at mid-span) comes from the model and is written into `rtl/calibration.svh` by `make generated`.
+
+## Channel model
+
+`model/channel_model.sv` is a real-number model of the channel in SystemVerilog. It runs the controller RTL (`rtl/controller.sv`, unmodified) in its loop, with one comparator clock and one controller clock a period. At each comparator clock the model integrates the period that has just ended and decides. The controller registers that decision `clock_lag_ns` later and sets the controls of the next period. The model integrates each period as one step, as `pamphase.loop.convert` does, and never computes the ETF's waveform. Its steps are given per reference as numbers.
+
+With v the integrator voltage (outp - outn) and s = sel, one period does the following:
+
+| Period | Integrator |
+|---|---|
+| int_rst set | v = 0 |
+| hold set | v = (1 - hold_loss) v |
+| otherwise | v = (1 - leakage) v + p (p gain u + output_offset_v), with p = -1 while chop is set and +1 otherwise |
+
+Here u = etf_mv etf_step[s] while heat_en is set, plus dac_step[s] dac_mv_per_code dac_code while dac_on and cal are set, in mV demodulated. The chopper inverts the signal and the output swap inverts it back, so only the offset after the choppers changes sign at the chop. The comparator decides comp = (v + comparator_offset_v > 0) and drives it `comparator_delay_ns` after its clock.
+
+| Parameter | Unit | Meaning | Ideal value |
+|---|---|---|---|
+| gain_v_per_mv | V/mV | integrator step per mV demodulated | 0.125 |
+| etf_mv | mV | ETF fundamental | as run |
+| etf_step0, etf_step1 | mV/mV | demodulated ETF per mV of fundamental, ref0 and ref1 | `loop.etf_steps(T, 1.0)` |
+| dac_mv_per_code | mV | DAC pulse height per code | 1.4 / 14 |
+| dac_step0, dac_step1 | mV/mV | demodulated DAC per mV of pulse height | `loop.dac_steps(1.0)` |
+| leakage | | share of v lost in an integrating period | 0 |
+| hold_loss | | share of v lost across the hold period | 0 |
+| output_offset_v | V | change of v per period from currents after the choppers | 0 |
+| comparator_offset_v | V | added to v before the decision | 0 |
+| comparator_delay_ns | ns | comparator clock to decision | 0 |
+| clock_lag_ns | ns | comparator clock to controller clock | 15 |
+
+The model reads its parameters at run time from a text file of `name = value` lines given by `+params=FILE`. Blank lines and `#` comments are allowed. Every parameter is required, and a missing, repeated, unknown or garbled one stops the run with a message. A decision that comes with or after the controller's clock (`comparator_delay_ns >= clock_lag_ns`) is registered a period late. The model then prints a warning and counts the late periods, and `model_run` exits with an error.
+
+The ideal parameter file is written from the Python model. The gain of 0.125 V/mV is a power of two, so the model's arithmetic rounds exactly as `pamphase.loop` does and its counts match `loop.convert` and `loop.calibrate` exactly. To write the file for an ETF at 62.5 C and 0.8 mV, build the model and run one calibration and one 128-period conversion, run:
+
+    mkdir -p build/model
+    python3 -m pamphase model-params 62.5 --mv 0.8 > build/model/ideal.params
+    make model
+    vvp -n build/model/model_run.vvp +params=build/model/ideal.params +log=build/model/controller.log
+
+It prints `calibration weighted=875 correction=0.000000` and `conversion count=64 result=64.000000 overrange=0`, in the format of the cosimulation's `controller.log`, so `bench/channel_post.py` and `loop.decode` read them unchanged. `+log=FILE` copies these two lines into a file, and `+length=N` sets the conversion's length. `model-params` also takes `--delay` (a signal-path delay of the ETF and the DAC in degrees), `--gain` and `--comparator-offset` (in V). `make model-verilator` (or `model/build.sh verilator`) builds the same run with Verilator as `build/model/verilator/model_run`, and `tests/test_model.py` checks that both simulators print the same lines.
+
+The parameters do not come from block runs yet, so the channel bench prints no `agreement_deg` (see `signoff/pending`).
+
+### Controller bench
+
+`tests/controller_bench_tb.sv` checks the controller in the loop of the channel model with ideal parameters. `make controller` runs the reset test and this bench, and prints `unknown_outputs` and `failures`, which the rows `controller_reset` and `controller_bench` read. The bench checks every period of the following sequence:
+
+1. Reset with the clocks running, where every output must be 0.
+2. Power-up with the ETF at 62.5 C and 0.8 mV: 8 settling periods, the calibration (130 periods with its reset and hold periods, codes 7, 4, 2 and 1 in its last four counted periods), and 2 heating periods. Each period's int_rst, dac_on, cal, heat_en, hold, chop, dac_code and ready are checked.
+3. Conversions with length inputs 16, 128, 1000, 0 (128) and 201 (200).
+4. The ETF delayed by 30 deg beyond each end of the span, and delayed by -13 and +12 deg for counts of 2 and 3 of 16 and 20 periods, and of 14 and 17.
+5. A comparator offset of +1 mV, so that the comparator decides 1 at zero input and sel must still be 0 in the first counted period.
+6. A reset in the middle of a conversion, then power-up again with a signal-path delay of 1 deg, which gives W = 903 and a correction of 4.05 codes, and conversions of 128, 16 and 1000 periods.
+
+In each period sel must be 0 in the reset and first counted periods and must equal the comparator's last decision in every other period. The bench counts the selected periods and the weighted count W itself. W and the correction g (128 W / 1750 - 64) must match the controller's registers, and each result must equal count - correction x N/128 within 2^-9. `overrange` must be set exactly where the count is within two codes of 0 or N, and every count at the edge of that band must have been seen.
+
+Each result is also checked against the model's phase. The state of the first-order loop stays in (x1, x0], where x0 and x1 are the steps of ref0 and ref1, so the count of N periods lies in [(N - 1) mu, (N - 1) mu + 1) with mu = x0 / (x0 - x1). A comparator offset c moves that interval by c / (x0 - x1). The calibration's W lies within a spread dW of 1750 mu_dac, where dW follows from the weights (0.5 for the ideal DAC, 0.61 with the 1 deg delay). A result must therefore lie within one code above (N - 1) mu - g N (mu_dac - 1/2), widened on both sides by g N dW / 1750 and by the rounding.
+
+The planted fault `correction_sign` (`tests/faults/correction_sign.patch`) adds the correction instead of subtracting it. The bench reports 6 failures with it, on the three conversions after the delayed calibration.
 
 ## ETF model and decoder
 
@@ -172,4 +233,4 @@ One channel run (power-up, 8 settling periods, the 128-period calibration and on
 
 ## Status
 
-The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every channel run finish (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold on the extracted core at tt and ff_cold, and the comparator's offset bench still stops in one of 20 mismatch samples; both stand in `signoff/pending` with their figures. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the datasheet, the recorded long sweeps and two of the four planted faults are not built, and each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
+The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every channel run finish (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold on the extracted core at tt and ff_cold, and the comparator's offset bench still stops in one of 20 mismatch samples; both stand in `signoff/pending` with their figures. The real-number model and the controller's self-checking bench around it are built, and the logic fault is planted. The model's parameters from block runs and the row `model_agreement`, the phase-noise estimate, the controller's flow, the datasheet, the recorded long sweeps and the fault that must move a figure of the model are not built, and each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.

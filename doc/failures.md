@@ -39,6 +39,10 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Sequence test missed a missing forced sel.** Its comparator decided 0 at zero input. It now decides 1 during reset periods.
 - **Correction multipliers.** Two multipliers made the controller about 2,600 generic cells. The correction is built up by addition, about 1,080 cells (Yosys generic synthesis).
 - **Delay sign of the first model probe.** The model now uses v(t - tau), and a test checks it against a shifted sampled waveform.
+- **Carriage return in Icarus.** The channel model's parameter reader split `gain_v_per_mv` at its r, because Icarus reads the string literal "\r" as a plain r. The reader now compares whitespace by byte code.
+- **$sscanf differs between the simulators.** With a trailing %s to catch text after a number, Icarus returned the count of conversions and Verilator returned -1 at the end of the line. The reader now splits each line into tokens itself and checks the number's characters before it converts the number.
+- **Arrays in Icarus.** Icarus refused an element of a string array as the first argument of $sscanf, and an unpacked array as a localparam. Both are now plain variables.
+- **Controller bench missed a forced sel and the overrange edges.** Its first version passed a controller that took sel from the comparator in the first counted period, and one that set overrange only below two codes or above N - 2. The ideal comparator decides 0 at zero input, and no count fell on the edge of the band. The bench now runs a conversion with a comparator offset of +1 mV and conversions whose counts are 2, 3, N - 3 and N - 2, and it checks that those counts occurred.
 
 ## Channel
 
