@@ -14,7 +14,7 @@ SIGNOFF_JOBS ?= 12
 CONTROLLER := rtl/controller.sv rtl/calibration.svh
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
-.PHONY: test signoff channel crossed rtl layout extracted controller-reset controller-sequence model-test generated stops
+.PHONY: test signoff channel crossed rtl layout extracted controller-reset controller-sequence model-test generated stops flow
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
@@ -28,6 +28,10 @@ signoff: rtl layout extracted
 # Calibrate and convert once at the typical corner, with the ETF at mid-span and 0.8 mV
 channel: rtl layout extracted
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=62.5 --at etf_mv=0.8
+
+# Take the controller through the OpenROAD flow and time the routed design at the slow and fast corners
+flow:
+	$(PYTHON) flow/flow.py
 
 # Run the clock block into the comparator over the stop-deck set (4 corners x 7 inputs)
 stops:
