@@ -42,9 +42,12 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit d111
 | flicker_check | 0.98 to 1.02 | 1.000 | schematic | met |
 | yield_open_reset | at most 0.5 (a negative case) | 0 of 20 samples pass at ss_hot | schematic | met |
 | comparator_offset, comparator_offset_mean | reported, no limit | not measured: sample 2 of 20 stops with a timestep too small; the other 19 give a sigma of 4.83 mV and a mean of +0.78 mV (`signoff sim` on the same commit) | schematic | reported |
-| model_agreement, phase_noise, controller_bench, flow rows | | not built | | open (pending) |
+| flow_setup_slack | at least 0 at the slow Liberty corner, 5 % derate | 0.554 ns | routed layout | met |
+| flow_hold_slack | at least 0 at the fast Liberty corner, 5 % derate | 0.097 ns | routed layout | met |
+| flow_route | no routing violation | 0 | routed layout | met |
+| model_agreement, phase_noise, controller_bench | | not built | | open (pending) |
 
-The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
+The three flow rows come from a later run of the flow bench alone (section Layout flow). The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
 
 Every locked channel run finished; none stopped with a timestep too small. The figures of the drawn core, extracted, are in the section Layout below.
 
@@ -116,6 +119,31 @@ The controller (`rtl/controller.sv`) runs at one clock a period. After reset it 
 
 The gain g (1.978, the ratio of the ETF's and the DAC's sensitivities to a signal-path delay at mid-span) comes from the model and is written into `rtl/calibration.svh` by `make generated`.
 
+### Layout flow
+
+The controller is taken through the stock OpenROAD-flow-scripts flow on sg13g2_stdcell by `flow/flow.py`, which reads `flow/config.mk` and `flow/constraint.sdc`. To run it, type:
+
+    make flow
+
+The script works in `build/flow/` (the flow's WORK_HOME) and runs synthesis, floorplan, placement, clock tree and routing. It then times the routed design in OpenROAD with wiring parasitics from OpenRCX, at the slow Liberty corner (1.08 V, 125 C) for setup and at the fast one (1.32 V, -40 C) for hold, one corner in each session, with every early path derated by 0.95 and every late path by 1.05. It prints `setup_slack_ns`, `hold_slack_ns` and `route_violations`, the detailed router's final count, which must agree with its DRC report. A failed step or a figure that cannot be read ends it with a non-zero exit. The `flow` bench of `signoff/channel.toml` runs it once, because no analog corner bears on it.
+
+| Constraint | Value |
+|---|---|
+| clk | 10 ns period, 0.1 ns uncertainty, driven by sg13g2_buf_4 |
+| inputs (comp, length, rst_n) | arrive 0 to 2 ns after the mean clock arrival at the registers, driven by sg13g2_buf_4 |
+| outputs | 2 ns of setup and 0 ns of hold outside, 10 fF load |
+| derate | 0.95 early, 1.05 late, on cells and wires |
+
+The port delays count from the mean clock arrival through the sign-off tool's `at_mean_arrival` (`/opt/signoff/sdc.tcl`), which is an ideal clock until the tree is built. The flow therefore reads the SDC again after clock tree synthesis (`flow/post_cts.tcl`) and repairs setup and hold there, with 0.1 ns of margin, at both corners. rst_n takes the same budget as the other inputs, so recovery and removal are checked.
+
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| setup_slack_ns | at least 0 | 0.554 ns | slow, 1.08 V, 125 C |
+| hold_slack_ns | at least 0 | 0.097 ns | fast, 1.32 V, -40 C |
+| route_violations | 0 | 0 | |
+
+The figures come from `signoff sim signoff/channel.toml flow --corner tt -j 1` on commit edbc80b (2026-12-20), on the routed layout, and `make flow` on the same commit printed the same three. The design has 1,557 cells (19,600 um2) after synthesis, on a core of 208 um x 204 um (45 % utilization). The flow took 11 min 32 s of wall time and 527 s of user CPU plus 17 s of system CPU on one core while the other cores ran channel simulations (`/usr/bin/time -v make flow`). Routing took 583 s of the wall time, and the bench under signoff sim finished in 632 s. The settings that keep the detailed router short are explained in `doc/failures.md`.
+
 ## ETF model and decoder
 
 The Python package `pamphase` holds the harmonic thermal-impedance model of the bench ETF (the s = 3.3 um, cold junction 11 um polygon ETF of "Compact Thermal Diffusivity Sensors for On-Chip Thermal Management", sections 2.5 and 2.7.1), with the factor exp(-q s) that the copy of equation 2.11 has lost and the DC term of the heater's mean power. The ETF's phase is the balance phase of a square-wave demodulator, 35.03 deg at 0 C, 44.04 deg at 62.5 C and 52.69 deg at 125 C. Equation 2.15 of the dissertation, as printed, lacks the alternating signs of a square reference's harmonics and reads about 5.4 deg earlier. The decoder turns a code into a phase through the model's master curve and removes the mean quantization error of the incremental loop, (code - 1/2) / (N - 1).
@@ -168,8 +196,8 @@ Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--schema
 
 ## Run time
 
-One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run below, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes. The whole CI run (`.ci/run` on a clean clone of d111eea with an empty HOME: the Python tests, the controller benches, the layout and its extraction, `signoff run` on both configurations) took 1 h 30 min of wall time and 41,462 s of user CPU plus 237 s of system CPU (`/usr/bin/time`). On a machine with fewer than eight cores it would not fit in two hours.
+One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run below, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes. The whole CI run (`.ci/run` on a clean clone of d111eea with an empty HOME: the Python tests, the controller benches, the layout and its extraction, `signoff run` on both configurations) took 1 h 30 min of wall time and 41,462 s of user CPU plus 237 s of system CPU (`/usr/bin/time`). On a machine with fewer than eight cores it would not fit in two hours. The `flow` bench, which that run did not include yet, adds about 9 minutes of CPU on one core (section Layout flow).
 
 ## Status
 
-The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every channel run finish (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold on the extracted core at tt and ff_cold, and the comparator's offset bench still stops in one of 20 mismatch samples; both stand in `signoff/pending` with their figures. The real-number model, the phase-noise estimate, the controller's self-checking bench and flow, the datasheet, the recorded long sweeps and two of the four planted faults are not built, and each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
+The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every channel run finish (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold on the extracted core at tt and ff_cold, and the comparator's offset bench still stops in one of 20 mismatch samples; both stand in `signoff/pending` with their figures. The controller is routed without violation and meets setup at the slow corner and hold at the fast corner with a 5 % derate (section Layout flow). The real-number model, the phase-noise estimate, the controller's self-checking bench, the datasheet, the recorded long sweeps and two of the four planted faults are not built, and each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.

@@ -58,3 +58,8 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **CM loop read with the wrong sign.** The first drawn core wired every net on its own track in the order of its name, so oa and ob met different neighbours and different track lengths. The extracted core read a CM loop phase of +157 deg at 1 kHz, and the cmfb_loop bench reported a margin of 0 at tt, while the phase at the crossover was still about 90 deg. At 1 kHz the OTA's differential gain is still about 73 dB (80.2 dB with its pole at 500 Hz), so a common-mode injection that an unequal load turns into a differential output comes back through the same imbalance. 20 fF added to oa alone in the schematic gives the same reading. The differential nets now run side by side between vss shields, on tracks of equal length, and a pair net that meets a channel alone gets a tied track of its partner beside it. The extracted oa and ob now differ by about 1 fF and the margin is 90 deg at tt.
 - **Long stubs to pair tracks.** With the pairs above the plain nets in every channel, the reset switch's stubs to outp crossed every plain track of the logic channels, and outp carried 13 um2 more Metal2 than outn. The pairs now sit next to the row that they serve.
 
+
+## Controller flow
+
+- **Stock Verilog reader.** Yosys's `read_verilog -sv` stops with a syntax error at the `int'` cast in the calibration tail of `rtl/controller.sv`. The flow reads the RTL with the slang frontend built into Yosys (`SYNTH_HDL_FRONTEND = slang`).
+- **Detailed routing too slow for CI.** With the stock placement density of 0.65 and no cell padding, the flow took 955 s of user CPU, 760 s of it in the detailed router: pin access alone took about 100 s in global and again in detailed routing, and the first routing pass left 615 violations. The cells are now placed at a density of 0.5 with one free site on each side, which cut pin access to about 33 s and the flow to 588 s. Synthesis maps for area (`ABC_AREA = 1`), which leaves 1,557 cells instead of 1,956 and brought the flow to 505 and 527 s in two runs. The setup slack at the slow corner fell from 1.19 to 0.55 ns with the area mapping. Every run routed without violation.
