@@ -1,0 +1,427 @@
+"""Channel model parameters from block runs"""
+
+import argparse
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+PERIOD = 1e-6
+SAMPLE_TIME = 930e-9
+CHANGE_TIME = 945e-9
+EDGE_TIME = 1e-9
+CAL_CODE = 14
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CONTROLS = ("sel", "chop", "hold", "int_rst", "dac_on", "cal", "heat", "code3", "code2", "code1", "code0")
+
+
+class ModelParamsError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Period:
+    role: str
+    sel: int = 0
+    chop: int = 0
+    hold: int = 0
+    int_rst: int = 0
+    dac_on: int = 0
+    cal: int = 0
+    heat: int = 0
+    code: int = 0
+
+    def level(self, control):
+        if control.startswith("code"):
+            return (self.code >> int(control[4:])) & 1
+        return getattr(self, control)
+
+
+def steps_sequence():
+    """Periods of the steps deck, each with the controls that hold through its integration"""
+    settle = dict(dac_on=1, code=CAL_CODE)
+    dac = dict(dac_on=1, cal=1, code=CAL_CODE)
+    heated = dict(heat=1)
+    sequence = []
+
+    # supply ramp and reset while the DAC's bias settles
+    sequence += [Period("reset", int_rst=1, **settle)] * 6
+
+    # reset release, then DAC steps and idle periods at two states of opposite sign
+    sequence += [Period("release", **settle)]
+    sequence += [Period("dac", sel=1, **dac)] * 2
+    sequence += [Period("idle", **settle)] * 2
+    sequence += [Period("dac", sel=0, **dac)] * 4
+    sequence += [Period("idle", **settle)] * 2
+
+    # hold with the chop rising, as at mid-conversion, then idle with the chop high
+    sequence += [Period("hold", hold=1, chop=1, **settle)]
+    sequence += [Period("idle", chop=1, **settle)] * 2
+
+    # reset with the heater on, then ETF steps with either reference
+    sequence += [Period("reset", int_rst=1, **heated)]
+    sequence += [Period("etf", sel=sel, **heated) for sel in (0, 1, 0, 1)]
+    return sequence
+
+
+def comparator_sequence():
+    """Search periods and the probes' overdrive signs of the comparator deck"""
+    return 30, (1, -1, 1, -1, 1)
+
+
+# Deck writing
+
+def fill(template, values):
+    text = template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = re.findall(r"@[A-Z_]+@", text)
+    if leftover:
+        raise ModelParamsError(f"template tokens left unfilled: {', '.join(sorted(set(leftover)))}")
+    return text
+
+
+def quiet_channel(channel_text):
+    """The channel subcircuit renamed, with the comparator's clock tied to vss"""
+    pattern = re.compile(r"^(Xcomparator\s+\S+\s+(\S+)\s+\S+\s+\S+\s+)clk_cmp(\s+\S+\s+comparator\s*)$", re.M)
+    matches = pattern.findall(channel_text)
+    if len(matches) != 1:
+        raise ModelParamsError(f"expected one comparator instance on clk_cmp in the channel, found {len(matches)}")
+    text = pattern.sub(lambda match: match.group(1) + match.group(2) + match.group(3), channel_text)
+    text, subckts = re.subn(r"^\.subckt\s+channel\b", ".subckt channel_quiet", text, flags=re.M | re.I)
+    text, ends = re.subn(r"^\.ends\s+channel\b", ".ends channel_quiet", text, flags=re.M | re.I)
+    if subckts != 1 or ends != 1:
+        raise ModelParamsError("channel subcircuit header or end not found")
+    return text
+
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {value}" for time, value in points)
+
+
+def control_sources(sequence):
+    """Inverted PWL sources and kit inverters, switching 945 ns into each period"""
+    lines = []
+    for control in CONTROLS:
+        # the source drives the complement, because the kit inverter turns it over
+        def level(period):
+            return "0" if period.level(control) else "{vdd}"
+        points = [(0, level(sequence[0]))]
+        for index in range(1, len(sequence)):
+            before, after = sequence[index - 1], sequence[index]
+            if before.level(control) != after.level(control):
+                change = (index - 1) * PERIOD + CHANGE_TIME
+                points += [(change, level(before)), (change + EDGE_TIME, level(after))]
+        lines.append(f"v{control}_b {control}_b 0 pwl({pwl(points)})")
+        lines.append(f"x{control} {control} {control}_b vdd 0 sg13g2_inv_2")
+    return "\n".join(lines)
+
+
+def etf_params(header_text, etf_temp, etf_mv):
+    """The ETF's .param line, unless the header sets both already"""
+    missing = []
+    for name, value in (("etf_temp", etf_temp), ("etf_mv", etf_mv)):
+        found = re.search(rf"^\.param\b.*\b{name}\s*=\s*({NUMBER})", header_text, re.M | re.I)
+        if found is None:
+            missing.append(f"{name}={value:g}")
+        elif not math.isclose(float(found.group(1)), value, rel_tol=1e-9):
+            raise ModelParamsError(f"header sets {name} = {found.group(1)}, the run asks for {value:g}")
+    return f".param {' '.join(missing)}" if missing else ""
+
+
+def steps_deck(header, netlist, channel, header_text, etf_temp, etf_mv, sequence):
+    measures = [f"meas tran sample_{index} find difference at={index * PERIOD + SAMPLE_TIME:.6g}" for index in range(len(sequence))]
+    values = {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "ROOT": ROOT, "CHANNEL": channel,
+        "ETF_PARAMS": etf_params(header_text, etf_temp, etf_mv),
+        "CONTROLS": control_sources(sequence),
+        "STOP": f"{(len(sequence) - 1) * PERIOD + SAMPLE_TIME + 10e-9:.6g}",
+        "MEASURES": "\n".join(measures),
+    }
+    return fill((ROOT / "bench/model_steps.sp").read_text(), values)
+
+
+def comparator_deck(header, netlist, search_periods, probes):
+    window = [(0, 0)]
+    for index in range(1, search_periods + 1):
+        start = index * PERIOD
+        window += [(start, 0), (start + 1e-9, 1), (start + 199e-9, 1), (start + 200e-9, 0)]
+    probe = [(0, 0)]
+    for number, sign in enumerate(probes):
+        start = (search_periods + 1 + number) * PERIOD + 100e-9
+        before = probe[-1][1]
+        probe += [(start, before), (start + 1e-9, f"{sign * 0.5e-3:g}")]
+    periods = search_periods + 1 + len(probes)
+    measures = []
+    for index in range(periods):
+        measures.append(f"meas tran input_{index} find difference at={index * PERIOD + 900e-9:.6g}")
+        measures.append(f"meas tran decision_{index} find v(comp) at={index * PERIOD + 990e-9:.6g}")
+    for number in range(len(probes)):
+        index = search_periods + 1 + number
+        start = index * PERIOD + 900e-9
+        measures.append(f"meas tran clock_{index} when v(clk_cmp)=$&half rise=1 td={start:.6g}")
+        measures.append(f"meas tran output_{index} when v(comp)=$&half cross=1 td={start:.6g}")
+    values = {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "ROOT": ROOT,
+        "WINDOW": pwl(window), "PROBE": pwl(probe),
+        "STOP": f"{periods * PERIOD:.6g}",
+        "MEASURES": "\n".join(measures),
+    }
+    return fill((ROOT / "bench/model_comparator.sp").read_text(), values)
+
+
+# Running
+
+def run_deck(folder, name, text):
+    """Run one deck in ngspice on one thread and return its log and CPU seconds"""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        # outside signoff, a .spiceinit of our own sets one thread and the kit's OSDI devices
+        init = "set num_threads=1\n" + "".join(f"osdi {OSDI / file}\n" for file in OSDI_FILES)
+        (folder / ".spiceinit").write_text(init)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    print(f"running {name} in {folder}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    check_log(name, log, result.returncode)
+    return log, seconds
+
+
+def check_log(name, log, returncode):
+    if returncode != 0:
+        raise ModelParamsError(f"{name}: ngspice exited with {returncode}")
+    if re.search(r"timestep too small", log, re.I):
+        raise ModelParamsError(f"{name}: transient stopped with a timestep too small")
+    failed = re.search(r"^.*(?:error|failed|out of interval).*$", log, re.I | re.M)
+    if failed:
+        raise ModelParamsError(f"{name}: {failed.group(0).strip()}")
+
+
+def read_indexed(log, prefix, indices):
+    """Values of prefix_N for N in indices (or in range(indices)) as ngspice's measures print them"""
+    indices = list(range(indices)) if isinstance(indices, int) else list(indices)
+    values = {}
+    for match in re.finditer(rf"^\s*{prefix}_(\d+)\s*=\s*(\S+)", log, re.M):
+        index = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ModelParamsError(f"{prefix}_{index} is not a number: {match.group(2)}") from None
+        if not math.isfinite(value):
+            raise ModelParamsError(f"{prefix}_{index} is not finite: {match.group(2)}")
+        if index in values and values[index] != value:
+            raise ModelParamsError(f"{prefix}_{index} printed twice with different values")
+        values[index] = value
+    missing = [index for index in indices if index not in values]
+    if missing:
+        raise ModelParamsError(f"{prefix} missing for periods {missing}")
+    return [values[index] for index in indices]
+
+
+# Solving
+
+def solve_steps(samples, sequence, etf_mv):
+    """Model parameters from the integrator state at 930 ns of each period
+
+    The model advances v by v <- (1 - leak) v + offset + signal once a period,
+    with offset_chop in place of offset while the chop is high, and by
+    v <- hold_gain v in the hold period, which includes the loss when the
+    integrator reconnects at the end of hold.
+    """
+    if len(samples) != len(sequence):
+        raise ModelParamsError(f"{len(samples)} samples for {len(sequence)} periods")
+    if etf_mv <= 0:
+        raise ModelParamsError("etf_mv must be positive")
+    periods = range(1, len(sequence))
+    step = {index: samples[index] - samples[index - 1] for index in periods}
+    state = {index: samples[index - 1] for index in periods}
+    holds = [index for index in periods if sequence[index].role == "hold"]
+    if len(holds) != 1 or holds[0] + 1 >= len(sequence) or sequence[holds[0] + 1].role != "idle":
+        raise ModelParamsError("the sequence needs one hold period followed by an idle period")
+    hold = holds[0]
+    reconnect = hold + 1
+
+    # fit leakage and offset on the idle periods with the chop low
+    idle = [index for index in periods if sequence[index].role == "idle" and not sequence[index].chop]
+    states = [state[index] for index in idle]
+    if len(idle) < 2 or max(states) - min(states) < 1e-3:
+        raise ModelParamsError("idle periods with the chop low need states at least 1 mV apart")
+    count = len(idle)
+    mean_state = sum(states) / count
+    mean_step = sum(step[index] for index in idle) / count
+    spread = sum((value - mean_state) ** 2 for value in states)
+    slope = sum((state[index] - mean_state) * (step[index] - mean_step) for index in idle) / spread
+    leak = -slope
+    offset = mean_step - slope * mean_state
+
+    def residue(index):
+        return step[index] + leak * state[index]
+
+    # offset with the chop high, from idle periods after the reconnection
+    chopped = [index for index in periods if sequence[index].role == "idle" and sequence[index].chop and index != reconnect]
+    if not chopped:
+        raise ModelParamsError("no idle period with the chop high after the reconnection")
+    offset_chop = sum(residue(index) for index in chopped) / len(chopped)
+
+    # hold gain, the reconnection's loss included
+    before = samples[hold - 1]
+    if abs(before) < 1e-3:
+        raise ModelParamsError("the state before hold is under 1 mV")
+    hold_gain = (samples[reconnect] - offset_chop) / ((1 - leak) * before)
+
+    # charge of the reset switch's release, from the first period after a reset
+    releases = [index for index in periods if sequence[index].role == "release"]
+    if len(releases) != 1:
+        raise ModelParamsError("the sequence needs one release period")
+    release = residue(releases[0]) - offset
+
+    def signal(index):
+        value = residue(index) - (offset_chop if sequence[index].chop else offset)
+        if sequence[index - 1].int_rst:
+            value -= release
+        return value
+
+    def mean_signal(role, sel, scale):
+        chosen = [index for index in periods if sequence[index].role == role and sequence[index].sel == sel]
+        if not chosen:
+            raise ModelParamsError(f"no {role} period with sel {sel}")
+        return sum(signal(index) * scale(sequence[index]) for index in chosen) / len(chosen)
+
+    def per_code(period):
+        if period.code == 0:
+            raise ModelParamsError("a DAC period at code 0")
+        return CAL_CODE / period.code
+
+    return {
+        "etf_step0_v_per_mv": mean_signal("etf", 0, lambda period: 1 / etf_mv),
+        "etf_step1_v_per_mv": mean_signal("etf", 1, lambda period: 1 / etf_mv),
+        "dac_step0_v": mean_signal("dac", 0, per_code),
+        "dac_step1_v": mean_signal("dac", 1, per_code),
+        "leak_per_period": leak,
+        "offset_v": offset,
+        "offset_chop_v": offset_chop,
+        "hold_gain": hold_gain,
+        "reset_release_v": release,
+    }
+
+
+def solve_comparator(inputs, decisions, search_periods, probes, clocks, outputs, vdd):
+    """Threshold and delay of the comparator deck
+
+    inputs and decisions hold one value per period; clocks and outputs hold the
+    comparator clock's rise and the comp crossing that follows it, per probe.
+    """
+    half = vdd / 2
+    tail = range(search_periods - 10, search_periods + 1)
+    ones = [inputs[index] for index in tail if decisions[index] > half]
+    zeros = [inputs[index] for index in tail if decisions[index] <= half]
+    if not ones or not zeros:
+        raise ModelParamsError("the search's last decisions all agree, so no threshold was bracketed")
+    threshold = (max(zeros) + min(ones)) / 2
+
+    # every probe must decide its sign, and each that toggles comp gives a delay
+    delays = []
+    for number, sign in enumerate(probes):
+        index = search_periods + 1 + number
+        decided = 1 if decisions[index] > half else -1
+        if decided != sign:
+            raise ModelParamsError(f"probe {number} at {sign * 0.5:+g} mV past the threshold decided {decided:+d}")
+        if (decisions[index] > half) != (decisions[index - 1] > half):
+            delay = outputs[number] - clocks[number]
+            if not 0 < delay < 100e-9:
+                raise ModelParamsError(f"probe {number}: comp crossed {delay * 1e9:g} ns after the clock")
+            delays.append(delay)
+    if len(delays) < 2:
+        raise ModelParamsError("fewer than two probes toggled comp")
+    return {"comparator_offset_v": threshold, "comparator_delay_ns": max(delays) * 1e9}
+
+
+# Command
+
+def parse_vdd(header_text):
+    found = re.search(rf"^\.param\b.*\bvdd\s*=\s*({NUMBER})", header_text, re.M | re.I)
+    if found is None:
+        raise ModelParamsError("header sets no vdd")
+    return float(found.group(1))
+
+
+def measure(header, netlist, folder, etf_temp, etf_mv):
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text = header.read_text()
+    vdd = parse_vdd(header_text)
+    figures = {}
+
+    # integrator steps of the whole channel
+    sequence = steps_sequence()
+    channel = folder / "channel_quiet.spice"
+    channel.write_text(quiet_channel((ROOT / "circuit/channel.spice").read_text()))
+    log, seconds = run_deck(folder, "model_steps", steps_deck(header, netlist, channel, header_text, etf_temp, etf_mv, sequence))
+    print(f"model_steps_cpu_s = {seconds:.1f}", flush=True)
+    samples = read_indexed(log, "sample", len(sequence))
+    figures.update(solve_steps(samples, sequence, etf_mv))
+
+    # comparator threshold and delay
+    search_periods, probes = comparator_sequence()
+    log, seconds = run_deck(folder, "model_comparator", comparator_deck(header, netlist, search_periods, probes))
+    print(f"model_comparator_cpu_s = {seconds:.1f}", flush=True)
+    periods = search_periods + 1 + len(probes)
+    first_probe = search_periods + 1
+    probe_periods = range(first_probe, first_probe + len(probes))
+    clocks = read_indexed(log, "clock", probe_periods)
+    outputs = read_indexed(log, "output", probe_periods)
+    figures.update(solve_comparator(read_indexed(log, "input", periods), read_indexed(log, "decision", periods),
+                                    search_periods, probes, clocks, outputs, vdd))
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ModelParamsError(f"{name} is not a number")
+    return figures
+
+
+def environment_float(name, default):
+    text = os.environ.get(name)
+    return default if text in (None, "") else float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--etf-temp", type=float, default=environment_float("SIGNOFF_ETF_TEMP", 62.5))
+    parser.add_argument("--etf-mv", type=float, default=environment_float("SIGNOFF_ETF_MV", 0.8))
+    args = parser.parse_args(argv)
+    for name in ("header", "netlist", "folder"):
+        if not getattr(args, name):
+            parser.error(f"--{name} is needed outside a signoff command bench")
+    folder = pathlib.Path(args.folder).resolve()
+    try:
+        figures = measure(pathlib.Path(args.header).resolve(), pathlib.Path(args.netlist).resolve(), folder, args.etf_temp, args.etf_mv)
+    except (ModelParamsError, OSError) as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    lines = [f"{name} = {value:.6e}" for name, value in figures.items()]
+    (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
