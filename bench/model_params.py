@@ -56,13 +56,13 @@ def steps_sequence():
     sequence = []
 
     # supply ramp and reset while the DAC's bias settles
-    sequence += [Period("reset", int_rst=1, **settle)] * 6
+    sequence += [Period("reset", int_rst=1, **settle)] * 5
 
     # reset release, then DAC steps and idle periods at two states of opposite sign
     sequence += [Period("release", **settle)]
-    sequence += [Period("dac", sel=1, **dac)] * 2
+    sequence += [Period("dac", sel=0, **dac)] * 3
     sequence += [Period("idle", **settle)] * 2
-    sequence += [Period("dac", sel=0, **dac)] * 4
+    sequence += [Period("dac", sel=1, **dac)] * 4
     sequence += [Period("idle", **settle)] * 2
 
     # hold with the chop rising, as at mid-conversion, then idle with the chop high
@@ -71,7 +71,7 @@ def steps_sequence():
 
     # reset with the heater on, then ETF steps with either reference
     sequence += [Period("reset", int_rst=1, **heated)]
-    sequence += [Period("etf", sel=sel, **heated) for sel in (0, 1, 0, 1)]
+    sequence += [Period("etf", sel=sel, **heated) for sel in (1, 1, 0, 0)]
     return sequence
 
 
@@ -190,7 +190,7 @@ def run_deck(folder, name, text):
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         # outside signoff, a .spiceinit of our own sets one thread and the kit's OSDI devices
-        init = "set num_threads=1\n" + "".join(f"osdi {OSDI / file}\n" for file in OSDI_FILES)
+        init = "set num_threads=1\nset norefvalue\n" + "".join(f"osdi {OSDI / file}\n" for file in OSDI_FILES)
         (folder / ".spiceinit").write_text(init)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     print(f"running {name} in {folder}", flush=True)
@@ -243,7 +243,19 @@ def solve_steps(samples, sequence, etf_mv):
     The model advances v by v <- (1 - leak) v + offset + signal once a period,
     with offset_chop in place of offset while the chop is high, and by
     v <- hold_gain v in the hold period, which includes the loss when the
-    integrator reconnects at the end of hold.
+    integrator reconnects at the end of hold. A reset leaves v at
+    etf_reset_v_per_mv x etf_mv with the heater on (the OTA's current through
+    the reset switch) and at 0 without it, and the first period after a reset
+    adds reset_release_v.
+
+    The signal steps are settled steps, from periods that follow a period of
+    the same kind and reference. Part of each step is still on its way at the
+    sample and shows in the next period: dac_tail0_v and dac_tail1_v at code 14
+    after the DAC stops, and, with the ETF, a sel 0 period after a sel 1 period
+    steps by etf_step0 + etf_sel_change and a sel 1 period after a sel 0 period
+    by etf_step1 - etf_sel_change (per mV). The first period after a heated
+    reset is not used, because the state at the reset's sample is not the state
+    at its release.
     """
     if len(samples) != len(sequence):
         raise ModelParamsError(f"{len(samples)} samples for {len(sequence)} periods")
@@ -252,17 +264,25 @@ def solve_steps(samples, sequence, etf_mv):
     periods = range(1, len(sequence))
     step = {index: samples[index] - samples[index - 1] for index in periods}
     state = {index: samples[index - 1] for index in periods}
-    holds = [index for index in periods if sequence[index].role == "hold"]
-    if len(holds) != 1 or holds[0] + 1 >= len(sequence) or sequence[holds[0] + 1].role != "idle":
-        raise ModelParamsError("the sequence needs one hold period followed by an idle period")
-    hold = holds[0]
-    reconnect = hold + 1
 
-    # fit leakage and offset on the idle periods with the chop low
-    idle = [index for index in periods if sequence[index].role == "idle" and not sequence[index].chop]
+    def role(index):
+        return sequence[index].role
+
+    def follows_own_kind(index):
+        before, period = sequence[index - 1], sequence[index]
+        if before.role != period.role:
+            return False
+        if period.role in ("dac", "etf"):
+            return before.sel == period.sel
+        if period.role == "idle":
+            return before.chop == period.chop
+        return True
+
+    # fit leakage and offset on settled idle periods with the chop low
+    idle = [index for index in periods if role(index) == "idle" and not sequence[index].chop and follows_own_kind(index)]
     states = [state[index] for index in idle]
     if len(idle) < 2 or max(states) - min(states) < 1e-3:
-        raise ModelParamsError("idle periods with the chop low need states at least 1 mV apart")
+        raise ModelParamsError("settled idle periods with the chop low need states at least 1 mV apart")
     count = len(idle)
     mean_state = sum(states) / count
     mean_step = sum(step[index] for index in idle) / count
@@ -274,51 +294,81 @@ def solve_steps(samples, sequence, etf_mv):
     def residue(index):
         return step[index] + leak * state[index]
 
-    # offset with the chop high, from idle periods after the reconnection
-    chopped = [index for index in periods if sequence[index].role == "idle" and sequence[index].chop and index != reconnect]
+    # hold gain, the reconnection's loss included, and the offset with the chop high
+    holds = [index for index in periods if role(index) == "hold"]
+    if len(holds) != 1 or holds[0] + 1 >= len(sequence) or role(holds[0] + 1) != "idle" or not sequence[holds[0] + 1].chop:
+        raise ModelParamsError("the sequence needs one hold period followed by an idle period with the chop high")
+    hold = holds[0]
+    reconnect = hold + 1
+    chopped = [index for index in periods if role(index) == "idle" and sequence[index].chop and index != reconnect and follows_own_kind(index)]
     if not chopped:
-        raise ModelParamsError("no idle period with the chop high after the reconnection")
+        raise ModelParamsError("no settled idle period with the chop high after the reconnection")
     offset_chop = sum(residue(index) for index in chopped) / len(chopped)
-
-    # hold gain, the reconnection's loss included
     before = samples[hold - 1]
     if abs(before) < 1e-3:
         raise ModelParamsError("the state before hold is under 1 mV")
     hold_gain = (samples[reconnect] - offset_chop) / ((1 - leak) * before)
 
-    # charge of the reset switch's release, from the first period after a reset
-    releases = [index for index in periods if sequence[index].role == "release"]
-    if len(releases) != 1:
-        raise ModelParamsError("the sequence needs one release period")
+    # charge of the reset switch's release, from an idle period after a reset
+    releases = [index for index in periods if role(index) == "release"]
+    if len(releases) != 1 or not sequence[releases[0] - 1].int_rst:
+        raise ModelParamsError("the sequence needs one release period after a reset")
     release = residue(releases[0]) - offset
 
-    def signal(index):
-        value = residue(index) - (offset_chop if sequence[index].chop else offset)
-        if sequence[index - 1].int_rst:
-            value -= release
-        return value
+    # state left by a reset with the heater on, sampled while the reset switch still conducts
+    heated_resets = [index for index in periods if role(index) == "reset" and sequence[index].heat]
+    if not heated_resets:
+        raise ModelParamsError("no reset period with the heater on")
+    etf_reset = samples[heated_resets[-1]] / etf_mv
 
-    def mean_signal(role, sel, scale):
-        chosen = [index for index in periods if sequence[index].role == role and sequence[index].sel == sel]
+    def mean_signal(kind, sel):
+        chosen = [index for index in periods if role(index) == kind and sequence[index].sel == sel and follows_own_kind(index)]
         if not chosen:
-            raise ModelParamsError(f"no {role} period with sel {sel}")
-        return sum(signal(index) * scale(sequence[index]) for index in chosen) / len(chosen)
+            raise ModelParamsError(f"no {kind} period with sel {sel} after a period of its kind")
+        values = []
+        for index in chosen:
+            value = residue(index) - (offset_chop if sequence[index].chop else offset)
+            if kind == "dac":
+                value *= CAL_CODE / sequence[index].code
+            values.append(value)
+        return sum(values) / len(values)
 
-    def per_code(period):
-        if period.code == 0:
-            raise ModelParamsError("a DAC period at code 0")
-        return CAL_CODE / period.code
+    dac_steps = {sel: mean_signal("dac", sel) for sel in (0, 1)}
+    etf_steps = {sel: mean_signal("etf", sel) for sel in (0, 1)}
+
+    # part of the last DAC step that shows after the DAC stops
+    dac_tails = {}
+    for index in periods:
+        if role(index) == "idle" and role(index - 1) == "dac":
+            last = sequence[index - 1]
+            dac_tails.setdefault(last.sel, []).append((residue(index) - offset) * CAL_CODE / last.code)
+    if set(dac_tails) != {0, 1}:
+        raise ModelParamsError("the sequence needs an idle period after DAC periods with either reference")
+
+    # change of the ETF's step where the reference changes
+    changes = []
+    for index in periods:
+        before, period = sequence[index - 1], sequence[index]
+        if period.role == "etf" and before.role == "etf" and before.sel != period.sel:
+            direction = 1 if period.sel == 0 else -1
+            changes.append(direction * (residue(index) - offset - etf_steps[period.sel]))
+    if not changes:
+        raise ModelParamsError("no ETF period after one with the other reference")
 
     return {
-        "etf_step0_v_per_mv": mean_signal("etf", 0, lambda period: 1 / etf_mv),
-        "etf_step1_v_per_mv": mean_signal("etf", 1, lambda period: 1 / etf_mv),
-        "dac_step0_v": mean_signal("dac", 0, per_code),
-        "dac_step1_v": mean_signal("dac", 1, per_code),
+        "etf_step0_v_per_mv": etf_steps[0] / etf_mv,
+        "etf_step1_v_per_mv": etf_steps[1] / etf_mv,
+        "dac_step0_v": dac_steps[0],
+        "dac_step1_v": dac_steps[1],
         "leak_per_period": leak,
         "offset_v": offset,
         "offset_chop_v": offset_chop,
         "hold_gain": hold_gain,
         "reset_release_v": release,
+        "etf_reset_v_per_mv": etf_reset,
+        "dac_tail0_v": sum(dac_tails[0]) / len(dac_tails[0]),
+        "dac_tail1_v": sum(dac_tails[1]) / len(dac_tails[1]),
+        "etf_sel_change_v_per_mv": sum(changes) / len(changes) / etf_mv,
     }
 
 

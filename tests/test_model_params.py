@@ -21,18 +21,32 @@ KNOWN = {
     "offset_chop_v": -0.27e-3,
     "hold_gain": 0.962,
     "reset_release_v": 0.05e-3,
+    "etf_reset_v_per_mv": -0.34e-3,
+    "dac_tail0_v": 0.23e-3,
+    "dac_tail1_v": -0.31e-3,
+    "etf_sel_change_v_per_mv": 0.07e-3,
 }
+
+# error of the first ETF period, whose start state is not the sampled one
+RESET_MISMATCH = 0.2e-3
 
 
 def synthetic_samples(sequence, known, etf_mv):
-    """State at each sample of a channel that follows the model exactly"""
+    """State at each sample of a channel whose settled state follows the model
+
+    The sample lags the settled state by the tail of the last period's
+    reference: the DAC's tails, and ETF tails that differ by the sel change.
+    """
+    etf_tails = {0: 0.11e-3 * etf_mv, 1: (0.11e-3 + known["etf_sel_change_v_per_mv"]) * etf_mv}
     samples = []
-    state = 0.0
+    settled = 0.0
+    tail = 0.0
     for index, period in enumerate(sequence):
         if period.role == "reset":
-            state = 0.0
+            settled = known["etf_reset_v_per_mv"] * etf_mv if period.heat else 0.0
+            tail = 0.0
         elif period.role == "hold":
-            state = known["hold_gain"] * state
+            settled = known["hold_gain"] * settled
         else:
             step = known["offset_chop_v"] if period.chop else known["offset_v"]
             if period.role == "dac":
@@ -40,9 +54,15 @@ def synthetic_samples(sequence, known, etf_mv):
             elif period.role == "etf":
                 step += known[f"etf_step{period.sel}_v_per_mv"] * etf_mv
             if index > 0 and sequence[index - 1].int_rst:
-                step += known["reset_release_v"]
-            state = (1 - known["leak_per_period"]) * state + step
-        samples.append(state)
+                step += known["reset_release_v"] + (RESET_MISMATCH if period.heat else 0.0)
+            settled = (1 - known["leak_per_period"]) * (settled - tail) + tail + step
+            if period.role == "dac":
+                tail = known[f"dac_tail{period.sel}_v"] * period.code / 14
+            elif period.role == "etf":
+                tail = etf_tails[period.sel]
+            else:
+                tail = 0.0
+        samples.append(settled - tail)
     return samples
 
 

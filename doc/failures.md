@@ -53,6 +53,13 @@ Each entry is a failure met while the first circuits were designed, with its cau
 
 - **CM loop margin in hold on the extracted core (open).** With hold on, the CM loop has 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carries only its 0.7 pF and the wiring, so the loop's unity gain sits at 12 to 21 MHz, where the extracted wiring adds phase. More OTA-side capacitance would lose more of the integrator's state at each swap, so the row stands pending while a fix is found.
 
+## Model parameters
+
+- **Comparator search stopped at the channel's tolerances.** The model's comparator deck (the clock block driving the comparator, a threshold search on its inputs, the step marks) stopped with a timestep too small at the comparator clock of 25.92 us at tt without mismatch, at reltol = 1e-3 with the raised floors of the channel bench. It runs at reltol = 1e-4 with ngspice's own floors, where the same deck finished.
+- **Leakage read from the first idle period.** Part of each DAC step is still on its way at the 930 ns sample (the state moves about 0.25 mV more in the next 20 ns at 11 mV a step), so the first idle period after DAC periods carries about 2 % of the last step. A fit over every idle period gave a leakage of 0.11 % a period instead of 0.62 %. Leakage, offsets and settled steps now come only from periods that follow a period of their own kind, and the tails are reported apart.
+- **ETF step after a heated reset.** With the heater on, the OTA's current flows through the closed reset switch, so the state at the reset's sample (-0.27 mV at 0.8 mV) is not the state at its release 15 ns later. The first ETF period after the reset is not used for the steps.
+- **Probe overdrive short of its value.** Through 10 kOhm per side into the integrator load, the comparator's inputs settled to 96 % in the 0.8 us before the clock, so a 0.5 mV probe reached 0.46 to 0.48 mV. The model's comparator deck drives them through 1 kOhm.
+
 ## Layout
 
 - **CM loop read with the wrong sign.** The first drawn core wired every net on its own track in the order of its name, so oa and ob met different neighbours and different track lengths. The extracted core read a CM loop phase of +157 deg at 1 kHz, and the cmfb_loop bench reported a margin of 0 at tt, while the phase at the crossover was still about 90 deg. At 1 kHz the OTA's differential gain is still about 73 dB (80.2 dB with its pole at 500 Hz), so a common-mode injection that an unequal load turns into a differential output comes back through the same imbalance. 20 fF added to oa alone in the schematic gives the same reading. The differential nets now run side by side between vss shields, on tracks of equal length, and a pair net that meets a channel alone gets a tied track of its partner beside it. The extracted oa and ob now differ by about 1 fF and the margin is 90 deg at tt.
