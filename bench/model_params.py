@@ -128,23 +128,32 @@ def control_sources(sequence):
     return "\n".join(lines)
 
 
-def etf_params(header_text, etf_temp, etf_mv):
-    """The ETF's .param line, unless the header sets both already"""
+def etf_params(header_text, etf_temp=None, etf_mv=None):
+    """The ETF's temperature and amplitude, and a .param line for those that the header does not set
+
+    A value that is not asked for comes from the header, or else from the
+    defaults of the channel bench (62.5 C and 0.8 mV).
+    """
+    chosen = {}
     missing = []
-    for name, value in (("etf_temp", etf_temp), ("etf_mv", etf_mv)):
+    for name, value, default in (("etf_temp", etf_temp, 62.5), ("etf_mv", etf_mv, 0.8)):
         found = re.search(rf"^\.param\b.*\b{name}\s*=\s*({NUMBER})", header_text, re.M | re.I)
         if found is None:
-            missing.append(f"{name}={value:g}")
-        elif not math.isclose(float(found.group(1)), value, rel_tol=1e-9):
+            chosen[name] = default if value is None else value
+            missing.append(f"{name}={chosen[name]:g}")
+        elif value is not None and not math.isclose(float(found.group(1)), value, rel_tol=1e-9):
             raise ModelParamsError(f"header sets {name} = {found.group(1)}, the run asks for {value:g}")
-    return f".param {' '.join(missing)}" if missing else ""
+        else:
+            chosen[name] = float(found.group(1))
+    line = f".param {' '.join(missing)}" if missing else ""
+    return line, chosen["etf_temp"], chosen["etf_mv"]
 
 
-def steps_deck(header, netlist, channel, header_text, etf_temp, etf_mv, sequence):
+def steps_deck(header, netlist, channel, etf_line, sequence):
     measures = [f"meas tran sample_{index} find difference at={index * PERIOD + SAMPLE_TIME:.6g}" for index in range(len(sequence))]
     values = {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "ROOT": ROOT, "CHANNEL": channel,
-        "ETF_PARAMS": etf_params(header_text, etf_temp, etf_mv),
+        "ETF_PARAMS": etf_line,
         "CONTROLS": control_sources(sequence),
         "STOP": f"{(len(sequence) - 1) * PERIOD + SAMPLE_TIME + 10e-9:.6g}",
         "MEASURES": "\n".join(measures),
@@ -416,13 +425,17 @@ def measure(header, netlist, folder, etf_temp, etf_mv):
     folder.mkdir(parents=True, exist_ok=True)
     header_text = header.read_text()
     vdd = parse_vdd(header_text)
-    figures = {}
+    etf_line, etf_temp, etf_mv = etf_params(header_text, etf_temp, etf_mv)
+    if etf_mv <= 0:
+        raise ModelParamsError(f"etf_mv = {etf_mv:g} must be positive")
+    print(f"ETF at {etf_temp:g} C and {etf_mv:g} mV", flush=True)
+    figures = {"bench_etf_temp": etf_temp, "bench_etf_mv": etf_mv}
 
     # integrator steps of the whole channel
     sequence = steps_sequence()
     channel = folder / "channel_quiet.spice"
     channel.write_text(quiet_channel((ROOT / "circuit/channel.spice").read_text()))
-    log, seconds = run_deck(folder, "model_steps", steps_deck(header, netlist, channel, header_text, etf_temp, etf_mv, sequence))
+    log, seconds = run_deck(folder, "model_steps", steps_deck(header, netlist, channel, etf_line, sequence))
     print(f"model_steps_cpu_s = {seconds:.1f}", flush=True)
     samples = read_indexed(log, "sample", len(sequence))
     figures.update(solve_steps(samples, sequence, etf_mv))
@@ -445,9 +458,9 @@ def measure(header, netlist, folder, etf_temp, etf_mv):
     return figures
 
 
-def environment_float(name, default):
+def environment_float(name):
     text = os.environ.get(name)
-    return default if text in (None, "") else float(text)
+    return None if text in (None, "") else float(text)
 
 
 def main(argv=None):
@@ -455,8 +468,8 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--etf-temp", type=float, default=environment_float("SIGNOFF_ETF_TEMP", 62.5))
-    parser.add_argument("--etf-mv", type=float, default=environment_float("SIGNOFF_ETF_MV", 0.8))
+    parser.add_argument("--etf-temp", type=float, default=environment_float("SIGNOFF_ETF_TEMP"))
+    parser.add_argument("--etf-mv", type=float, default=environment_float("SIGNOFF_ETF_MV"))
     args = parser.parse_args(argv)
     for name in ("header", "netlist", "folder"):
         if not getattr(args, name):

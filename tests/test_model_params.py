@@ -1,9 +1,14 @@
 """Solving and reading of the model parameter runs"""
 
+import contextlib
+import io
+import os
 import pathlib
 import re
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 import model_params  # noqa: E402
@@ -238,9 +243,12 @@ class ReadLogTest(unittest.TestCase):
 
 class ParametersTest(unittest.TestCase):
     def test_header_values_are_kept(self):
-        self.assertEqual(model_params.etf_params(".param vdd=1.2\n", 62.5, 0.8), ".param etf_temp=62.5 etf_mv=0.8")
-        self.assertEqual(model_params.etf_params(".param etf_temp=0\n.param etf_mv=0.8\n", 0, 0.8), "")
-        self.assertEqual(model_params.etf_params(".param etf_temp=125\n", 125, 1.6), ".param etf_mv=1.6")
+        self.assertEqual(model_params.etf_params(".param vdd=1.2\n", 0, 1.6), (".param etf_temp=0 etf_mv=1.6", 0, 1.6))
+        self.assertEqual(model_params.etf_params(".param etf_temp=0\n.param etf_mv=0.8\n", 0, 0.8), ("", 0, 0.8))
+        self.assertEqual(model_params.etf_params(".param etf_temp=125\n", None, 1.6), (".param etf_mv=1.6", 125, 1.6))
+
+    def test_defaults(self):
+        self.assertEqual(model_params.etf_params(".param vdd=1.2\n"), (".param etf_temp=62.5 etf_mv=0.8", 62.5, 0.8))
 
     def test_header_disagreement_fails(self):
         with self.assertRaises(model_params.ModelParamsError):
@@ -249,6 +257,43 @@ class ParametersTest(unittest.TestCase):
     def test_unfilled_token_fails(self):
         with self.assertRaises(model_params.ModelParamsError):
             model_params.fill("* deck\n.include @HEADER@\n@MEASURES@\n", {"HEADER": "h.spice"})
+
+
+class CommandTest(unittest.TestCase):
+    """The command with a stand-in for ngspice that prints a case log"""
+
+    def run_with(self, log_name, status=0):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            (folder / "header.spice").write_text("* tt\n.param vdd=1.2\n")
+            (folder / "cells.spice").write_text("* cells\n")
+            fake = folder / "bin" / "ngspice"
+            fake.parent.mkdir()
+            fake.write_text(f"#!/bin/sh\ncat {CASES / log_name}\nexit {status}\n")
+            fake.chmod(0o755)
+            path = f"{fake.parent}{os.pathsep}{os.environ.get('PATH', '')}"
+            arguments = ["--header", str(folder / "header.spice"), "--netlist", str(folder / "cells.spice"), "--folder", str(folder / "run")]
+            with mock.patch.dict(os.environ, {"PATH": path}), contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()) as errors:
+                status = model_params.main(arguments)
+            return status, errors.getvalue(), (folder / "run" / "model_params.txt").exists()
+
+    def test_missing_samples_fail(self):
+        status, errors, written = self.run_with("steps.log")
+        self.assertEqual(status, 1)
+        self.assertIn("missing", errors)
+        self.assertFalse(written)
+
+    def test_garbled_samples_fail(self):
+        status, errors, written = self.run_with("garbled.log")
+        self.assertEqual(status, 1)
+        self.assertIn("not a number", errors)
+        self.assertFalse(written)
+
+    def test_simulator_failure_fails(self):
+        status, errors, written = self.run_with("steps.log", status=1)
+        self.assertEqual(status, 1)
+        self.assertIn("exited with 1", errors)
+        self.assertFalse(written)
 
 
 if __name__ == "__main__":
