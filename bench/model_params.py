@@ -441,6 +441,10 @@ def measure(header, netlist, folder, etf_temp, etf_mv):
     figures.update(solve_steps(samples, sequence, etf_mv))
 
     # comparator threshold and delay
+    # ngspice draws mismatch in netlist order, so this deck's comparator, which
+    # follows fewer devices than in the channel, gets another draw of the sample.
+    if re.search(r"^\.lib\s.*_mismatch\b", header_text, re.M | re.I):
+        print("note: the comparator deck's mismatch draw is not the channel's", flush=True)
     search_periods, probes = comparator_sequence()
     log, seconds = run_deck(folder, "model_comparator", comparator_deck(header, netlist, search_periods, probes))
     print(f"model_comparator_cpu_s = {seconds:.1f}", flush=True)
