@@ -58,8 +58,12 @@ def steps_sequence():
     # supply ramp and reset while the DAC's bias settles
     sequence += [Period("reset", int_rst=1, **settle)] * 5
 
-    # reset release, then DAC steps and idle periods at two states of opposite sign
+    # reset release, and a hold near zero, whose chop falls again outside hold
     sequence += [Period("release", **settle)]
+    sequence += [Period("hold", hold=1, chop=1, **settle)]
+    sequence += [Period("idle", chop=1, **settle)]
+
+    # DAC steps and idle periods at two states of opposite sign
     sequence += [Period("dac", sel=0, **dac)] * 3
     sequence += [Period("idle", **settle)] * 2
     sequence += [Period("dac", sel=1, **dac)] * 4
@@ -251,8 +255,8 @@ def solve_steps(samples, sequence, etf_mv):
 
     The model advances v by v <- (1 - leak) v + offset + signal once a period,
     with offset_chop in place of offset while the chop is high, and by
-    v <- hold_gain v in the hold period, which includes the loss when the
-    integrator reconnects at the end of hold. A reset leaves v at
+    v <- hold_gain v + hold_step in the hold period, which includes the
+    reconnection at the end of hold. A reset leaves v at
     etf_reset_v_per_mv x etf_mv with the heater on (the OTA's current through
     the reset switch) and at 0 without it, and the first period after a reset
     adds reset_release_v.
@@ -303,20 +307,23 @@ def solve_steps(samples, sequence, etf_mv):
     def residue(index):
         return step[index] + leak * state[index]
 
-    # hold gain, the reconnection's loss included, and the offset with the chop high
-    holds = [index for index in periods if role(index) == "hold"]
-    if len(holds) != 1 or holds[0] + 1 >= len(sequence) or role(holds[0] + 1) != "idle" or not sequence[holds[0] + 1].chop:
-        raise ModelParamsError("the sequence needs one hold period followed by an idle period with the chop high")
-    hold = holds[0]
-    reconnect = hold + 1
-    chopped = [index for index in periods if role(index) == "idle" and sequence[index].chop and index != reconnect and follows_own_kind(index)]
+    # offset with the chop high, from idle periods after a reconnection's period
+    chopped = [index for index in periods if role(index) == "idle" and sequence[index].chop and follows_own_kind(index)]
     if not chopped:
-        raise ModelParamsError("no settled idle period with the chop high after the reconnection")
+        raise ModelParamsError("no settled idle period with the chop high")
     offset_chop = sum(residue(index) for index in chopped) / len(chopped)
-    before = samples[hold - 1]
-    if abs(before) < 1e-3:
-        raise ModelParamsError("the state before hold is under 1 mV")
-    hold_gain = (samples[reconnect] - offset_chop) / ((1 - leak) * before)
+
+    # hold gain and step, the reconnection included, from holds at two states
+    holds = [index for index in periods if role(index) == "hold"]
+    for hold in holds:
+        if hold + 1 >= len(sequence) or role(hold + 1) != "idle" or not sequence[hold + 1].chop:
+            raise ModelParamsError("every hold period must be followed by an idle period with the chop high")
+    befores = [samples[hold - 1] for hold in holds]
+    if len(holds) != 2 or abs(befores[1] - befores[0]) < 2e-3:
+        raise ModelParamsError("the sequence needs two holds at states at least 2 mV apart")
+    afters = [(samples[hold + 1] - offset_chop) / (1 - leak) for hold in holds]
+    hold_gain = (afters[1] - afters[0]) / (befores[1] - befores[0])
+    hold_step = afters[0] - hold_gain * befores[0]
 
     # charge of the reset switch's release, from an idle period after a reset
     releases = [index for index in periods if role(index) == "release"]
@@ -373,6 +380,7 @@ def solve_steps(samples, sequence, etf_mv):
         "offset_v": offset,
         "offset_chop_v": offset_chop,
         "hold_gain": hold_gain,
+        "hold_step_v": hold_step,
         "reset_release_v": release,
         "etf_reset_v_per_mv": etf_reset,
         "dac_tail0_v": sum(dac_tails[0]) / len(dac_tails[0]),

@@ -25,6 +25,7 @@ KNOWN = {
     "offset_v": 0.31e-3,
     "offset_chop_v": -0.27e-3,
     "hold_gain": 0.962,
+    "hold_step_v": 0.41e-3,
     "reset_release_v": 0.05e-3,
     "etf_reset_v_per_mv": -0.34e-3,
     "dac_tail0_v": 0.23e-3,
@@ -51,7 +52,7 @@ def synthetic_samples(sequence, known, etf_mv):
             settled = known["etf_reset_v_per_mv"] * etf_mv if period.heat else 0.0
             tail = 0.0
         elif period.role == "hold":
-            settled = known["hold_gain"] * settled
+            settled = known["hold_gain"] * settled + known["hold_step_v"]
         else:
             step = known["offset_chop_v"] if period.chop else known["offset_v"]
             if period.role == "dac":
@@ -96,7 +97,7 @@ class SolveStepsTest(unittest.TestCase):
         self.check(KNOWN, etf_mv=1.6)
 
     def test_no_leak_and_gain_above_one(self):
-        self.check(dict(KNOWN, leak_per_period=0.0, hold_gain=1.03))
+        self.check(dict(KNOWN, leak_per_period=0.0, hold_gain=1.03, hold_step_v=-0.2e-3))
 
     def test_factor_of_two_is_seen(self):
         sequence = model_params.steps_sequence()
