@@ -57,7 +57,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 
 - **Comparator search stopped at the channel's tolerances.** The model's comparator deck (the clock block driving the comparator, a threshold search on its inputs, the step marks) stopped with a timestep too small at the comparator clock of 25.92 us at tt without mismatch, at reltol = 1e-3 with the raised floors of the channel bench. It runs at reltol = 1e-4 with ngspice's own floors, where the same deck finished.
 - **Leakage read from the first idle period.** Part of each DAC step is still on its way at the 930 ns sample (the state moves about 0.25 mV more in the next 20 ns at 11 mV a step), so the first idle period after DAC periods carries about 2 % of the last step. A fit over every idle period gave a leakage of 0.11 % a period instead of 0.62 %. Leakage, offsets and settled steps now come only from periods that follow a period of their own kind, and the tails are reported apart.
-- **Hold gain from one state.** With mismatch, the hold and its reconnection also add a step of their own, so a gain taken from one state spread from 0.854 to 0.925 over two mismatch samples against 0.908 without mismatch (tt). The steps deck now holds at two states, near zero and at about -15 mV, and the solver reports a gain and a step.
+- **Hold gain from one state.** With mismatch, the hold and its reconnection also add a step of their own, so a gain taken from one state spread from 0.854 to 0.925 over two mismatch samples against 0.908 without mismatch (tt). The steps deck now holds at two states, near zero and at about -15 mV, and the solver reports a gain and a step. The gain is then 0.9095 to 0.9098 in the same samples and 0.9096 without mismatch, and the step takes -0.25 to +0.78 mV.
 - **ETF step after a heated reset.** With the heater on, the OTA's current flows through the closed reset switch, so the state at the reset's sample (-0.27 mV at 0.8 mV) is not the state at its release 15 ns later. The first ETF period after the reset is not used for the steps.
 - **Comparator deck on another mismatch draw (open).** The kit's mismatch models draw their deviations with `agauss` as ngspice expands each instance, in netlist order, so a device gets the channel's draw only where the same devices precede it. The steps deck keeps the channel bench's order (reference inverters, ETF, channel, controller buffers), and its operating point matched the channel bench's bias voltages to the last printed digit in mismatch sample 2 (vcm_out 0.5987138 V, vbn_sink 0.2782269 V), where sample 1 differs by 1.5 mV. The comparator deck has no core, bias or DAC in front of the comparator, so in a mismatch sample its offset is that of another draw than the channel's comparator. Without mismatch both simulate the same devices.
 - **Probe overdrive short of its value.** Through 10 kOhm per side into the integrator load, the comparator's inputs settled to 96 % in the 0.8 us before the clock, so a 0.5 mV probe reached 0.46 to 0.48 mV. The model's comparator deck drives them through 1 kOhm.
