@@ -18,12 +18,12 @@ PAMPHASE := $(wildcard pamphase/*.py)
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
 .PHONY: test signoff channel crossed rtl layout extracted controller controller-reset controller-sequence \
-	controller-bench model model-verilator model-test generated stops flow
+	controller-bench model model-verilator model-test generated stops flow comparator-offset
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
 
-signoff: rtl layout extracted
+signoff: rtl layout extracted model
 	@echo "open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/core.toml
@@ -40,6 +40,11 @@ flow:
 # Run the clock block into the comparator over the stop-deck set (4 corners x 7 inputs)
 stops:
 	$(PYTHON) bench/stops.py --stop-us 300 --jobs $(or $(JOBS),4)
+
+# Search the comparator's offset in 20 mismatch samples at tt, outside CI (bench/offset.toml)
+comparator-offset:
+	$(SIGNOFF) sim bench/offset.toml comparator_offset --corner tt --samples 20 -j $(or $(JOBS),4) \
+		--out build/comparator_offset
 
 # Draw the readout core from its schematic with the kit's PCells
 layout: build/layout/core.gds

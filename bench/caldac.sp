@@ -140,7 +140,10 @@ let current_na = 1e9*height14
 let current_code1_na = 1e9*height1
 let settle_pct = 100*abs(height14 - first14)/height14
 let delay_ps = 1e12*delay
-print charge_fc current_na current_code1_na settle_pct off_na delay_ps
+
+* code 14 against fourteen code-1 units, the ratio that the weighted count assumes
+let weight_ratio = height14/(14*height1)
+print charge_fc current_na current_code1_na weight_ratio settle_pct off_na delay_ps
 .endc
 
 .end

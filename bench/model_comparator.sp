@@ -51,7 +51,7 @@ rsource_n source_n inn 1k
 .options reltol=1e-4
 
 .control
-save v(inp) v(inn) v(comp) v(clk_cmp)
+save v(inp) v(inn) v(comp) v(clk_cmp) v(clk_ctl)
 tran 5n @STOP@
 let difference = v(inp) - v(inn)
 let half = @vdd[dc]/2

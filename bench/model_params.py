@@ -73,9 +73,14 @@ def steps_sequence():
     sequence += [Period("hold", hold=1, chop=1, **settle)]
     sequence += [Period("idle", chop=1, **settle)] * 2
 
-    # reset with the heater on, then ETF steps with either reference
+    # DAC steps with the chop high, as in the second half of the calibration
+    sequence += [Period("dac", sel=0, chop=1, **dac)] * 3
+    sequence += [Period("dac", sel=1, chop=1, **dac)] * 3
+
+    # reset with the heater on, then ETF steps with either reference, the chop low and high
     sequence += [Period("reset", int_rst=1, **heated)]
     sequence += [Period("etf", sel=sel, **heated) for sel in (1, 1, 0, 0)]
+    sequence += [Period("etf", sel=sel, chop=1, **heated) for sel in (0, 0, 1, 1)]
     return sequence
 
 
@@ -185,6 +190,7 @@ def comparator_deck(header, netlist, search_periods, probes):
         start = index * PERIOD + 900e-9
         measures.append(f"meas tran clock_{index} when v(clk_cmp)=$&half rise=1 td={start:.6g}")
         measures.append(f"meas tran output_{index} when v(comp)=$&half cross=1 td={start:.6g}")
+        measures.append(f"meas tran control_{index} when v(clk_ctl)=$&half rise=1 td={start:.6g}")
     values = {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "ROOT": ROOT,
         "WINDOW": pwl(window), "PROBE": pwl(probe),
@@ -262,7 +268,7 @@ def solve_steps(samples, sequence, etf_mv):
     adds reset_release_v.
 
     The signal steps are settled steps, from periods that follow a period of
-    the same kind and reference. Part of each step is still on its way at the
+    the same kind, reference and chop, and are given for either chop. Part of each step is still on its way at the
     sample and shows in the next period: dac_tail0_v and dac_tail1_v at code 14
     after the DAC stops, and, with the ETF, a sel 0 period after a sel 1 period
     steps by etf_step0 + etf_sel_change and a sel 1 period after a sel 0 period
@@ -286,7 +292,7 @@ def solve_steps(samples, sequence, etf_mv):
         if before.role != period.role:
             return False
         if period.role in ("dac", "etf"):
-            return before.sel == period.sel
+            return before.sel == period.sel and before.chop == period.chop
         if period.role == "idle":
             return before.chop == period.chop
         return True
@@ -337,10 +343,11 @@ def solve_steps(samples, sequence, etf_mv):
         raise ModelParamsError("no reset period with the heater on")
     etf_reset = samples[heated_resets[-1]] / etf_mv
 
-    def mean_signal(kind, sel):
-        chosen = [index for index in periods if role(index) == kind and sequence[index].sel == sel and follows_own_kind(index)]
+    def mean_signal(kind, sel, chop=0):
+        chosen = [index for index in periods if role(index) == kind and sequence[index].sel == sel
+                  and sequence[index].chop == chop and follows_own_kind(index)]
         if not chosen:
-            raise ModelParamsError(f"no {kind} period with sel {sel} after a period of its kind")
+            raise ModelParamsError(f"no {kind} period with sel {sel} and chop {chop} after a period of its kind")
         values = []
         for index in chosen:
             value = residue(index) - (offset_chop if sequence[index].chop else offset)
@@ -351,6 +358,8 @@ def solve_steps(samples, sequence, etf_mv):
 
     dac_steps = {sel: mean_signal("dac", sel) for sel in (0, 1)}
     etf_steps = {sel: mean_signal("etf", sel) for sel in (0, 1)}
+    dac_chop_steps = {sel: mean_signal("dac", sel, 1) for sel in (0, 1)}
+    etf_chop_steps = {sel: mean_signal("etf", sel, 1) for sel in (0, 1)}
 
     # part of the last DAC step that shows after the DAC stops
     dac_tails = {}
@@ -365,7 +374,7 @@ def solve_steps(samples, sequence, etf_mv):
     changes = []
     for index in periods:
         before, period = sequence[index - 1], sequence[index]
-        if period.role == "etf" and before.role == "etf" and before.sel != period.sel:
+        if period.role == "etf" and before.role == "etf" and before.sel != period.sel and not before.chop and not period.chop:
             direction = 1 if period.sel == 0 else -1
             changes.append(direction * (residue(index) - offset - etf_steps[period.sel]))
     if not changes:
@@ -376,6 +385,10 @@ def solve_steps(samples, sequence, etf_mv):
         "etf_step1_v_per_mv": etf_steps[1] / etf_mv,
         "dac_step0_v": dac_steps[0],
         "dac_step1_v": dac_steps[1],
+        "etf_step0_chop_v_per_mv": etf_chop_steps[0] / etf_mv,
+        "etf_step1_chop_v_per_mv": etf_chop_steps[1] / etf_mv,
+        "dac_step0_chop_v": dac_chop_steps[0],
+        "dac_step1_chop_v": dac_chop_steps[1],
         "leak_per_period": leak,
         "offset_v": offset,
         "offset_chop_v": offset_chop,
@@ -418,6 +431,16 @@ def solve_comparator(inputs, decisions, search_periods, probes, clocks, outputs,
     if len(delays) < 2:
         raise ModelParamsError("fewer than two probes toggled comp")
     return {"comparator_offset_v": threshold, "comparator_delay_ns": max(delays) * 1e9}
+
+
+def solve_clock_lag(clocks, controls):
+    """Shortest time from the comparator clock to the controller clock over the probes"""
+    if not clocks or len(clocks) != len(controls):
+        raise ModelParamsError("one controller clock is needed for each comparator clock")
+    lags = [control - clock for clock, control in zip(clocks, controls)]
+    if not all(0 < lag < 100e-9 for lag in lags):
+        raise ModelParamsError(f"controller clock lags of {', '.join(f'{lag * 1e9:g}' for lag in lags)} ns")
+    return {"clock_lag_ns": min(lags) * 1e9}
 
 
 # Command
@@ -463,6 +486,7 @@ def measure(header, netlist, folder, etf_temp, etf_mv):
     outputs = read_indexed(log, "output", probe_periods)
     figures.update(solve_comparator(read_indexed(log, "input", periods), read_indexed(log, "decision", periods),
                                     search_periods, probes, clocks, outputs, vdd))
+    figures.update(solve_clock_lag(clocks, read_indexed(log, "control", probe_periods)))
 
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -203,8 +203,10 @@ L4. The noise of the calibration and the conversion was not budgeted
      - The calibration step is twice the ETF's (code 14, 350 nA), which halves
        its share.
    * - Covered by
-     - the model's rms estimate printed by the ``channel`` bench: not run yet
-       (the model is not built).
+     - stretch row ``calibrated_noise``: the ``phase_noise`` bench prints the
+       rms of the calibrated phase of one 128-period conversion over 100
+       power-ups of the model, 0.203 deg at tt and 125 C (``signoff sim``
+       of ``phase_noise`` at tt, 2026-12-20), beside the noiseless residual.
 
 L5. The quantization step is 0.257 deg, not 0.25 deg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -279,8 +281,13 @@ B2. The raw output offset current was too large
      - Long cascodes, sinks and sources, boosters that sense their own sink,
        and the chop of L1.
    * - Covered by
-     - row ``residual_mismatch``; the offset current from the model's
-       characterisation at each corner: not run yet.
+     - row ``residual_mismatch``; the block runs of the model print the
+       integrator's change per period from currents after the choppers
+       (``offset_v``): -47 uV at tt without mismatch, an output current of
+       about 0.6 nA on the 25.7 pF that each side presents to a differential
+       current, and -0.157 and +0.194 mV (about 2.0 and 2.5 nA) in mismatch
+       samples 1 and 2 at tt (``signoff sim`` of the block runs,
+       2026-12-20). No run yet gives its sigma.
 
 B3. The comparator sampled in the middle of a reference period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -351,7 +358,10 @@ B6. The phase-noise budget used the fundamental's slope
    * - Fix
      - The ETF's demodulated slope is used.
    * - Covered by
-     - row ``phase_noise``: not run yet (it runs the model).
+     - row ``phase_noise``: 0.0529 deg rms at tt and 125 C on the model with
+       the extracted core's 12.75 nV/rtHz and the thermopile's 13.26 nV/rtHz
+       (``signoff sim`` of ``phase_noise`` at tt, 2026-12-20); the stretch of
+       0.05 deg is missed.
 
 B7. The input pair's threshold was a long-channel one
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -502,7 +512,8 @@ F2. The common-mode loop in hold is held by no row
        on each OTA output. The OTA-side capacitors are now 1.7 pF (1.0 and
        1.35 pF were tried first, ``doc/failures.md``). They carry no
        differential charge in hold, so they take about 6.6 % of the state
-       when the integrator is reconnected.
+       when the integrator is reconnected (the model's block runs read 0.910
+       of the state kept across the hold at tt).
    * - Covered by
      - row ``cm_phase_margin_hold``: 59.4 (tt), 61.3 (ss_hot), 57.9 (ss_cold)
        and 57.5 deg (ff_cold) on the reduced extraction, one ``signoff sim``

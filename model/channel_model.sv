@@ -29,20 +29,28 @@ module channel_model (
   localparam real CLOCK_HIGH_NS = 400.0;
 
   // Parameters, all read from the file given by +params=FILE
-  localparam int PARAMETERS = 13;
+  localparam int PARAMETERS = 24;
   string names [PARAMETERS] = '{
-    "gain_v_per_mv", "etf_mv", "etf_step0", "etf_step1", "dac_mv_per_code",
-    "dac_step0", "dac_step1", "leakage", "hold_loss", "output_offset_v",
-    "comparator_offset_v", "comparator_delay_ns", "clock_lag_ns"};
+    "gain_v_per_mv", "etf_mv", "etf_step0", "etf_step1", "etf_step0_chop", "etf_step1_chop",
+    "etf_sel_change", "etf_reset_v_per_mv", "dac_mv_per_code", "dac_step0", "dac_step1",
+    "dac_step0_chop", "dac_step1_chop", "dac_tail0", "dac_tail1", "leakage", "hold_loss",
+    "hold_step_v", "output_offset_v", "output_offset_chop_v", "reset_release_v", "comparator_offset_v",
+    "comparator_delay_ns", "clock_lag_ns"};
 
   real gain;                 // integrator step (V) per mV demodulated
   real etf_mv;               // ETF fundamental (mV)
-  real etf_step [2];         // demodulated ETF per mV of fundamental, ref0 and ref1
+  real etf_step [2][2];      // demodulated ETF per mV of fundamental, by chop, ref0 and ref1
+  real etf_sel_change;       // added per mV when sel falls, taken when it rises
+  real etf_reset;            // state left by a reset with the heater on, per mV (V)
   real dac_mv_per_code;      // DAC pulse height per code (mV)
-  real dac_step [2];         // demodulated DAC per mV of pulse height, ref0 and ref1
+  real dac_step [2][2];      // demodulated DAC per mV of pulse height, by chop, ref0 and ref1
+  real dac_tail [2];         // part of dac_step that lands in the next period
   real leakage;              // share of the state lost in an integrating period
   real hold_loss;            // share of the state lost across the hold period
-  real output_offset;        // integrator change per period after the choppers (V)
+  real hold_step;            // change across the hold period at zero state (V)
+  real output_offset;        // integrator change per period after the choppers, chop low (V)
+  real output_offset_chop;   // the same with the chop high (V)
+  real reset_release;        // change in the first period after a reset (V)
   real comparator_offset;    // added to the integrator voltage before the decision (V)
   real comparator_delay;     // comparator clock to decision (ns)
   real clock_lag;            // comparator clock to controller clock (ns)
@@ -50,6 +58,16 @@ module channel_model (
   real state;                // integrator voltage, outp - outn (V)
   logic decision;
   int late_decisions;
+
+  // The last integrating period, for the parts of a step that land a period late
+  bit released;
+  bit previous_valid;
+  logic previous_sel;
+  logic [3:0] previous_code;
+
+  // Input noise, demodulated and averaged over each integrating period (mV), from +noise=FILE
+  int noise_file;
+  int noise_samples;
 
   // Pass a token if it is a plain decimal number
   function automatic bit is_number(input string text);
@@ -159,25 +177,37 @@ module channel_model (
 
     gain = value[0];
     etf_mv = value[1];
-    etf_step[0] = value[2];
-    etf_step[1] = value[3];
-    dac_mv_per_code = value[4];
-    dac_step[0] = value[5];
-    dac_step[1] = value[6];
-    leakage = value[7];
-    hold_loss = value[8];
-    output_offset = value[9];
-    comparator_offset = value[10];
-    comparator_delay = value[11];
-    clock_lag = value[12];
+    etf_step[0][0] = value[2];
+    etf_step[0][1] = value[3];
+    etf_step[1][0] = value[4];
+    etf_step[1][1] = value[5];
+    etf_sel_change = value[6];
+    etf_reset = value[7];
+    dac_mv_per_code = value[8];
+    dac_step[0][0] = value[9];
+    dac_step[0][1] = value[10];
+    dac_step[1][0] = value[11];
+    dac_step[1][1] = value[12];
+    dac_tail[0] = value[13];
+    dac_tail[1] = value[14];
+    leakage = value[15];
+    hold_loss = value[16];
+    hold_step = value[17];
+    output_offset = value[18];
+    output_offset_chop = value[19];
+    reset_release = value[20];
+    comparator_offset = value[21];
+    comparator_delay = value[22];
+    clock_lag = value[23];
 
     // Check the ranges
     if (!(gain > 0.0))
       $fatal(1, "channel_model: %s: gain_v_per_mv must be positive", path);
     if (!(etf_mv >= 0.0) || !(dac_mv_per_code >= 0.0))
       $fatal(1, "channel_model: %s: etf_mv and dac_mv_per_code must not be negative", path);
-    if (!(leakage >= 0.0 && leakage < 1.0) || !(hold_loss >= 0.0 && hold_loss < 1.0))
-      $fatal(1, "channel_model: %s: leakage and hold_loss must lie in 0 to 1", path);
+    // Measured values may fall a little below zero
+    if (!(leakage > -0.1 && leakage < 1.0) || !(hold_loss > -0.1 && hold_loss < 1.0))
+      $fatal(1, "channel_model: %s: leakage and hold_loss must lie in -0.1 to 1", path);
     if (!(clock_lag > 0.0 && clock_lag < CLOCK_HIGH_NS))
       $fatal(1, "channel_model: %s: clock_lag_ns must lie between 0 and %.0f", path, CLOCK_HIGH_NS);
     if (!(comparator_delay >= 0.0 && comparator_delay < CLOCK_HIGH_NS))
@@ -190,26 +220,53 @@ module channel_model (
     $display("channel_model: parameters from %s", path);
   endtask
 
+  // Take the next noise sample, or none without a noise file
+  function automatic real noise_input();
+    real sample;
+    if (noise_file == 0)
+      return 0.0;
+    if ($fscanf(noise_file, "%f", sample) != 1)
+      $fatal(1, "channel_model: the noise file ends or is garbled after %0d samples", noise_samples);
+    noise_samples++;
+    return sample;
+  endfunction
+
   // Integrator step of one period in V from the demodulated inputs
-  function automatic real demodulated_step();
+  function automatic real demodulated_step(input logic [3:0] code);
     real etf_input, dac_input;
-    etf_input = heat_en ? etf_mv * etf_step[sel] : 0.0;
-    dac_input = dac_on && cal ? dac_step[sel] * dac_mv_per_code * dac_code : 0.0;
-    return gain * (etf_input + dac_input);
+    etf_input = heat_en ? etf_mv * etf_step[chop][sel] : 0.0;
+    if (heat_en && previous_valid && previous_sel != sel)
+      etf_input += etf_mv * (sel ? -etf_sel_change : etf_sel_change);
+
+    // The DAC's step lands partly in the next period
+    dac_input = (dac_step[chop][sel] - dac_tail[sel]) * code;
+    if (previous_valid)
+      dac_input += dac_tail[previous_sel] * previous_code;
+    dac_input *= dac_mv_per_code;
+
+    return gain * (etf_input + dac_input + noise_input());
   endfunction
 
   // Integrate the period that ends at the comparator's sample
   task automatic integrate();
-    real polarity, current;
+    logic [3:0] code;
+    code = dac_on && cal ? dac_code : 4'd0;
     if (int_rst) begin
-      state = 0.0;
+      state = heat_en ? etf_mv * etf_reset : 0.0;
+      released = 1'b1;
+      previous_valid = 1'b0;
     end else if (hold) begin
-      state = (1.0 - hold_loss) * state;
+      state = (1.0 - hold_loss) * state + hold_step;
+      previous_valid = 1'b0;
     end else begin
-      // The chopper inverts the signal, the swap inverts it back and the offset once
-      polarity = chop ? -1.0 : 1.0;
-      current = polarity * demodulated_step() + output_offset;
-      state = (1.0 - leakage) * state + polarity * current;
+      // The chopper inverts the signal and the output swap inverts it back, so only
+      // the offset after the choppers follows the chop
+      state = (1.0 - leakage) * state + demodulated_step(code)
+            + (chop ? output_offset_chop : output_offset) + (released ? reset_release : 0.0);
+      released = 1'b0;
+      previous_valid = 1'b1;
+      previous_sel = sel;
+      previous_code = code;
     end
   endtask
 
@@ -221,9 +278,22 @@ module channel_model (
     comp = 1'b0;
     state = 0.0;
     late_decisions = 0;
+    released = 1'b0;
+    previous_valid = 1'b0;
+    previous_sel = 1'b0;
+    previous_code = 4'd0;
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "channel_model: no parameter file, give +params=FILE");
     load(path);
+
+    noise_file = 0;
+    noise_samples = 0;
+    if ($value$plusargs("noise=%s", path)) begin
+      noise_file = $fopen(path, "r");
+      if (noise_file == 0)
+        $fatal(1, "channel_model: cannot open the noise file '%s'", path);
+      $display("channel_model: input noise from %s", path);
+    end
 
     #(SAMPLE_NS);
     forever begin

@@ -5,7 +5,9 @@
 module model_run;
 
   localparam real PERIOD_NS = 1000.0;
-  localparam int TIMEOUT_PERIODS = 2400;
+
+  // Power-up and calibration take 141 periods, and each conversion its length and 2
+  localparam int START_PERIODS = 300;
 
   logic rst_n = 1'b0;
   logic [10:0] length = 11'd128;
@@ -17,6 +19,7 @@ module model_run;
   channel_model channel (.*);
 
   int record;
+  int conversions = 1;
 
   // Print a line and copy it into the record file
   task automatic report(input string line);
@@ -39,6 +42,10 @@ module model_run;
     end
     if ($value$plusargs("length=%d", value))
       length = 11'(value);
+    if ($value$plusargs("conversions=%d", value))
+      conversions = value;
+    if (conversions < 1)
+      $fatal(1, "model_run: +conversions must be at least 1");
 
     // Release reset between two controller clocks
     #(2.5 * PERIOD_NS) rst_n = 1'b1;
@@ -48,10 +55,13 @@ module model_run;
     report($sformatf("calibration weighted=%0d correction=%.6f", channel.control.weighted,
                      $itor(channel.control.correction) / 2.0 ** channel.control.CORRECTION_FRACTION_BITS));
 
-    $display("model_run: converting %0d periods", length == 0 ? 128 : length & ~11'd1);
-    @(posedge valid) #1;
-    report($sformatf("conversion count=%0d result=%.6f overrange=%0d", channel.control.last_count,
-                     $itor(result) / 2.0 ** channel.control.RESULT_FRACTION_BITS, overrange));
+    $display("model_run: converting %0d periods, %0d times", length == 0 ? 128 : length & ~11'd1,
+             conversions);
+    repeat (conversions) begin
+      @(posedge valid) #1;
+      report($sformatf("conversion count=%0d result=%.6f overrange=%0d", channel.control.last_count,
+                       $itor(result) / 2.0 ** channel.control.RESULT_FRACTION_BITS, overrange));
+    end
 
     $display("late_decisions = %0d", channel.late_decisions);
     if (record != 0)
@@ -62,10 +72,13 @@ module model_run;
     $finish;
   end
 
-  // Stop a run that never finishes its conversion
+  // Stop a run that never finishes its conversions
   initial begin
-    #(TIMEOUT_PERIODS * PERIOD_NS);
-    $fatal(1, "model_run: no conversion within %0d periods", TIMEOUT_PERIODS);
+    int periods;
+    #1;
+    periods = START_PERIODS + conversions * ((length == 0 ? 128 : int'(length)) + 2);
+    #(periods * PERIOD_NS);
+    $fatal(1, "model_run: %0d conversions not done within %0d periods", conversions, periods);
   end
 
 endmodule

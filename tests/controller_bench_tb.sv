@@ -65,13 +65,13 @@ module controller_bench_tb;
   endtask
 
   function automatic real etf_ratio();
-    return channel.etf_step[0] / (channel.etf_step[0] - channel.etf_step[1]);
+    return channel.etf_step[0][0] / (channel.etf_step[0][0] - channel.etf_step[0][1]);
   endfunction
 
   // A comparator offset c within (x1, x0] moves the count's interval by c / (x0 - x1)
   function automatic real comparator_shift();
     return channel.comparator_offset
-           / (channel.gain * channel.etf_mv * (channel.etf_step[0] - channel.etf_step[1]));
+           / (channel.gain * channel.etf_mv * (channel.etf_step[0][0] - channel.etf_step[0][1]));
   endfunction
 
   function automatic string file(input string name);
@@ -79,7 +79,7 @@ module controller_bench_tb;
   endfunction
 
   function automatic bit etf_beyond();
-    return !(channel.etf_step[0] > 0.0 && channel.etf_step[1] < 0.0);
+    return !(channel.etf_step[0][0] > 0.0 && channel.etf_step[0][1] < 0.0);
   endfunction
 
   // Bound |W - 1750 mu| of the calibration. Steps of weight 14 keep the state in
@@ -88,8 +88,8 @@ module controller_bench_tb;
   // equals (1750 mu - W) (x0 - x1).
   function automatic real calibration_spread();
     real step0, step1, low, high, next_low, next_high;
-    step0 = channel.dac_step[0];
-    step1 = channel.dac_step[1];
+    step0 = channel.dac_step[0][0];
+    step1 = channel.dac_step[0][1];
     low = CAL_CODE * step1;
     high = CAL_CODE * step0;
     foreach (tail_codes[i]) begin
@@ -231,7 +231,7 @@ module controller_bench_tb;
     if (calibrating) begin
       calibration_weighted = weighted;
       correction = gain * (CAL_PERIODS * weighted / real'(CAL_WEIGHT_TOTAL) - CAL_PERIODS / 2);
-      dac_ratio = channel.dac_step[0] / (channel.dac_step[0] - channel.dac_step[1]);
+      dac_ratio = channel.dac_step[0][0] / (channel.dac_step[0][0] - channel.dac_step[0][1]);
       weighted_spread = calibration_spread();
       pending = CALIBRATION;
     end else begin

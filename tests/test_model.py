@@ -135,12 +135,23 @@ class IdealModelTest(unittest.TestCase):
         # An offset after the choppers changes sign at the chop, as in the loop with swap;
         # 0.05 mV demodulated moves the calibration by 7 weighted counts but not the count
         offset = 0.05
-        text = ideal(output_offset_v=model.IDEAL_GAIN * offset)
+        text = ideal(output_offset_v=model.IDEAL_GAIN * offset, output_offset_chop_v=-model.IDEAL_GAIN * offset)
         calibration, conversion = self.convert(text)
         weighted, _ = loop.calibrate(model.IDEAL_DAC_MV, offset=offset)
         count = loop.convert(loop.etf_steps(62.5, 0.8), offset=offset)[0]
         self.assertEqual((calibration["weighted"], conversion["count"]), (882, 64))
         self.assertEqual((calibration["weighted"], conversion["count"]), (weighted, count))
+
+    def test_offset_that_keeps_its_sign(self):
+        # Equal offsets with the chop low and high act as a step added to both references
+        offset = 0.05
+        text = ideal(output_offset_v=model.IDEAL_GAIN * offset, output_offset_chop_v=model.IDEAL_GAIN * offset)
+        _, conversion = self.convert(text)
+        step0, step1 = loop.etf_steps(62.5, 0.8)
+        count = loop.convert((step0 + offset, step1 + offset))[0]
+        print(f"\n  common offset of {offset} mV: count {conversion['count']}")
+        self.assertEqual(conversion["count"], count)
+        self.assertGreater(count, 64)
 
     def test_leakage(self):
         # Leakage pulls the count towards half the span: 29 rises at 0 C
@@ -150,7 +161,7 @@ class IdealModelTest(unittest.TestCase):
 
     def test_overrange(self):
         values = model.ideal_parameters(62.5, 0.8)
-        values |= {"etf_step0": -0.1, "etf_step1": -0.3}
+        values |= {"etf_step0": -0.1, "etf_step1": -0.3, "etf_step0_chop": -0.1, "etf_step1_chop": -0.3}
         _, conversion = self.convert(model.parameter_file(values, "below the span"))
         self.assertEqual(conversion["count"], 0)
         self.assertTrue(conversion["overrange"])
@@ -178,7 +189,8 @@ class IdealModelTest(unittest.TestCase):
                  (text.replace("etf_mv = 0.8", "etf_mv = 0.8 0.9"), "is not 'name = value'"),
                  (text + "etf_mv = 0.8\n", "given twice"),
                  (text + "etf_gain = 1\n", "unknown parameter 'etf_gain'"),
-                 (text.replace("leakage = 0.0", "leakage = 1.5"), "must lie in 0 to 1"),
+                 (text.replace("leakage = 0.0", "leakage = 1.5"), "must lie in -0.1 to 1"),
+                 (text.replace("leakage = 0.0", "leakage = -0.2"), "must lie in -0.1 to 1"),
                  (text.replace("gain_v_per_mv = 0.125", "gain_v_per_mv = 0"), "must be positive"),
                  ("", "lacks gain_v_per_mv")]
         for parameters, message in cases:
@@ -215,7 +227,10 @@ class SimulatorTest(unittest.TestCase):
         cases = [ideal(0.0, 1.6), ideal(125.0, 0.8),
                  model.parameter_file(model.ideal_parameters(62.5, 0.8, delay=1.0), "delay"),
                  ideal(62.5, 0.8, leakage=0.01, hold_loss=0.03, output_offset_v=0.002,
-                       comparator_offset_v=-0.004, comparator_delay_ns=2.0, gain_v_per_mv=0.11)]
+                       comparator_offset_v=-0.004, comparator_delay_ns=2.0, gain_v_per_mv=0.11),
+                 ideal(62.5, 0.8, etf_sel_change=0.02, etf_reset_v_per_mv=0.001, dac_tail0=0.01,
+                       dac_tail1=-0.02, output_offset_v=0.001, output_offset_chop_v=-0.0005,
+                       reset_release_v=0.0003)]
         for index, text in enumerate(cases):
             with self.subTest(case=index):
                 icarus = run_model(text, ICARUS)
@@ -228,3 +243,58 @@ class SimulatorTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MeasuredParametersTest(unittest.TestCase):
+
+    @staticmethod
+    def measured(gain=0.01, temperature=62.5):
+        ideal0, ideal1 = loop.etf_steps(temperature, 1.0)
+        dac0, dac1 = loop.dac_steps(1.0)
+        return {"etf_step0_v_per_mv": gain * ideal0, "etf_step1_v_per_mv": gain * ideal1,
+                "etf_step0_chop_v_per_mv": gain * ideal0, "etf_step1_chop_v_per_mv": gain * ideal1,
+                "dac_step0_chop_v": gain * 1.4 * dac0, "dac_step1_chop_v": gain * 1.4 * dac1,
+                "etf_sel_change_v_per_mv": gain * 0.01, "etf_reset_v_per_mv": 1e-4,
+                "dac_step0_v": gain * 1.4 * dac0, "dac_step1_v": gain * 1.4 * dac1,
+                "dac_tail0_v": 2e-4, "dac_tail1_v": -3e-4, "leak_per_period": 0.006, "hold_gain": 0.91,
+                "hold_step_v": 2e-5, "offset_v": -4e-5, "offset_chop_v": 4.1e-5, "reset_release_v": 1e-5,
+                "comparator_offset_v": 2e-3, "comparator_delay_ns": 1.3, "clock_lag_ns": 19.0}
+
+    def test_ideal_channel_reads_as_the_ideal_model(self):
+        # A channel whose steps are the ideal demodulator's times 10 mV/mV
+        for temperature in (0.0, 125.0):
+            values = model.measured_parameters(self.measured(0.01, temperature), temperature, 0.8)
+            ideal = model.ideal_parameters(temperature, 0.8)
+            self.assertAlmostEqual(values["gain_v_per_mv"], 0.01, delta=1e-12)
+            for name in ("etf_step0", "etf_step1", "dac_step0", "dac_step1", "etf_step0_chop", "etf_step1_chop",
+                         "dac_step0_chop", "dac_step1_chop", "dac_mv_per_code", "etf_mv"):
+                self.assertAlmostEqual(values[name], ideal[name], delta=1e-9, msg=name)
+
+    def test_units_and_signs(self):
+        values = model.measured_parameters(self.measured(), 62.5, 0.8)
+        self.assertAlmostEqual(values["dac_tail0"], 2e-4 / (0.01 * 1.4), delta=1e-12)
+        self.assertAlmostEqual(values["dac_tail1"], -3e-4 / (0.01 * 1.4), delta=1e-12)
+        self.assertAlmostEqual(values["etf_sel_change"], 0.01, delta=1e-12)
+        self.assertAlmostEqual(values["hold_loss"], 0.09, delta=1e-12)
+        self.assertEqual(values["output_offset_v"], -4e-5)
+        self.assertEqual(values["output_offset_chop_v"], 4.1e-5)
+        # The block run's threshold is where the decision turns to 1, so the model adds its negative
+        self.assertEqual(values["comparator_offset_v"], -2e-3)
+        self.assertEqual(values["clock_lag_ns"], 19.0)
+
+    def test_swapped_references_fail(self):
+        measured = self.measured()
+        measured["etf_step0_v_per_mv"], measured["etf_step1_v_per_mv"] = (measured["etf_step1_v_per_mv"],
+                                                                          measured["etf_step0_v_per_mv"])
+        with self.assertRaisesRegex(ValueError, "straddle"):
+            model.measured_parameters(measured, 62.5, 0.8)
+
+    def test_missing_or_garbled_figure_fails(self):
+        measured = self.measured()
+        del measured["clock_lag_ns"]
+        with self.assertRaisesRegex(ValueError, "clock_lag_ns"):
+            model.measured_parameters(measured, 62.5, 0.8)
+        measured = self.measured()
+        measured["leak_per_period"] = "nan"
+        with self.assertRaises(ValueError):
+            model.measured_parameters(measured, 62.5, 0.8)

@@ -21,6 +21,10 @@ KNOWN = {
     "etf_step1_v_per_mv": 4.3e-3,
     "dac_step0_v": 11.7e-3,
     "dac_step1_v": -10.2e-3,
+    "etf_step0_chop_v_per_mv": -5.8e-3,
+    "etf_step1_chop_v_per_mv": 4.6e-3,
+    "dac_step0_chop_v": 11.1e-3,
+    "dac_step1_chop_v": -10.7e-3,
     "leak_per_period": 4.5e-3,
     "offset_v": 0.31e-3,
     "offset_chop_v": -0.27e-3,
@@ -55,10 +59,11 @@ def synthetic_samples(sequence, known, etf_mv):
             settled = known["hold_gain"] * settled + known["hold_step_v"]
         else:
             step = known["offset_chop_v"] if period.chop else known["offset_v"]
+            chop = "_chop" if period.chop else ""
             if period.role == "dac":
-                step += known[f"dac_step{period.sel}_v"] * period.code / 14
+                step += known[f"dac_step{period.sel}{chop}_v"] * period.code / 14
             elif period.role == "etf":
-                step += known[f"etf_step{period.sel}_v_per_mv"] * etf_mv
+                step += known[f"etf_step{period.sel}{chop}_v_per_mv"] * etf_mv
             if index > 0 and sequence[index - 1].int_rst:
                 step += known["reset_release_v"] + (RESET_MISMATCH if period.heat else 0.0)
             settled = (1 - known["leak_per_period"]) * (settled - tail) + tail + step
@@ -87,10 +92,19 @@ class SolveStepsTest(unittest.TestCase):
         swapped = dict(KNOWN)
         swapped["etf_step0_v_per_mv"], swapped["etf_step1_v_per_mv"] = KNOWN["etf_step1_v_per_mv"], KNOWN["etf_step0_v_per_mv"]
         swapped["dac_step0_v"], swapped["dac_step1_v"] = KNOWN["dac_step1_v"], KNOWN["dac_step0_v"]
+        swapped["dac_step0_chop_v"], swapped["dac_step1_chop_v"] = KNOWN["dac_step1_chop_v"], KNOWN["dac_step0_chop_v"]
         self.check(swapped)
 
     def test_offsets_in_both_orders(self):
         swapped = dict(KNOWN, offset_v=KNOWN["offset_chop_v"], offset_chop_v=KNOWN["offset_v"])
+        self.check(swapped)
+
+    def test_chop_steps_in_both_orders(self):
+        swapped = dict(KNOWN)
+        for name in ("etf_step0", "etf_step1"):
+            swapped[f"{name}_v_per_mv"], swapped[f"{name}_chop_v_per_mv"] = KNOWN[f"{name}_chop_v_per_mv"], KNOWN[f"{name}_v_per_mv"]
+        for name in ("dac_step0", "dac_step1"):
+            swapped[f"{name}_v"], swapped[f"{name}_chop_v"] = KNOWN[f"{name}_chop_v"], KNOWN[f"{name}_v"]
         self.check(swapped)
 
     def test_amplitude_scales_out(self):
@@ -113,7 +127,8 @@ class SolveStepsTest(unittest.TestCase):
 
     def test_idle_at_one_state_fails(self):
         sequence = model_params.steps_sequence()
-        flat = dict(KNOWN, dac_step0_v=0.0, dac_step1_v=0.0, offset_v=0.0, reset_release_v=0.0)
+        flat = dict(KNOWN, dac_step0_v=0.0, dac_step1_v=0.0, dac_step0_chop_v=0.0, dac_step1_chop_v=0.0,
+                    offset_v=0.0, reset_release_v=0.0)
         with self.assertRaises(model_params.ModelParamsError):
             model_params.solve_steps(synthetic_samples(sequence, flat, 0.8), sequence, 0.8)
 
@@ -205,6 +220,23 @@ class SolveComparatorTest(unittest.TestCase):
         decisions += [1.2 if sign > 0 else 0.0 for sign in probes]
         with self.assertRaises(model_params.ModelParamsError):
             model_params.solve_comparator(inputs, decisions, search_periods, probes, [0.0] * 5, [1e-9] * 5, 1.2)
+
+
+class ClockLagTest(unittest.TestCase):
+    def test_shortest_lag_in_both_orders(self):
+        clocks = [31.92e-6, 32.92e-6, 33.92e-6]
+        for lags in ([21e-9, 19.5e-9, 20e-9], [19.5e-9, 20e-9, 21e-9]):
+            controls = [clock + lag for clock, lag in zip(clocks, lags)]
+            self.assertAlmostEqual(model_params.solve_clock_lag(clocks, controls)["clock_lag_ns"], 19.5, delta=1e-6)
+
+    def test_controller_clock_before_the_comparator_fails(self):
+        with self.assertRaises(model_params.ModelParamsError):
+            model_params.solve_clock_lag([31.92e-6, 32.92e-6], [31.94e-6, 32.91e-6])
+
+    def test_missing_clock_fails(self):
+        for clocks, controls in (([], []), ([31.92e-6], [31.94e-6, 32.94e-6])):
+            with self.assertRaises(model_params.ModelParamsError):
+                model_params.solve_clock_lag(clocks, controls)
 
 
 class ReadLogTest(unittest.TestCase):

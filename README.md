@@ -151,29 +151,37 @@ The figures come from `signoff sim signoff/channel.toml flow --corner tt -j 1` o
 
 `model/channel_model.sv` is a real-number model of the channel in SystemVerilog. It runs the controller RTL (`rtl/controller.sv`, unmodified) in its loop, with one comparator clock and one controller clock a period. At each comparator clock the model integrates the period that has just ended and decides. The controller registers that decision `clock_lag_ns` later and sets the controls of the next period. The model integrates each period as one step, as `pamphase.loop.convert` does, and never computes the ETF's waveform. Its steps are given per reference as numbers.
 
-With v the integrator voltage (outp - outn) and s = sel, one period does the following:
+With v the integrator voltage (outp - outn), s = sel and s' the sel of the last integrating period, one period does the following:
 
 | Period | Integrator |
 |---|---|
-| int_rst set | v = 0 |
-| hold set | v = (1 - hold_loss) v |
-| otherwise | v = (1 - leakage) v + p (p gain u + output_offset_v), with p = -1 while chop is set and +1 otherwise |
+| int_rst set | v = etf_reset_v_per_mv etf_mv while heat_en is set, else 0 |
+| hold set | v = (1 - hold_loss) v + hold_step_v |
+| otherwise | v = (1 - leakage) v + gain u + output_offset_v (output_offset_chop_v while chop is set), plus reset_release_v in the first period after a reset |
 
-Here u = etf_mv etf_step[s] while heat_en is set, plus dac_step[s] dac_mv_per_code dac_code while dac_on and cal are set, in mV demodulated. The chopper inverts the signal and the output swap inverts it back, so only the offset after the choppers changes sign at the chop. The comparator decides comp = (v + comparator_offset_v > 0) and drives it `comparator_delay_ns` after its clock.
+Here u is in mV demodulated. While heat_en is set it holds etf_mv etf_step[s] (etf_step_chop[s] while chop is set), plus etf_mv etf_sel_change when s falls from 1 to 0 and minus it when s rises. While dac_on and cal are set it holds dac_mv_per_code ((dac_step[s] - dac_tail[s]) code + dac_tail[s'] code'), with dac_step_chop[s] while chop is set, where code' is the code of the last integrating period, so that part of each DAC step lands in the next period. The chopper inverts the signal and the output swap inverts it back, so ideally only the offset after the choppers follows the chop. The steps of the two halves differ, though (at tt the DAC's by 2 % with ref0 and 1 % with ref1, the ETF's by 0.3 %), so the model keeps the steps of each chop. The comparator decides comp = (v + comparator_offset_v > 0) and drives it `comparator_delay_ns` after its clock. With `+noise=FILE` the model adds one sample of the file, in mV demodulated, to u in every integrating period.
 
-| Parameter | Unit | Meaning | Ideal value |
-|---|---|---|---|
-| gain_v_per_mv | V/mV | integrator step per mV demodulated | 0.125 |
-| etf_mv | mV | ETF fundamental | as run |
-| etf_step0, etf_step1 | mV/mV | demodulated ETF per mV of fundamental, ref0 and ref1 | `loop.etf_steps(T, 1.0)` |
-| dac_mv_per_code | mV | DAC pulse height per code | 1.4 / 14 |
-| dac_step0, dac_step1 | mV/mV | demodulated DAC per mV of pulse height | `loop.dac_steps(1.0)` |
-| leakage | | share of v lost in an integrating period | 0 |
-| hold_loss | | share of v lost across the hold period | 0 |
-| output_offset_v | V | change of v per period from currents after the choppers | 0 |
-| comparator_offset_v | V | added to v before the decision | 0 |
-| comparator_delay_ns | ns | comparator clock to decision | 0 |
-| clock_lag_ns | ns | comparator clock to controller clock | 15 |
+| Parameter | Unit | Meaning | Ideal value | From the block runs |
+|---|---|---|---|---|
+| gain_v_per_mv | V/mV | integrator step per mV demodulated | 0.125 | ETF step difference over the ideal demodulator's |
+| etf_mv | mV | ETF fundamental | as run | as run |
+| etf_step0, etf_step1 | mV/mV | demodulated ETF per mV of fundamental, ref0 and ref1 | `loop.etf_steps(T, 1.0)` | settled ETF steps over the gain |
+| etf_step0_chop, etf_step1_chop | mV/mV | the same with the chop set, in the second half of a conversion | as etf_step0, etf_step1 | settled ETF steps with the chop high |
+| etf_sel_change | mV/mV | added when sel falls, taken when it rises | 0 | ETF periods after a change of reference |
+| etf_reset_v_per_mv | V/mV | state left by a reset with the heater on | 0 | state sampled in a heated reset |
+| dac_mv_per_code | mV | DAC pulse height per code | 1.4 / 14 | 1.4 / 14 (a scale only) |
+| dac_step0, dac_step1 | mV/mV | demodulated DAC per mV of pulse height | `loop.dac_steps(1.0)` | settled DAC steps at code 14 |
+| dac_step0_chop, dac_step1_chop | mV/mV | the same with the chop set, in the calibration's second half | as dac_step0, dac_step1 | settled DAC steps with the chop high |
+| dac_tail0, dac_tail1 | mV/mV | part of the DAC step that lands a period late | 0 | first idle period after DAC periods |
+| leakage | | share of v lost in an integrating period | 0 | idle steps at states of both signs |
+| hold_loss, hold_step_v | , V | change across the hold period, reconnection included | 0 | holds at two states |
+| output_offset_v, output_offset_chop_v | V | change of v per period from currents after the choppers, chop low and high | 0 | idle steps |
+| reset_release_v | V | change in the first period after a reset | 0 | idle period after a reset |
+| comparator_offset_v | V | added to v before the decision | 0 | minus the threshold of a search |
+| comparator_delay_ns | ns | comparator clock to decision | 0 | slowest of 0.5 mV probes |
+| clock_lag_ns | ns | comparator clock to controller clock | 15 | shortest over the probes |
+
+The block runs are two decks that `bench/model_params.py` writes and runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they see the same corner, mismatch sample and extracted core as the channel run. The steps deck (`bench/model_steps.sp`) is the whole channel with the controller replaced by fixed control sequences through kit inverters and the comparator's clock held low. It runs 37 periods and samples v at 930 ns of each period, after both references have fallen and before the controls change. The comparator deck (`bench/model_comparator.sp`) drives the comparator from the clock block with the integrator's capacitance on its inputs, searches its threshold over 30 periods and then times five probes 0.5 mV past it. Together they take about 250 s of CPU (tt). ngspice gives each device its mismatch in the order of the netlist, so in a mismatch sample the steps deck, which keeps the channel's order, sees the channel's draws, while the comparator deck draws its own. The comparator's offset of a mismatch sample is therefore not that of the channel's comparator, which `bench/model_params.py` notes in its output. `pamphase.model.measured_parameters` turns the block runs' figures into the model's parameters.
 
 The model reads its parameters at run time from a text file of `name = value` lines given by `+params=FILE`. Blank lines and `#` comments are allowed. Every parameter is required, and a missing, repeated, unknown or garbled one stops the run with a message. A decision that comes with or after the controller's clock (`comparator_delay_ns >= clock_lag_ns`) is registered a period late. The model then prints a warning and counts the late periods, and `model_run` exits with an error.
 
@@ -186,7 +194,7 @@ The ideal parameter file is written from the Python model. The gain of 0.125 V/m
 
 It prints `calibration weighted=875 correction=0.000000` and `conversion count=64 result=64.000000 overrange=0`, in the format of the cosimulation's `controller.log`, so `bench/channel_post.py` and `loop.decode` read them unchanged. `+log=FILE` copies these two lines into a file, and `+length=N` sets the conversion's length. `model-params` also takes `--delay` (a signal-path delay of the ETF and the DAC in degrees), `--gain` and `--comparator-offset` (in V). `make model-verilator` (or `model/build.sh verilator`) builds the same run with Verilator as `build/model/verilator/model_run`, and `tests/test_model.py` checks that both simulators print the same lines.
 
-The parameters do not come from block runs yet, so the channel bench prints no `agreement_deg` (see `signoff/pending`).
+The `phase_noise` bench runs the block runs and the model (section Phase noise). The channel bench does not run them yet, so it prints no `agreement_deg` (see `signoff/pending`).
 
 ### Controller bench
 
@@ -205,6 +213,10 @@ Each result is also checked against the model's phase. The state of the first-or
 
 The planted fault `correction_sign` (`tests/faults/correction_sign.patch`) adds the correction instead of subtracting it. The bench reports 6 failures with it, on the three conversions after the delayed calibration.
 
+## Phase noise
+
+ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with its parameters from the same run's block runs, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
+
 ## ETF model and decoder
 
 The Python package `pamphase` holds the harmonic thermal-impedance model of the bench ETF (the s = 3.3 um, cold junction 11 um polygon ETF of "Compact Thermal Diffusivity Sensors for On-Chip Thermal Management", sections 2.5 and 2.7.1), with the factor exp(-q s) that the copy of equation 2.11 has lost and the DC term of the heater's mean power. The ETF's phase is the balance phase of a square-wave demodulator, 35.03 deg at 0 C, 44.04 deg at 62.5 C and 52.69 deg at 125 C. Equation 2.15 of the dissertation, as printed, lacks the alternating signs of a square reference's harmonics and reads about 5.4 deg earlier. The decoder turns a code into a phase through the model's master curve and removes the mean quantization error of the incremental loop, (code - 1/2) / (N - 1).
@@ -218,7 +230,7 @@ The Python package `pamphase` holds the harmonic thermal-impedance model of the 
 
 ## Layout
 
-The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 213.7 um x 284.6 um (60,816 um2).
+The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 213.7 um x 308.6 um (65,945 um2, `signoff run signoff/core.toml` on commit 21a2e0c).
 
 ![Core layout](doc/core_layout.png)
 

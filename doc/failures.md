@@ -13,7 +13,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Booster offset through the sink conductance.** It gave about 24 nA of post-chopper offset at 1 sigma. Each booster now senses its own sink drain, and its output is chopped onto the cascode gates with the sinks.
 - **CM loop margin of 42 to 52 degrees.** The cm_sense node was slow. Shorter PMOS sources fixed it.
 - **CM capacitors on the OTA side.** They lost 40 % of the integrator state at each output swap. They moved to the capacitor side, with 0.7 pF left on the OTA side for the loop's margin in hold.
-- **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs, and about 3 % of the state is lost at the reconnection.
+- **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs, and about 3 % of the state was lost at the reconnection with 0.7 pF on the OTA side. With 1.7 pF (see the CM loop in hold below) the hold and its reconnection keep 0.910 of the state (`hold_gain` of the model's block runs at tt).
 - **Swap switches of 31 kOhm at ss 0 C.** They use the L = 1 um devices of the reset switch.
 - **Bench servo.** The operating point did not converge with an infinite-gain servo. The servo has a DC gain of one and is open above 1 Hz.
 
@@ -64,7 +64,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
   | 1.35 pF | 57.9 | 59.5 | 56.5 | 56.0 | 54.3 (ss_cold_bcs) |
   | 1.7 pF (kept) | 59.4 | 61.3 | 57.9 | 57.5 | 55.7 (ss_cold_bcs) |
 
-  The margin with hold off rose too (82.1 deg at ff_cold). The capacitors carry no differential charge in hold, because the equaliser shorts the OTA outputs, so at reconnection they take about 1.7 / 25.7 of the state (6.6 %, from the capacitances per side), the same in the calibration and in every conversion. The core grew from 284.6 to 308.6 um in height.
+  The margin with hold off rose too (82.1 deg at ff_cold). The capacitors carry no differential charge in hold, because the equaliser shorts the OTA outputs, so at reconnection they take about 1.7 / 25.7 of the state (6.6 %, from the capacitances per side), the same in the calibration and in every conversion. The model's block runs read 0.910 of the state kept across the hold and its reconnection at tt. The core grew from 284.6 to 308.6 um in height.
 
 ## Model parameters
 
@@ -74,6 +74,8 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **ETF step after a heated reset.** With the heater on, the OTA's current flows through the closed reset switch, so the state at the reset's sample (-0.27 mV at 0.8 mV) is not the state at its release 15 ns later. The first ETF period after the reset is not used for the steps.
 - **Comparator deck on another mismatch draw (open).** The kit's mismatch models draw their deviations with `agauss` as ngspice expands each instance, in netlist order, so a device gets the channel's draw only where the same devices precede it. The steps deck keeps the channel bench's order (reference inverters, ETF, channel, controller buffers), and its operating point matched the channel bench's bias voltages to the last printed digit in mismatch sample 2 (vcm_out 0.5987138 V, vbn_sink 0.2782269 V), where sample 1 differs by 1.5 mV. The comparator deck has no core, bias or DAC in front of the comparator, so in a mismatch sample its offset is that of another draw than the channel's comparator. Without mismatch both simulate the same devices.
 - **Probe overdrive short of its value.** Through 10 kOhm per side into the integrator load, the comparator's inputs settled to 96 % in the 0.8 us before the clock, so a 0.5 mV probe reached 0.46 to 0.48 mV. The model's comparator deck drives them through 1 kOhm.
+- **Signal steps of one chop alone.** The first block runs measured the DAC's and the ETF's steps with the chop low only, and the model used them in both halves of a conversion. At tt with the ETF at 45 C and 0.8 mV it read a weighted calibration count of 832 where the transistors read 841, 1.3 codes (0.33 deg) of correction. With the chop high the DAC's steps are 10.17 and -10.87 mV against 9.96 and -10.98 mV with it low, so the calibration's two halves weigh the references differently. The steps deck now also runs DAC and ETF periods with the chop high, the model takes the steps of each chop, and the same run then reads 839 on the model (block runs of `bench/model_params.py` on the channel's header and cells of that run).
+- **CI time of the reported offset rows.** The two stretch rows of the comparator's offset ran 20 mismatch searches of the clock block and comparator in every CI run, whose runs took about 2,800 s in all on eight loaded cores (file times of the CI run on d111eea) for figures that gate nothing. They moved to `bench/offset.toml`, run by `make comparator-offset`, so that CI has room for the model's block runs.
 
 ## Layout
 
