@@ -228,7 +228,9 @@ def check_log(name, log, returncode):
         raise ModelParamsError(f"{name}: ngspice exited with {returncode}")
     if re.search(r"timestep too small", log, re.I):
         raise ModelParamsError(f"{name}: transient stopped with a timestep too small")
-    failed = re.search(r"^.*(?:error|failed|out of interval).*$", log, re.I | re.M)
+    # ngspice warns when one of its operating-point methods fails and another succeeds,
+    # so a warning alone is no failure
+    failed = re.search(r"^(?!\s*warning:).*(?:error|failed|out of interval).*$", log, re.I | re.M)
     if failed:
         raise ModelParamsError(f"{name}: {failed.group(0).strip()}")
 

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-import channel_post
 import model_params
 from pamphase import etf, loop, model, noise
 
@@ -118,15 +117,16 @@ def main():
         print(f"input_density_nv = {density * 1e9:.4g}")
         print(f"period_sigma_uv = {sigma_mv * 1e3:.4g}")
 
-        # Model parameters at this corner, with the ETF at mid-span and 0.8 mV
-        measured = model_params.measure(header, netlist, folder / "params", None, None)
-        values = model.measured_parameters(measured, measured["bench_etf_temp"], measured["bench_etf_mv"])
+        # The ideal loop at mid-span and 0.8 mV: the figure is a ratio of the noise to the
+        # ETF's demodulated slope, which the path's gain and small delays leave alone
+        values = model.ideal_parameters(etf.MID_SPAN, 0.8)
         (folder / "channel_model.params").write_text(
-            model.parameter_file(values, f"Channel model from the block runs at {temperature:g} C"))
+            model.parameter_file(values, f"Ideal channel model for the noise at {temperature:g} C"))
+        print(f"model_gain_v_per_mv = {values['gain_v_per_mv']:.4g}")
 
         noise_deg = long_conversions(folder, sigma_mv)
         calibrated_deg = calibrated_conversions(folder, sigma_mv)
-    except (OSError, ValueError, NoiseError, model_params.ModelParamsError, channel_post.RunError) as error:
+    except (OSError, ValueError, NoiseError, model_params.ModelParamsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

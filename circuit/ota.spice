@@ -47,6 +47,6 @@ XMP14 cm_load cm_load vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ balances XMP15
 XMP15 cm_sense cm_sense vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ five eighths of a PMOS source, so the pairs balance at the source current the folds need
 
 * common-mode compensation while the integrator is detached
-XC1 oa vss cap_cmim w=34u l=34u $ 1.7 pF keeps the CM loop margin in hold; hold and reconnection keep 0.91 of the state
-XC2 ob vss cap_cmim w=34u l=34u $ as XC1
+XC1 oa vss cap_cmim w=22u l=22u $ 0.7 pF keeps the CM loop margin in hold; costs about 3 % of the state at each reconnection
+XC2 ob vss cap_cmim w=22u l=22u $ as XC1
 .ends ota

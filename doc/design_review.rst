@@ -205,8 +205,8 @@ L4. The noise of the calibration and the conversion was not budgeted
    * - Covered by
      - stretch row ``calibrated_noise``: the ``phase_noise`` bench prints the
        rms of the calibrated phase of one 128-period conversion over 100
-       power-ups of the model, 0.203 deg at tt and 125 C (``signoff sim``
-       of ``phase_noise`` at tt, 2026-12-20), beside the noiseless residual.
+       power-ups of the model, 0.205 deg at tt and 125 C (``signoff sim``
+       of ``phase_noise`` at tt, 2026-12-21), beside the noiseless residual.
 
 L5. The quantization step is 0.257 deg, not 0.25 deg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,8 +286,8 @@ B2. The raw output offset current was too large
        (``offset_v``): -47 uV at tt without mismatch, an output current of
        about 0.6 nA on the 25.7 pF that each side presents to a differential
        current, and -0.157 and +0.194 mV (about 2.0 and 2.5 nA) in mismatch
-       samples 1 and 2 at tt (``signoff sim`` of the block runs,
-       2026-12-20). No run yet gives its sigma.
+       samples 1 and 2 at tt (``signoff sim`` of the block runs with 1.7 pF
+       on the OTA side, 2026-12-20). No run yet gives its sigma.
 
 B3. The comparator sampled in the middle of a reference period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -358,10 +358,11 @@ B6. The phase-noise budget used the fundamental's slope
    * - Fix
      - The ETF's demodulated slope is used.
    * - Covered by
-     - row ``phase_noise``: 0.0529 deg rms at tt and 125 C on the model with
+     - row ``phase_noise``: 0.0539 deg rms at tt and 125 C on the model with
        the extracted core's 12.75 nV/rtHz and the thermopile's 13.26 nV/rtHz
-       (``signoff sim`` of ``phase_noise`` at tt, 2026-12-20); the stretch of
-       0.05 deg is missed.
+       (``signoff sim`` of ``phase_noise`` at tt, 2026-12-21); 0.0533 to
+       0.0544 deg at the four corners with the block runs' parameters. The
+       stretch of 0.05 deg is missed.
 
 B7. The input pair's threshold was a long-channel one
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -491,8 +492,14 @@ F1. Channel runs stop on round-off
        finished on the reduced extraction, in a run on commit b4c5ddb (eight
        of them) and in the CI run on d111eea (all eleven), within 0.24 deg
        after calibration. The eight further span points (20, 45, 80 and
-       105 C at 0.8 and 1.6 mV) were not run. The offset bench, which holds
-       the comparator at its threshold, still stops in one of 20 samples.
+       105 C at 0.8 and 1.6 mV), run together with 1.7 pF on the OTA side,
+       did not stop, but all eight were ended by the bench's 110-minute
+       wall-clock limit after 58 to 60 minutes of CPU each, because other
+       runs shared the cores. With the same 1.7 pF core, the CI run of
+       2bf1242 stopped the run at tt, 0 C and 0.8 mV in the controller
+       clock's window, which the marks do not cover (``doc/failures.md``).
+       The offset bench, which holds the comparator at its threshold, still
+       stops in one of 20 samples.
 
 F2. The common-mode loop in hold is held by no row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -506,19 +513,19 @@ F2. The common-mode loop in hold is held by no row
    * - Severity
      - serious
    * - Fix
-     - The project row ``cm_phase_margin_hold`` runs ``cmfb_loop`` with
-       ``hold_on = 1`` at every corner, at least 55 deg. On the reduced
-       extraction it read 54.5 deg at tt and 51.8 deg at ff_cold with 0.7 pF
-       on each OTA output. The OTA-side capacitors are now 1.7 pF (1.0 and
-       1.35 pF were tried first, ``doc/failures.md``). They carry no
-       differential charge in hold, so they take about 6.6 % of the state
-       when the integrator is reconnected (the model's block runs read 0.910
-       of the state kept across the hold at tt).
+     - Not in place yet. The project row ``cm_phase_margin_hold`` runs
+       ``cmfb_loop`` with ``hold_on = 1`` at every corner, at least 55 deg.
+       On the reduced extraction it reads 54.5 deg at tt and 51.8 deg at
+       ff_cold with 0.7 pF on each OTA output. Raising the OTA-side
+       capacitors to 1.0, 1.35 and 1.7 pF gave 54.1, 56.0 and 57.5 deg at
+       ff_cold, but with 1.7 pF one channel run stopped with a timestep too
+       small in the controller clock's window (``doc/failures.md``), so the
+       capacitors stay at 0.7 pF until that stop is mended.
    * - Covered by
-     - row ``cm_phase_margin_hold``: 59.4 (tt), 61.3 (ss_hot), 57.9 (ss_cold)
-       and 57.5 deg (ff_cold) on the reduced extraction, one ``signoff sim``
-       run of ``cmfb_loop`` at the four corners on commit 21a2e0c. CI runs
-       the row at every landing.
+     - row ``cm_phase_margin_hold`` (pending): 59.4 (tt), 61.3 (ss_hot),
+       57.9 (ss_cold) and 57.5 deg (ff_cold) with 1.7 pF, one ``signoff sim``
+       run of ``cmfb_loop`` at the four corners on commit 21a2e0c; 54.5,
+       56.3, 55.1 and 51.8 deg with 0.7 pF.
 
 F3. CI time
 ~~~~~~~~~~~

@@ -273,6 +273,12 @@ class ReadLogTest(unittest.TestCase):
     def test_clean_log_passes(self):
         model_params.check_log("model_steps", self.read("steps.log"), 0)
 
+    def test_operating_point_warning_passes_and_error_fails(self):
+        warned = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nnoise_nv = 12.7\n"
+        model_params.check_log("ota_noise", warned, 0)
+        with self.assertRaises(model_params.ModelParamsError):
+            model_params.check_log("ota_noise", warned + "Error: The operating point could not be simulated successfully.\n", 0)
+
 
 class ParametersTest(unittest.TestCase):
     def test_header_values_are_kept(self):

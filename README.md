@@ -14,7 +14,7 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit d111eea (2026-12-20), whose `signoff run signoff/channel.toml` simulated every row in ngspice. That run ended in SIGNOFF FAIL only because `signoff/pending` still listed the two reported offset rows, whose stretch rows gate nothing; the list no longer holds them. The rows that hold the core (the channel rows, the OTA rows, `startup`, `supply_current`, `demodulator_sign`) ran on the core's reduced extraction (section Layout); `low_voltage_yield`, `yield_open_reset`, `reset_switch` and `flicker_check` include the core's schematic files, and the other blocks are schematics with estimated wire loads. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
+The channel and block rows below come from `.ci/run` on a clean clone of commit d111eea (2026-12-20), whose `signoff run signoff/channel.toml` simulated every row in ngspice. The circuits, the layout script and the channel's decks of this commit are those of that run, so its channel runs are the same simulations. The rows added since (`controller_bench`, the flow rows, `calibration_dac_weight` and the faults) come from the clean-clone CI run of commit 2bf1242 (2026-12-21), whose core carried 1.7 pF on each OTA output; none of them holds the core. `phase_noise` and `calibrated_noise` come from `signoff sim signoff/channel.toml phase_noise --corner tt,ss_hot,ss_cold,ff_cold --at temp=125` on this commit's tree (2026-12-21). The rows that hold the core (the channel rows, the OTA rows, `startup`, `supply_current`, `demodulator_sign`) ran on the core's reduced extraction (section Layout); `low_voltage_yield`, `yield_open_reset`, `reset_switch` and `flicker_check` include the core's schematic files, and the other blocks are schematics with estimated wire loads. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
 
 | Row | Limit | Figure | Netlist | State |
 |---|---|---|---|---|
@@ -41,18 +41,18 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit d111
 | demodulator_sign | at least 5 mV | 14.8 (ss_hot) to 24.3 mV | extracted | met |
 | flicker_check | 0.98 to 1.02 | 1.000 | schematic | met |
 | yield_open_reset | at most 0.5 (a negative case) | 0 of 20 samples pass at ss_hot | schematic | met |
-| comparator_offset, comparator_offset_mean | reported, no limit | not measured: sample 2 of 20 stops with a timestep too small; the other 19 give a sigma of 4.83 mV and a mean of +0.78 mV (`signoff sim` on the same commit) | schematic | reported |
-| controller_bench | no failed check | 0 of 13,804 checks failed | RTL and model | met (see below) |
+| calibration_dac_weight | 0.98 to 1.02 | 0.9969 (ss_cold) to 0.9985 | schematic | met |
+| controller_bench | no failed check | 0 of 13,804 checks failed | RTL and model | met |
 | flow_setup_slack | at least 0 at the slow Liberty corner, 5 % derate | 0.554 ns | routed layout | met |
 | flow_hold_slack | at least 0 at the fast Liberty corner, 5 % derate | 0.097 ns | routed layout | met |
 | flow_route | no routing violation | 0 | routed layout | met |
-| model_agreement, phase_noise | | not built | | open (pending) |
+| phase_noise | at most 0.08 deg rms, 1 ms at 125 C | 0.0539 (tt) to 0.0542 deg rms | model | met (stretch 0.05 missed) |
+| calibrated_noise | reported, no limit | 0.205 deg rms, one calibrated 128-period conversion at 125 C | model | reported |
+| model_agreement | at most 0.5 deg | not measured: the channel bench does not run the model yet | | open (pending) |
 
-The row `controller_bench` was not part of that run. Its figure comes from `signoff sim signoff/channel.toml controller --corner tt -j 1` on the commit that added the bench (2026-12-20), which also printed `unknown_outputs = 0`.
+The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.2 deg rms of noise beside the noiseless residual. All three planted faults were caught in the CI run of 2bf1242: `reset_pmos_gate` by `ota_dc_gain` (23.8 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks) and `dac_unit_half_width` by `calibration_dac_weight` (0.713). The last also moves the model's DAC steps from 9.96 and -10.98 mV to 7.12 and -7.85 mV (block runs at tt with 1.7 pF on the OTA side, ETF at 45 C).
 
-The three flow rows come from a later run of the flow bench alone (section Layout flow). The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase noise of a calibrated conversion is an estimate from `.noise` densities and waits for the model.
-
-Every locked channel run finished; none stopped with a timestep too small. The figures of the drawn core, extracted, are in the section Layout below.
+Every locked channel run of the d111eea run finished. With 1.7 pF on the OTA side (commit 2bf1242) the run at tt, 0 C and 0.8 mV stopped with a timestep too small in the controller clock's window, and the `startup` bench at ss_cold and one yield sample stopped too, so the capacitors are back at 0.7 pF and `cm_phase_margin_hold` stands pending (`doc/failures.md`). The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); in their last run, at commit d111eea with a load that lacked the integrator's 4 pF of CM capacitance per side, sample 2 of 20 stopped with a timestep too small and the other 19 gave a sigma of 4.83 mV and a mean of +0.78 mV. The figures of the drawn core, extracted, are in the section Layout below.
 
 The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
 
@@ -159,7 +159,7 @@ With v the integrator voltage (outp - outn), s = sel and s' the sel of the last 
 | hold set | v = (1 - hold_loss) v + hold_step_v |
 | otherwise | v = (1 - leakage) v + gain u + output_offset_v (output_offset_chop_v while chop is set), plus reset_release_v in the first period after a reset |
 
-Here u is in mV demodulated. While heat_en is set it holds etf_mv etf_step[s] (etf_step_chop[s] while chop is set), plus etf_mv etf_sel_change when s falls from 1 to 0 and minus it when s rises. While dac_on and cal are set it holds dac_mv_per_code ((dac_step[s] - dac_tail[s]) code + dac_tail[s'] code'), with dac_step_chop[s] while chop is set, where code' is the code of the last integrating period, so that part of each DAC step lands in the next period. The chopper inverts the signal and the output swap inverts it back, so ideally only the offset after the choppers follows the chop. The steps of the two halves differ, though (at tt the DAC's by 2 % with ref0 and 1 % with ref1, the ETF's by 0.3 %), so the model keeps the steps of each chop. The comparator decides comp = (v + comparator_offset_v > 0) and drives it `comparator_delay_ns` after its clock. With `+noise=FILE` the model adds one sample of the file, in mV demodulated, to u in every integrating period.
+Here u is in mV demodulated. While heat_en is set it holds etf_mv etf_step[s] (etf_step_chop[s] while chop is set), plus etf_mv etf_sel_change when s falls from 1 to 0 and minus it when s rises. While dac_on and cal are set it holds dac_mv_per_code ((dac_step[s] - dac_tail[s]) code + dac_tail[s'] code'), with dac_step_chop[s] while chop is set, where code' is the code of the last integrating period, so that part of each DAC step lands in the next period. The chopper inverts the signal and the output swap inverts it back, so ideally only the offset after the choppers follows the chop. The steps of the two halves differ, though (at tt the DAC's by 2 % with ref0 and 1 % with ref1, the ETF's by 0.3 %, with 1.7 pF on the OTA side), so the model keeps the steps of each chop. The comparator decides comp = (v + comparator_offset_v > 0) and drives it `comparator_delay_ns` after its clock. With `+noise=FILE` the model adds one sample of the file, in mV demodulated, to u in every integrating period.
 
 | Parameter | Unit | Meaning | Ideal value | From the block runs |
 |---|---|---|---|---|
@@ -181,7 +181,7 @@ Here u is in mV demodulated. While heat_en is set it holds etf_mv etf_step[s] (e
 | comparator_delay_ns | ns | comparator clock to decision | 0 | slowest of 0.5 mV probes |
 | clock_lag_ns | ns | comparator clock to controller clock | 15 | shortest over the probes |
 
-The block runs are two decks that `bench/model_params.py` writes and runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they see the same corner, mismatch sample and extracted core as the channel run. The steps deck (`bench/model_steps.sp`) is the whole channel with the controller replaced by fixed control sequences through kit inverters and the comparator's clock held low. It runs 37 periods and samples v at 930 ns of each period, after both references have fallen and before the controls change. The comparator deck (`bench/model_comparator.sp`) drives the comparator from the clock block with the integrator's capacitance on its inputs, searches its threshold over 30 periods and then times five probes 0.5 mV past it. Together they take about 250 s of CPU (tt). ngspice gives each device its mismatch in the order of the netlist, so in a mismatch sample the steps deck, which keeps the channel's order, sees the channel's draws, while the comparator deck draws its own. The comparator's offset of a mismatch sample is therefore not that of the channel's comparator, which `bench/model_params.py` notes in its output. `pamphase.model.measured_parameters` turns the block runs' figures into the model's parameters.
+The block runs are two decks that `bench/model_params.py` writes and runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they see the same corner, mismatch sample and extracted core as the channel run. The steps deck (`bench/model_steps.sp`) is the whole channel with the controller replaced by fixed control sequences through kit inverters and the comparator's clock held low. It runs 37 periods and samples v at 930 ns of each period, after both references have fallen and before the controls change. The comparator deck (`bench/model_comparator.sp`) drives the comparator from the clock block with the integrator's capacitance on its inputs, searches its threshold over 30 periods and then times five probes 0.5 mV past it. They took about 300 s and 60 s of CPU at tt on a loaded machine. ngspice gives each device its mismatch in the order of the netlist, so in a mismatch sample the steps deck, which keeps the channel's order, sees the channel's draws, while the comparator deck draws its own. The comparator's offset of a mismatch sample is therefore not that of the channel's comparator, which `bench/model_params.py` notes in its output. `pamphase.model.measured_parameters` turns the block runs' figures into the model's parameters.
 
 The model reads its parameters at run time from a text file of `name = value` lines given by `+params=FILE`. Blank lines and `#` comments are allowed. Every parameter is required, and a missing, repeated, unknown or garbled one stops the run with a message. A decision that comes with or after the controller's clock (`comparator_delay_ns >= clock_lag_ns`) is registered a period late. The model then prints a warning and counts the late periods, and `model_run` exits with an error.
 
@@ -194,7 +194,7 @@ The ideal parameter file is written from the Python model. The gain of 0.125 V/m
 
 It prints `calibration weighted=875 correction=0.000000` and `conversion count=64 result=64.000000 overrange=0`, in the format of the cosimulation's `controller.log`, so `bench/channel_post.py` and `loop.decode` read them unchanged. `+log=FILE` copies these two lines into a file, and `+length=N` sets the conversion's length. `model-params` also takes `--delay` (a signal-path delay of the ETF and the DAC in degrees), `--gain` and `--comparator-offset` (in V). `make model-verilator` (or `model/build.sh verilator`) builds the same run with Verilator as `build/model/verilator/model_run`, and `tests/test_model.py` checks that both simulators print the same lines.
 
-The `phase_noise` bench runs the block runs and the model (section Phase noise). The channel bench does not run them yet, so it prints no `agreement_deg` (see `signoff/pending`).
+The bench `model_params` of `signoff/channel.toml` runs the block runs alone (`signoff sim signoff/channel.toml model_params --corner tt`); no row reads it yet. The channel bench does not run the block runs and the model yet, so it prints no `agreement_deg` (see `signoff/pending`).
 
 ### Controller bench
 
@@ -215,7 +215,7 @@ The planted fault `correction_sign` (`tests/faults/correction_sign.patch`) adds 
 
 ## Phase noise
 
-ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with its parameters from the same run's block runs, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
+ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with the ideal loop's steps at mid-span and 0.8 mV, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included. The ideal steps stand in for the block runs' because the figure is the ratio of the noise to the ETF's demodulated slope, which the signal path's gain and small delays leave alone, and because the block runs would add about 6 minutes of CPU to each corner in CI. With the block runs' parameters (the bench of commit 2bf1242) the four corners read 0.0533 to 0.0544 deg rms at 125 C, against 0.0539 deg with the ideal steps at tt. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
 
 ## ETF model and decoder
 
@@ -230,7 +230,7 @@ The Python package `pamphase` holds the harmonic thermal-impedance model of the 
 
 ## Layout
 
-The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 213.7 um x 308.6 um (65,945 um2, `signoff run signoff/core.toml` on commit 21a2e0c).
+The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 213.7 um x 284.6 um (60,816 um2).
 
 ![Core layout](doc/core_layout.png)
 
@@ -269,8 +269,8 @@ Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--schema
 
 ## Run time
 
-One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run below, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes. The whole CI run (`.ci/run` on a clean clone of d111eea with an empty HOME: the Python tests, the controller benches, the layout and its extraction, `signoff run` on both configurations) took 1 h 30 min of wall time and 41,462 s of user CPU plus 237 s of system CPU (`/usr/bin/time`). On a machine with fewer than eight cores it would not fit in two hours. The `flow` bench, which that run did not include yet, adds about 9 minutes of CPU on one core (section Layout flow).
+One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run on d111eea, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes of wall time. The whole CI run on d111eea (`.ci/run` on a clean clone with an empty HOME) took 1 h 30 min of wall time and 41,462 s of user CPU. The CI run of 2bf1242, which added the flow (527 s of CPU), the controller bench and the phase-noise bench with the model's block runs (about 390 s a corner), and dropped the 20 offset searches, took 1 h 42 min and 42,319 s of user CPU while a further ngspice run shared the cores. The phase-noise bench now runs the model with ideal steps (41 s a corner). On a machine with fewer than eight cores CI would not fit in two hours.
 
 ## Status
 
-The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every channel run finish (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold on the extracted core at tt and ff_cold, and the comparator's offset bench still stops in one of 20 mismatch samples; both stand in `signoff/pending` with their figures. The real-number model and the controller's self-checking bench around it are built, and the logic fault is planted. The controller is routed without violation and meets setup at the slow corner and hold at the fast corner with a 5 % derate (section Layout flow). The model's parameters from block runs and the row `model_agreement`, the phase-noise estimate, the datasheet, the recorded long sweeps and the fault that must move a figure of the model are not built, and each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
+The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every locked channel run finish on this core. The common-mode loop misses its 55 deg margin in hold at tt and ff_cold with 0.7 pF on each OTA output; 1.7 pF meets it at every corner but made three runs of a CI run fail (two stops and a failed operating point), and the row stands pending until the step marks cover the controller clock within the CI time. The controller's self-checking bench around the real-number model, the logic fault, the flow through OpenROAD, the phase-noise estimate and the DAC fault are built and met. The model takes its parameters from block runs of the channel, but the channel bench does not run the model beside the transistors yet, so `model_agreement` stands pending, and the datasheet and the recorded long sweeps are not built; each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.

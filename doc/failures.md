@@ -13,7 +13,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Booster offset through the sink conductance.** It gave about 24 nA of post-chopper offset at 1 sigma. Each booster now senses its own sink drain, and its output is chopped onto the cascode gates with the sinks.
 - **CM loop margin of 42 to 52 degrees.** The cm_sense node was slow. Shorter PMOS sources fixed it.
 - **CM capacitors on the OTA side.** They lost 40 % of the integrator state at each output swap. They moved to the capacitor side, with 0.7 pF left on the OTA side for the loop's margin in hold.
-- **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs, and about 3 % of the state was lost at the reconnection with 0.7 pF on the OTA side. With 1.7 pF (see the CM loop in hold below) the hold and its reconnection keep 0.910 of the state (`hold_gain` of the model's block runs at tt).
+- **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs, and about 3 % of the state is lost at the reconnection with 0.7 pF on the OTA side. With 1.7 pF (see the CM loop in hold below) the hold and its reconnection kept 0.910 of the state (`hold_gain` of the model's block runs at tt).
 - **Swap switches of 31 kOhm at ss 0 C.** They use the L = 1 um devices of the reset switch.
 - **Bench servo.** The operating point did not converge with an infinite-gain servo. The servo has a DC gain of one and is open above 1 Hz.
 
@@ -55,7 +55,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Supply bench stop at a crossed corner.** At ff, 1.08 V and 125 C with wcs passives, the supply bench (trapezoidal rule, reltol = 1e-3) stopped with a timestep too small at 1.326 us, where ref0 starts to rise, with "trouble with node ibias" although every bias node was still. Before the stop, v(ref0) alternated between about 19 and 27 uV from one time point to the next, the trapezoidal rule's ringing. Gear at reltol = 1e-3 finished but read 0.262 mA against 0.249 mA at reltol = 1e-4 with either method. The bench now keeps the trapezoidal rule at reltol = 1e-4, and it finished at all eleven corners of `bench/crossed.toml` (the four locked ones and the seven crossed ones). Where both settings finished, the figure moved by at most 0.5 %.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
 
-- **CM loop margin in hold on the extracted core.** With hold on, the CM loop had 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carried only its 0.7 pF and the wiring, so the loop's unity gain sat at 12 to 21 MHz, where the extracted wiring adds phase. The OTA-side capacitors were raised in three recorded steps, each drawn, extracted and run at the four corners with `signoff sim signoff/channel.toml cmfb_loop --at hold_on=0,1`:
+- **CM loop margin in hold on the extracted core (open).** With hold on, the CM loop had 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carried only its 0.7 pF and the wiring, so the loop's unity gain sat at 12 to 21 MHz, where the extracted wiring adds phase. The OTA-side capacitors were raised in three recorded steps, each drawn, extracted and run at the four corners with `signoff sim signoff/channel.toml cmfb_loop --at hold_on=0,1`:
 
   | OTA-side capacitor | tt | ss_hot | ss_cold | ff_cold | worst crossed corner (schematic) |
   |---|---|---|---|---|---|
@@ -64,7 +64,9 @@ Each entry is a failure met while the first circuits were designed, with its cau
   | 1.35 pF | 57.9 | 59.5 | 56.5 | 56.0 | 54.3 (ss_cold_bcs) |
   | 1.7 pF (kept) | 59.4 | 61.3 | 57.9 | 57.5 | 55.7 (ss_cold_bcs) |
 
-  The margin with hold off rose too (82.1 deg at ff_cold). The capacitors carry no differential charge in hold, because the equaliser shorts the OTA outputs, so at reconnection they take about 1.7 / 25.7 of the state (6.6 %, from the capacitances per side), the same in the calibration and in every conversion. The model's block runs read 0.910 of the state kept across the hold and its reconnection at tt. The core grew from 284.6 to 308.6 um in height.
+  The margin with hold off rose too (82.1 deg at ff_cold). The capacitors carry no differential charge in hold, because the equaliser shorts the OTA outputs, so at reconnection they take about 1.7 / 25.7 of the state (6.6 %, from the capacitances per side), the same in the calibration and in every conversion. The model's block runs read 0.910 of the state kept across the hold and its reconnection at tt. With 1.7 pF, however, the channel run at tt with the ETF at 0 C and 0.8 mV stopped in a clean-clone CI run (next entry), so the capacitors are back at 0.7 pF and the row stands pending.
+  The CI run of the next entry also stopped the `startup` bench at ss_cold at 0.55 us ("trouble with node ibias_high") and failed the operating point of sample 97 of the yield bench at ss_cold, two more runs that had finished with 0.7 pF.
+- **Timestep too small in the controller clock's window (open).** With 1.7 pF on the OTA side, the CI run of commit 2bf1242 (`.ci/run` on a clean clone) stopped the channel run at tt, 0 C and 0.8 mV at 82.9326 us with the step cut to 6.25e-21 s and "trouble with node ibias", as in the stops of the comparator clock. The stop lies 12.6 ns after the comparator clock's rise and about 5 ns before the controller clock's, where the clock block's second ramp (ramp_ctl) reaches its inverter and the controller's clock, the cosimulation and every control line switch next. The step marks end at 927 ns, so nothing bounds the step there. The other ten channel runs of that CI run finished. The candidate fix extends the marks at 1 ns from 928 to 960 ns, which covers the controller clock at every corner (13 to 31 ns after the comparator clock). The stopping deck, run with ngspice alone with those marks and stopped at 100 us, passed 82.93 us, but it took 895 time points a microsecond against 783 without them (14 % more), which the CI time has no room for, and one deck that passes a stop proves little. It is not in the channel bench yet.
 
 ## Model parameters
 
@@ -74,8 +76,10 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **ETF step after a heated reset.** With the heater on, the OTA's current flows through the closed reset switch, so the state at the reset's sample (-0.27 mV at 0.8 mV) is not the state at its release 15 ns later. The first ETF period after the reset is not used for the steps.
 - **Comparator deck on another mismatch draw (open).** The kit's mismatch models draw their deviations with `agauss` as ngspice expands each instance, in netlist order, so a device gets the channel's draw only where the same devices precede it. The steps deck keeps the channel bench's order (reference inverters, ETF, channel, controller buffers), and its operating point matched the channel bench's bias voltages to the last printed digit in mismatch sample 2 (vcm_out 0.5987138 V, vbn_sink 0.2782269 V), where sample 1 differs by 1.5 mV. The comparator deck has no core, bias or DAC in front of the comparator, so in a mismatch sample its offset is that of another draw than the channel's comparator. Without mismatch both simulate the same devices.
 - **Probe overdrive short of its value.** Through 10 kOhm per side into the integrator load, the comparator's inputs settled to 96 % in the 0.8 us before the clock, so a 0.5 mV probe reached 0.46 to 0.48 mV. The model's comparator deck drives them through 1 kOhm.
-- **Signal steps of one chop alone.** The first block runs measured the DAC's and the ETF's steps with the chop low only, and the model used them in both halves of a conversion. At tt with the ETF at 45 C and 0.8 mV it read a weighted calibration count of 832 where the transistors read 841, 1.3 codes (0.33 deg) of correction. With the chop high the DAC's steps are 10.17 and -10.87 mV against 9.96 and -10.98 mV with it low, so the calibration's two halves weigh the references differently. The steps deck now also runs DAC and ETF periods with the chop high, the model takes the steps of each chop, and the same run then reads 839 on the model (block runs of `bench/model_params.py` on the channel's header and cells of that run).
-- **CI time of the reported offset rows.** The two stretch rows of the comparator's offset ran 20 mismatch searches of the clock block and comparator in every CI run, whose runs took about 2,800 s in all on eight loaded cores (file times of the CI run on d111eea) for figures that gate nothing. They moved to `bench/offset.toml`, run by `make comparator-offset`, so that CI has room for the model's block runs.
+- **Signal steps of one chop alone.** With 1.7 pF on the OTA side, the first block runs measured the DAC's and the ETF's steps with the chop low only, and the model used them in both halves of a conversion. At tt with the ETF at 45 C and 0.8 mV it read a weighted calibration count of 832 where the transistors read 841, 1.3 codes (0.33 deg) of correction. With the chop high the DAC's steps are 10.17 and -10.87 mV against 9.96 and -10.98 mV with it low, so the calibration's two halves weigh the references differently. The steps deck now also runs DAC and ETF periods with the chop high, the model takes the steps of each chop, and the same run then reads 839 on the model (block runs of `bench/model_params.py` on the channel's header and cells of that run).
+- **CI time of the reported offset rows.** The two stretch rows of the comparator's offset ran 20 mismatch searches of the clock block and comparator in every CI run, whose runs took about 2,800 s in all on eight loaded cores (file times of the CI run on d111eea) for figures that gate nothing. They moved to `bench/offset.toml`, run by `make comparator-offset`, so that CI has room for the phase-noise and flow benches.
+- **Operating-point warning read as a failure.** At tt and 125 C the `.noise` deck's operating point needs ngspice's source stepping after its gmin stepping fails, and ngspice says so in two warnings. The log check of the block runs, which the phase-noise bench shares, took any line with "failed" for an error and stopped the bench. It now passes warnings and still stops on an error line (`tests/test_model_params.py`).
+- **Block runs in the phase-noise bench.** With the model's block runs (37 periods of the channel and the comparator's search) at each corner, the phase-noise bench took about 6.5 minutes of CPU a corner, which CI had no room for. The figure is the ratio of the noise to the ETF's demodulated slope, so the bench now runs the model with the ideal loop's steps and the corner's own `.noise` density, 41 s of CPU a corner. With the block runs' parameters it read 0.0533 to 0.0544 deg rms at the four corners, with the ideal steps 0.0539 deg at tt.
 
 ## Layout
 
