@@ -181,7 +181,7 @@ Here u is in mV demodulated. While heat_en is set it holds etf_mv etf_step[s] (e
 | comparator_delay_ns | ns | comparator clock to decision | 0 | slowest of 0.5 mV probes |
 | clock_lag_ns | ns | comparator clock to controller clock | 15 | shortest over the probes |
 
-The block runs are two decks that `bench/model_params.py` writes and runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they see the same corner, mismatch sample and extracted core as the channel run. The steps deck (`bench/model_steps.sp`) is the whole channel with the controller replaced by fixed control sequences through kit inverters and the comparator's clock held low. It runs 37 periods and samples v at 930 ns of each period, after both references have fallen and before the controls change. The comparator deck (`bench/model_comparator.sp`) drives the comparator from the clock block with the integrator's capacitance on its inputs, searches its threshold over 30 periods and then times five probes 0.5 mV past it. They took about 300 s and 60 s of CPU at tt on a loaded machine. ngspice gives each device its mismatch in the order of the netlist, so in a mismatch sample the steps deck, which keeps the channel's order, sees the channel's draws, while the comparator deck draws its own. The comparator's offset of a mismatch sample is therefore not that of the channel's comparator, which `bench/model_params.py` notes in its output. `pamphase.model.measured_parameters` turns the block runs' figures into the model's parameters.
+The block runs are two decks that `bench/model_params.py` writes and runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they see the same corner, mismatch sample and extracted core as the channel run. The steps deck (`bench/model_steps.sp`) is the whole channel with the controller replaced by fixed control sequences through kit inverters and the comparator's clock held low. It runs 37 periods and samples v at 930 ns of each period, after both references have fallen and before the controls change. The comparator deck (`bench/model_comparator.sp`) drives the comparator from the clock block with the integrator's capacitance on its inputs, searches its threshold over 30 periods and then times five probes 0.5 mV past it. They took about 300 s and 60 s of CPU at tt on a loaded machine. ngspice gives each device its mismatch in the order of the netlist, so in a mismatch sample the steps deck, which keeps the channel's order, sees the channel's draws, while the comparator deck draws its own. The comparator's offset of a mismatch sample is therefore not that of the channel's comparator, which `bench/model_params.py` notes in its output.
 
 The model reads its parameters at run time from a text file of `name = value` lines given by `+params=FILE`. Blank lines and `#` comments are allowed. Every parameter is required, and a missing, repeated, unknown or garbled one stops the run with a message. A decision that comes with or after the controller's clock (`comparator_delay_ns >= clock_lag_ns`) is registered a period late. The model then prints a warning and counts the late periods, and `model_run` exits with an error.
 
@@ -215,7 +215,7 @@ The planted fault `correction_sign` (`tests/faults/correction_sign.patch`) adds 
 
 ## Phase noise
 
-ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with the ideal loop's steps at mid-span and 0.8 mV, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included. The ideal steps stand in for the block runs' because the figure is the ratio of the noise to the ETF's demodulated slope, which the signal path's gain and small delays leave alone, and because the block runs would add about 6 minutes of CPU to each corner in CI. With the block runs' parameters (the bench of commit 2bf1242) the four corners read 0.0533 to 0.0544 deg rms at 125 C, against 0.0539 deg with the ideal steps at tt. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
+ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with the ideal loop's steps at mid-span and 0.8 mV, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included. The ideal steps stand in for the block runs' because the figure is the ratio of the noise to the ETF's demodulated slope, which the signal path's gain and small delays leave alone, and because the block runs would add about 6 minutes of CPU to each corner in CI. With the block runs' parameters (the bench of commit 2bf1242) the four corners read 0.0533 to 0.0544 deg rms at 125 C, against 0.0539 deg with the ideal steps at tt, and with the ETF's steps at 125 C instead of mid-span the same density gives 0.0538 deg. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
 
 ## ETF model and decoder
 
