@@ -419,8 +419,11 @@ R2. One count of calibration already exceeds the agreement limit
      - The calibration ends with four periods at codes 7, 4, 2 and 1 and stores
        the weighted count, which resolves the residue to about 0.04 count.
    * - Covered by
-     - ``test_loop.CalibrationTest.test_fractional_residue`` (model); row
-       ``model_agreement``: not run yet (the model is not built).
+     - ``test_loop.CalibrationTest.test_fractional_residue`` (model); the
+       controller bench checks the weighted count and the correction against
+       the model's decisions in every calibration (row ``controller_bench``);
+       row ``model_agreement``: not run yet, because the channel bench does not
+       run the model yet.
 
 R3. Equation 2.15 as printed lacks the alternating signs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
