@@ -501,6 +501,11 @@ F1. Channel runs stop on round-off
        runs shared the cores. With the same 1.7 pF core, the CI run of
        2bf1242 stopped the run at tt, 0 C and 0.8 mV in the controller
        clock's window, which the marks do not cover (``doc/failures.md``).
+       A second pass of the eight span points on the 0.7 pF core (commit
+       6b83669, eight runs on eight cores) stopped the run at 45 C and 0.8 mV
+       at 235.922 us, inside the comparator clock's marks; the other seven
+       were still running at about 58 CPU-minutes when the session ended.
+       F1 is therefore not closed.
        The offset bench, which holds the comparator at its threshold, still
        stops in one of 20 samples.
 
