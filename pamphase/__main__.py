@@ -45,6 +45,10 @@ def parser():
 
     commands.add_parser("gain", help="delay gain g of the calibration")
     commands.add_parser("etf-deck", help="write the bench ETF subcircuit")
+
+    item = commands.add_parser("datasheet", help="write doc/datasheet.md from a sign-off run's folder")
+    item.add_argument("run", help="the run's folder, such as build/signoff/channel")
+    item.add_argument("--commit", required=True, help="the commit that the run signed off")
     commands.add_parser("rtl-constants", help="write the controller's calibration constants")
 
     item = commands.add_parser("model-params", help="write an ideal parameter file of the channel model")
@@ -84,6 +88,13 @@ def run(arguments):
                  f"delay {arguments.delay:g} deg, comparator offset {arguments.comparator_offset:g} V "
                  f"(written by python3 -m pamphase model-params)")
         return model.parameter_file(values, title).rstrip("\n")
+    if arguments.command == "datasheet":
+        from . import datasheet
+        try:
+            datasheet.write(arguments.run, arguments.commit)
+        except datasheet.DatasheetError as error:
+            raise ValueError(str(error)) from None
+        return "datasheet written"
     if arguments.command == "etf-deck":
         return deck.etf_deck().rstrip("\n")
     return rtl.calibration_header().rstrip("\n")

@@ -1,0 +1,132 @@
+"""Channel run on transistors and on the model at the same corner and sample"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import channel_post
+import model_params
+from pamphase import model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "bench" / "channel.sp"
+COSIM = ROOT / "build" / "rtl" / "controller_cosim.vvp"
+MODEL = ROOT / "build" / "model" / "model_run.vvp"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+MEASURES = ("dac_drift_pct", "bench_etf_temp", "bench_etf_mv")
+
+
+class RunError(Exception):
+    pass
+
+
+def channel_deck(header, netlist, cosim):
+    """The channel bench's deck with the run's header and cells, its own files inlined"""
+    lines = DECK.read_text().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".include {model_params.STDCELLS}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            deck.extend((ROOT / match[1]).read_text().splitlines())
+            continue
+        deck.append(line.replace("$ROOT/build/rtl/controller_cosim.vvp", cosim))
+    if not any('"' + cosim + '"' in line for line in deck):
+        raise RunError("the channel deck names no controller cosimulation")
+    return "\n".join(deck) + "\n.end\n"
+
+
+def read_measures(log):
+    """The deck's measures, each printed once as a number"""
+    found = {}
+    for name in MEASURES:
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
+        if len(values) != 1:
+            raise RunError(f"{name} is printed {len(values)} times in the channel log")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise RunError(f"{name} = {values[0]} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise RunError(f"{name} = {values[0]} is not finite")
+    return found
+
+
+def run_model(folder, values, temperature, millivolts):
+    """Run the model's calibration and conversion and return its record"""
+    title = f"Channel model from the block runs: ETF at {temperature:g} C and {millivolts:g} mV"
+    (folder / "channel_model.params").write_text(model.parameter_file(values, title))
+    record = folder / "model.log"
+    record.unlink(missing_ok=True)
+    print("running the model", flush=True)
+    run = subprocess.run(["vvp", "-n", str(MODEL), "+params=channel_model.params", "+log=model.log"],
+                         cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "model_run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RunError(f"the model failed (exit {run.returncode}); see model_run.log")
+    if not record.exists():
+        raise RunError("the model wrote no record")
+    return channel_post.read_record(record.read_text())
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            print(f"error: {name} is not set; the channel bench runs under signoff", file=sys.stderr)
+            return 1
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for path in (COSIM, MODEL):
+        if not path.exists():
+            print(f"error: {path} is not built", file=sys.stderr)
+            return 1
+
+    # The model runs beside the residual run alone, at mid-span and 0.8 mV, to keep
+    # the span points of other rows short
+    residual_run = not os.environ.get("SIGNOFF_ETF_TEMP") and not os.environ.get("SIGNOFF_ETF_MV")
+    try:
+        # Measure the model's parameters in block runs
+        if residual_run:
+            measured = model_params.measure(header, netlist, folder / "params", None, None)
+            (folder / "params" / "model_params.txt").write_text(
+                "".join(f"{name} = {value:.6e}\n" for name, value in measured.items()))
+            values = model.measured_parameters(measured, measured["bench_etf_temp"], measured["bench_etf_mv"])
+
+        # Calibrate and convert on transistors
+        cosim = folder / "controller_cosim.vvp"
+        cosim.unlink(missing_ok=True)
+        cosim.symlink_to(COSIM)
+        (folder / "controller.log").unlink(missing_ok=True)
+        log, seconds = model_params.run_deck(folder, "channel", channel_deck(header, netlist, "./controller_cosim.vvp"))
+        print(f"channel_cpu_s = {seconds:.0f}", flush=True)
+        figures = read_measures(log)
+        temperature, millivolts = figures["bench_etf_temp"], figures["bench_etf_mv"]
+        calibration, conversion = channel_post.read_record((folder / "controller.log").read_text())
+        transistors = channel_post.figures(temperature, calibration, conversion)
+
+        # Run the model and compare the calibrated phases
+        if residual_run:
+            if (measured["bench_etf_temp"], measured["bench_etf_mv"]) != (temperature, millivolts):
+                raise RunError("the channel deck and the block runs read different ETF parameters")
+            model_calibration, model_conversion = run_model(folder, values, temperature, millivolts)
+            predicted = channel_post.figures(temperature, model_calibration, model_conversion)
+    except (OSError, ValueError, RunError, model_params.ModelParamsError, channel_post.RunError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"ETF at {temperature:g} C, {millivolts:g} mV")
+    figures |= transistors
+    if residual_run:
+        figures |= {f"model_{name}": value for name, value in predicted.items()
+                    if name in ("count", "result_code", "cal_weighted", "calibrated_deg", "error_deg")}
+        figures["model_minus_transistors_deg"] = predicted["calibrated_deg"] - transistors["calibrated_deg"]
+        figures["agreement_deg"] = abs(figures["model_minus_transistors_deg"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

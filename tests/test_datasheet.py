@@ -1,0 +1,63 @@
+"""Datasheet table tests"""
+
+import unittest
+from pathlib import Path
+
+from pamphase import datasheet
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+RESIDUAL = {"name": "residual", "min": -0.75, "max": 0.75, "unit": "deg",
+            "about": "Residual phase error (transistors, core extracted)"}
+NOISE = {"name": "ota_noise", "max": 15, "unit": "nV/rtHz", "about": "OTA noise (core extracted)"}
+YIELD = {"name": "low_voltage_yield", "min": 0.99, "about": "Share of samples (schematic)"}
+
+
+class ValuesTest(unittest.TestCase):
+
+    def test_read(self):
+        values = datasheet.read_values(CASES / "values.csv")
+        self.assertEqual(values["residual"][2], ("ss_cold", -0.81))
+        self.assertEqual(len(values["function_typical"]), 2)
+
+    def test_missing_or_garbled_fails(self):
+        for name in ("absent.csv", "garbled.csv"):
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.read_values(CASES / name)
+
+
+class TableTest(unittest.TestCase):
+
+    def test_worst_in_both_orders(self):
+        # The value outside the limits is the worst, whichever comes first
+        for values in ([("tt", -0.04), ("ss_cold", -0.81), ("ff_cold", 0.13)],
+                       [("ff_cold", 0.13), ("ss_cold", -0.81), ("tt", -0.04)]):
+            self.assertEqual(datasheet.worst(RESIDUAL, values), ("ss_cold", -0.81))
+        for values in ([("tt", 10.2), ("ss_hot", 12.8)], [("ss_hot", 12.8), ("tt", 10.2)]):
+            self.assertEqual(datasheet.worst(NOISE, values), ("ss_hot", 12.8))
+
+    def test_views_and_states(self):
+        values = datasheet.read_values(CASES / "values.csv")
+        lines = datasheet.table([RESIDUAL, NOISE, YIELD], values).splitlines()
+        residual, noise, held = lines[2].split(" | "), lines[3].split(" | "), lines[4].split(" | ")
+        # Row, limit, schematic, extracted, model, RTL and flow, state
+        self.assertIn("worst -0.81 (ss_cold)", residual[3])
+        self.assertEqual(residual[-1], "missed |")
+        self.assertIn("worst 12.8 (ss_hot)", noise[3])
+        self.assertEqual(noise[-1], "met |")
+        self.assertEqual(held[2], "not measured")
+        self.assertEqual(datasheet.view({"about": "Phase noise (model)"}), "Model")
+        self.assertEqual(datasheet.view({"about": "Failed checks (RTL and model)"}), "RTL and flow")
+
+    def test_transistor_points(self):
+        values = datasheet.read_values(CASES / "values.csv")
+        points = datasheet.transistor_points(values)
+        self.assertIn((0.0, 0.8, 0.2), points)
+        self.assertIn((125.0, 1.6, 0.02), points)
+        self.assertIn((62.5, 0.8, -0.04), points)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.transistor_points({"function_typical": [("tt", 0.1)]})
+
+
+if __name__ == "__main__":
+    unittest.main()
