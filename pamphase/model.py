@@ -82,3 +82,57 @@ def parameter_file(values, title):
             raise ValueError(f"{name} must be finite, got {value!r}")
         lines.append(f"{name} = {value!r}")
     return "\n".join(lines) + "\n"
+
+
+def measured_parameters(measured, temperature, millivolts, dac_mv=IDEAL_DAC_MV):
+    """Model parameters from the block runs' figures (bench/model_params.py)
+
+    The gain is the measured ETF step difference over the ideal demodulator's at the
+    same ETF temperature, so that the model's steps read in mV demodulated like the
+    ideal ones and the noise of the input can be added in the same unit.
+    """
+    temperature = etf.check_temperature(temperature)
+    millivolts = etf.check_amplitude(millivolts)
+    dac_mv = etf.check_number(dac_mv, "DAC pulse height")
+    wanted = ("etf_step0_v_per_mv", "etf_step1_v_per_mv", "etf_step0_chop_v_per_mv", "etf_step1_chop_v_per_mv",
+              "etf_sel_change_v_per_mv", "etf_reset_v_per_mv", "dac_step0_v", "dac_step1_v", "dac_step0_chop_v",
+              "dac_step1_chop_v", "dac_tail0_v", "dac_tail1_v", "leak_per_period", "hold_gain",
+              "hold_step_v", "offset_v", "offset_chop_v", "reset_release_v", "comparator_offset_v", "comparator_delay_ns",
+              "clock_lag_ns")
+    missing = [name for name in wanted if name not in measured]
+    if missing:
+        raise ValueError(f"block-run figures missing: {', '.join(missing)}")
+    figures = {name: etf.check_number(measured[name], name) for name in wanted}
+
+    ideal0, ideal1 = loop.etf_steps(temperature, 1.0)
+    gain = (figures["etf_step0_v_per_mv"] - figures["etf_step1_v_per_mv"]) / (ideal0 - ideal1)
+    if not gain > 0 or not dac_mv > 0:
+        raise ValueError(f"the ETF's steps do not straddle zero as the references' do (gain {gain:.4g} V/mV)")
+    dac_scale = gain * dac_mv
+    return {
+        "gain_v_per_mv": gain,
+        "etf_mv": millivolts,
+        "etf_step0": figures["etf_step0_v_per_mv"] / gain,
+        "etf_step1": figures["etf_step1_v_per_mv"] / gain,
+        "etf_step0_chop": figures["etf_step0_chop_v_per_mv"] / gain,
+        "etf_step1_chop": figures["etf_step1_chop_v_per_mv"] / gain,
+        "etf_sel_change": figures["etf_sel_change_v_per_mv"] / gain,
+        "etf_reset_v_per_mv": figures["etf_reset_v_per_mv"],
+        "dac_mv_per_code": dac_mv / loop.CAL_CODE,
+        "dac_step0": figures["dac_step0_v"] / dac_scale,
+        "dac_step1": figures["dac_step1_v"] / dac_scale,
+        "dac_step0_chop": figures["dac_step0_chop_v"] / dac_scale,
+        "dac_step1_chop": figures["dac_step1_chop_v"] / dac_scale,
+        "dac_tail0": figures["dac_tail0_v"] / dac_scale,
+        "dac_tail1": figures["dac_tail1_v"] / dac_scale,
+        "leakage": figures["leak_per_period"],
+        "hold_loss": 1.0 - figures["hold_gain"],
+        "hold_step_v": figures["hold_step_v"],
+        "output_offset_v": figures["offset_v"],
+        "output_offset_chop_v": figures["offset_chop_v"],
+        "reset_release_v": figures["reset_release_v"],
+        # The block run gives the input at which the decision turns to 1
+        "comparator_offset_v": -figures["comparator_offset_v"],
+        "comparator_delay_ns": figures["comparator_delay_ns"],
+        "clock_lag_ns": figures["clock_lag_ns"],
+    }

@@ -244,3 +244,57 @@ class SimulatorTest(unittest.TestCase):
 if __name__ == "__main__":
     unittest.main()
 
+
+class MeasuredParametersTest(unittest.TestCase):
+
+    @staticmethod
+    def measured(gain=0.01, temperature=62.5):
+        ideal0, ideal1 = loop.etf_steps(temperature, 1.0)
+        dac0, dac1 = loop.dac_steps(1.0)
+        return {"etf_step0_v_per_mv": gain * ideal0, "etf_step1_v_per_mv": gain * ideal1,
+                "etf_step0_chop_v_per_mv": gain * ideal0, "etf_step1_chop_v_per_mv": gain * ideal1,
+                "dac_step0_chop_v": gain * 1.4 * dac0, "dac_step1_chop_v": gain * 1.4 * dac1,
+                "etf_sel_change_v_per_mv": gain * 0.01, "etf_reset_v_per_mv": 1e-4,
+                "dac_step0_v": gain * 1.4 * dac0, "dac_step1_v": gain * 1.4 * dac1,
+                "dac_tail0_v": 2e-4, "dac_tail1_v": -3e-4, "leak_per_period": 0.006, "hold_gain": 0.91,
+                "hold_step_v": 2e-5, "offset_v": -4e-5, "offset_chop_v": 4.1e-5, "reset_release_v": 1e-5,
+                "comparator_offset_v": 2e-3, "comparator_delay_ns": 1.3, "clock_lag_ns": 19.0}
+
+    def test_ideal_channel_reads_as_the_ideal_model(self):
+        # A channel whose steps are the ideal demodulator's times 10 mV/mV
+        for temperature in (0.0, 125.0):
+            values = model.measured_parameters(self.measured(0.01, temperature), temperature, 0.8)
+            ideal = model.ideal_parameters(temperature, 0.8)
+            self.assertAlmostEqual(values["gain_v_per_mv"], 0.01, delta=1e-12)
+            for name in ("etf_step0", "etf_step1", "dac_step0", "dac_step1", "etf_step0_chop", "etf_step1_chop",
+                         "dac_step0_chop", "dac_step1_chop", "dac_mv_per_code", "etf_mv"):
+                self.assertAlmostEqual(values[name], ideal[name], delta=1e-9, msg=name)
+
+    def test_units_and_signs(self):
+        values = model.measured_parameters(self.measured(), 62.5, 0.8)
+        self.assertAlmostEqual(values["dac_tail0"], 2e-4 / (0.01 * 1.4), delta=1e-12)
+        self.assertAlmostEqual(values["dac_tail1"], -3e-4 / (0.01 * 1.4), delta=1e-12)
+        self.assertAlmostEqual(values["etf_sel_change"], 0.01, delta=1e-12)
+        self.assertAlmostEqual(values["hold_loss"], 0.09, delta=1e-12)
+        self.assertEqual(values["output_offset_v"], -4e-5)
+        self.assertEqual(values["output_offset_chop_v"], 4.1e-5)
+        # The block run's threshold is where the decision turns to 1, so the model adds its negative
+        self.assertEqual(values["comparator_offset_v"], -2e-3)
+        self.assertEqual(values["clock_lag_ns"], 19.0)
+
+    def test_swapped_references_fail(self):
+        measured = self.measured()
+        measured["etf_step0_v_per_mv"], measured["etf_step1_v_per_mv"] = (measured["etf_step1_v_per_mv"],
+                                                                          measured["etf_step0_v_per_mv"])
+        with self.assertRaisesRegex(ValueError, "straddle"):
+            model.measured_parameters(measured, 62.5, 0.8)
+
+    def test_missing_or_garbled_figure_fails(self):
+        measured = self.measured()
+        del measured["clock_lag_ns"]
+        with self.assertRaisesRegex(ValueError, "clock_lag_ns"):
+            model.measured_parameters(measured, 62.5, 0.8)
+        measured = self.measured()
+        measured["leak_per_period"] = "nan"
+        with self.assertRaises(ValueError):
+            model.measured_parameters(measured, 62.5, 0.8)
