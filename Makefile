@@ -18,7 +18,7 @@ PAMPHASE := $(wildcard pamphase/*.py)
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
 .PHONY: test signoff channel crossed rtl layout extracted controller controller-reset controller-sequence \
-	controller-bench model model-verilator model-test generated stops flow comparator-offset
+	controller-bench model model-verilator model-test generated stops flow comparator-offset datasheet sweeps
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
@@ -40,6 +40,15 @@ flow:
 # Run the clock block into the comparator over the stop-deck set (4 corners x 7 inputs)
 stops:
 	$(PYTHON) bench/stops.py --stop-us 300 --jobs $(or $(JOBS),4)
+
+# Write the datasheet and the model's sweeps from a sign-off run's folder
+RUN ?= build/signoff/channel
+COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet: model
+	$(PYTHON) -m pamphase datasheet $(RUN) --commit $(COMMIT)
+
+sweeps: model
+	$(PYTHON) -m pamphase sweeps $(RUN) --commit $(COMMIT)
 
 # Search the comparator's offset in 20 mismatch samples at tt, outside CI (bench/offset.toml)
 comparator-offset:

@@ -49,6 +49,9 @@ def parser():
     item = commands.add_parser("datasheet", help="write doc/datasheet.md from a sign-off run's folder")
     item.add_argument("run", help="the run's folder, such as build/signoff/channel")
     item.add_argument("--commit", required=True, help="the commit that the run signed off")
+    item = commands.add_parser("sweeps", help="write doc/model_sweeps.md from a sign-off run's folder")
+    item.add_argument("run", help="the run's folder, such as build/signoff/channel")
+    item.add_argument("--commit", required=True, help="the commit that the run signed off")
     commands.add_parser("rtl-constants", help="write the controller's calibration constants")
 
     item = commands.add_parser("model-params", help="write an ideal parameter file of the channel model")
@@ -95,6 +98,13 @@ def run(arguments):
         except datasheet.DatasheetError as error:
             raise ValueError(str(error)) from None
         return "datasheet written"
+    if arguments.command == "sweeps":
+        from . import datasheet
+        try:
+            datasheet.write_sweeps(arguments.run, arguments.commit)
+        except datasheet.DatasheetError as error:
+            raise ValueError(str(error)) from None
+        return "sweeps written"
     if arguments.command == "etf-deck":
         return deck.etf_deck().rstrip("\n")
     return rtl.calibration_header().rstrip("\n")

@@ -59,5 +59,22 @@ class TableTest(unittest.TestCase):
             datasheet.transistor_points({"function_typical": [("tt", 0.1)]})
 
 
+class SweepTableTest(unittest.TestCase):
+
+    def test_columns_and_overrange(self):
+        curves = {"0.8 mV": [{"temperature": 0.0, "error_deg": 0.25}, {"temperature": 5.0, "error_deg": float("nan")}],
+                  "1.6 mV": [{"temperature": 0.0, "error_deg": -0.5}, {"temperature": 5.0, "error_deg": 0.125}]}
+        lines = datasheet.sweep_table(curves, "temperature", "ETF (C)").splitlines()
+        self.assertEqual(lines[0], "| ETF (C) | 0.8 mV | 1.6 mV |")
+        self.assertEqual(lines[2], "| 0 | +0.250 | -0.500 |")
+        self.assertEqual(lines[3], "| 5 | overrange | +0.125 |")
+
+    def test_corners_of_temperature_runs(self):
+        values = {"phase_noise": [("tt temp=125", 0.0533), ("ss_hot temp=125", 0.0544)],
+                  "residual_mismatch": [("tt sample 1", 0.002)]}
+        self.assertEqual(datasheet.by_corner(values, "phase_noise"), {"tt": 0.0533, "ss_hot": 0.0544})
+        self.assertEqual(datasheet.by_corner(values, "residual_mismatch"), {})
+
+
 if __name__ == "__main__":
     unittest.main()
