@@ -18,7 +18,8 @@ PAMPHASE := $(wildcard pamphase/*.py)
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
 .PHONY: test signoff channel crossed rtl layout extracted controller controller-reset controller-sequence \
-	controller-bench model model-verilator model-test generated stops flow comparator-offset datasheet sweeps
+	controller-bench model model-verilator model-test generated stops flow comparator-offset datasheet sweeps \
+	noise-sweep
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
@@ -49,6 +50,11 @@ datasheet: model
 
 sweeps: model
 	$(PYTHON) -m pamphase sweeps $(RUN) --commit $(COMMIT)
+
+# Phase noise on the model over the ETF span at 27 and 125 C, tt, outside CI
+noise-sweep: model
+	$(SIGNOFF) sim signoff/channel.toml phase_noise --corner tt --at temp=27,125 \
+		--at etf_temp=0,31.25,62.5,93.75,125 --at etf_mv=0.8,1.6 -j $(or $(JOBS),4) --out build/noise_sweep
 
 # Search the comparator's offset in 20 mismatch samples at tt, outside CI (bench/offset.toml)
 comparator-offset:

@@ -117,11 +117,16 @@ def main():
         print(f"input_density_nv = {density * 1e9:.4g}")
         print(f"period_sigma_uv = {sigma_mv * 1e3:.4g}")
 
-        # The ideal loop at mid-span and 0.8 mV: the figure is a ratio of the noise to the
-        # ETF's demodulated slope, which the path's gain and small delays leave alone
-        values = model.ideal_parameters(etf.MID_SPAN, 0.8)
-        (folder / "channel_model.params").write_text(
-            model.parameter_file(values, f"Ideal channel model for the noise at {temperature:g} C"))
+        # The ideal loop, at mid-span and 0.8 mV unless the run moves the ETF: the figure is
+        # a ratio of the noise to the ETF's demodulated slope, which the path's gain and small
+        # delays leave alone
+        etf_temp = etf.check_temperature(float(os.environ.get("SIGNOFF_ETF_TEMP", etf.MID_SPAN)))
+        etf_mv = etf.check_amplitude(float(os.environ.get("SIGNOFF_ETF_MV", 0.8)))
+        values = model.ideal_parameters(etf_temp, etf_mv)
+        (folder / "channel_model.params").write_text(model.parameter_file(
+            values, f"Ideal channel model for the noise at {temperature:g} C, ETF at {etf_temp:g} C and {etf_mv:g} mV"))
+        print(f"etf_temp = {etf_temp:g}")
+        print(f"etf_mv = {etf_mv:g}")
         print(f"model_gain_v_per_mv = {values['gain_v_per_mv']:.4g}")
 
         noise_deg = long_conversions(folder, sigma_mv)
