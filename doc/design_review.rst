@@ -503,9 +503,17 @@ F1. Channel runs stop on round-off
        clock's window, which the marks do not cover (``doc/failures.md``).
        A second pass of the eight span points on the 0.7 pF core (commit
        6b83669, eight runs on eight cores) stopped the run at 45 C and 0.8 mV
-       at 235.922 us, inside the comparator clock's marks; the other seven
-       were still running at about 58 CPU-minutes when the session ended.
-       F1 is therefore not closed.
+       at 235.922 us, inside the comparator clock's marks. The other seven
+       were stopped unfinished at about 58 CPU-minutes and gave no figure.
+       The stopping deck, run again with the clock block's and the
+       comparator's nodes saved, stopped at the same point: the comparator
+       had decided, and the failed step carried the flip of its set-reset
+       latch and its output, about 0.9 ns after its clock. Two circuit
+       changes, 10 fF on each node of the comparator's latch and MIM loads in
+       the clock block, still stopped small decks without marks and were not
+       kept (``doc/failures.md``). F1 is therefore not closed: the marks make
+       a failing step rarer, and no circuit or bench change found so far
+       rules it out within the CI time.
        The offset bench, which holds the comparator at its threshold, still
        stops in one of 20 samples.
 

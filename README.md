@@ -194,7 +194,7 @@ The ideal parameter file is written from the Python model. The gain of 0.125 V/m
 
 It prints `calibration weighted=875 correction=0.000000` and `conversion count=64 result=64.000000 overrange=0`, in the format of the cosimulation's `controller.log`, so `bench/channel_post.py` and `loop.decode` read them unchanged. `+log=FILE` copies these two lines into a file, and `+length=N` sets the conversion's length. `model-params` also takes `--delay` (a signal-path delay of the ETF and the DAC in degrees), `--gain` and `--comparator-offset` (in V). `make model-verilator` (or `model/build.sh verilator`) builds the same run with Verilator as `build/model/verilator/model_run`, and `tests/test_model.py` checks that both simulators print the same lines.
 
-The bench `model_params` of `signoff/channel.toml` runs the block runs alone (`signoff sim signoff/channel.toml model_params --corner tt`); no row reads it yet. The channel bench does not run the block runs and the model yet, so it prints no `agreement_deg` (see `signoff/pending`).
+The channel bench runs the block runs, the transistors and the model in one run folder. `bench/channel_run.py` first runs the two decks of the block runs, writes the model's parameter file (`channel_model.params`), then runs the channel deck of `bench/channel.sp` through the same header and netlist with the controller in the cosimulation, and last runs the model's calibration and conversion. It prints the transistors' figures, the model's (`model_count`, `model_cal_weighted`, `model_error_deg` and the others with a `model_` prefix) and `agreement_deg`, the magnitude of the model's calibrated phase minus the transistors'. The model runs beside the residual runs alone (the four corners and the three mismatch samples, ETF at mid-span and 0.8 mV); the span points of `function_typical` run the transistors only. The block runs add about 330 s of CPU to a channel run of about 3,500 s. At tt the run (ngspice alone on the extracted core, 2026-12-21) read W = 841 and a count of 59 on the transistors, W = 839 and a count of 59 on the model, and an agreement of 0.073 deg; its transistor figures equal those of the channel deck bench that it replaced (error -0.0387 deg). `signoff sim signoff/channel.toml model_params --corner tt` runs the block runs alone.
 
 ### Controller bench
 
@@ -215,7 +215,19 @@ The planted fault `correction_sign` (`tests/faults/correction_sign.patch`) adds 
 
 ## Phase noise
 
-ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with the ideal loop's steps at mid-span and 0.8 mV, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included. The ideal steps stand in for the block runs' because the figure is the ratio of the noise to the ETF's demodulated slope, which the signal path's gain and small delays leave alone, and because the block runs would add about 6 minutes of CPU to each corner in CI. With the block runs' parameters (the bench of commit 2bf1242) the four corners read 0.0533 to 0.0544 deg rms at 125 C, against 0.0539 deg with the ideal steps at tt, and with the ETF's steps at 125 C instead of mid-span the same density gives 0.0538 deg. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
+ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with the ideal loop's steps at mid-span and 0.8 mV, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included (rows `calibrated_noise` at 125 C and `calibrated_noise_typical` at 27 C). The run's `etf_temp` and `etf_mv` move the ETF, which `make noise-sweep` uses. The ideal steps stand in for the block runs' because the figure is the ratio of the noise to the ETF's demodulated slope, which the signal path's gain and small delays leave alone, and because the block runs would add about 6 minutes of CPU to each corner in CI. With the block runs' parameters (the bench of commit 2bf1242) the four corners read 0.0533 to 0.0544 deg rms at 125 C, against 0.0539 deg with the ideal steps at tt, and with the ETF's steps at 125 C instead of mid-span the same density gives 0.0538 deg. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
+
+## Datasheet and long runs
+
+The datasheet and the long sweeps are written by scripts from the folder of a `signoff run` of `signoff/channel.toml`, which holds `spec/values.csv` and the model's parameters at tt.
+
+| Target | Writes | Runs |
+|---|---|---|
+| `make datasheet RUN=build/signoff/channel` | `doc/datasheet.md` and its plots | the model over the span and the amplitude, the run's figures |
+| `make sweeps RUN=build/signoff/channel` | `doc/model_sweeps.md` | the model's transfer curve over 0 to 125 C at 0.8 and 1.6 mV, and the amplitude from 0.8 to 2 mV at 0, 62.5 and 125 C |
+| `make noise-sweep` | `build/noise_sweep` | `phase_noise` at tt over the span, at 0.8 and 1.6 mV, at 27 and 125 C (20 runs) |
+
+`COMMIT` names the commit that the run signed off and defaults to the tree's. The results of the long runs, failures included, are recorded in `doc/sweeps.md`.
 
 ## ETF model and decoder
 

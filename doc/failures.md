@@ -67,6 +67,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
   The margin with hold off rose too (82.1 deg at ff_cold). The capacitors carry no differential charge in hold, because the equaliser shorts the OTA outputs, so at reconnection they take about 1.7 / 25.7 of the state (6.6 %, from the capacitances per side), the same in the calibration and in every conversion. The model's block runs read 0.910 of the state kept across the hold and its reconnection at tt. With 1.7 pF, however, the channel run at tt with the ETF at 0 C and 0.8 mV stopped in a clean-clone CI run (next entry), so the capacitors are back at 0.7 pF and the row stands pending.
   The CI run of the next entry also stopped the `startup` bench at ss_cold at 0.55 us ("trouble with node ibias_high") and failed the operating point of sample 97 of the yield bench at ss_cold, two more runs that had finished with 0.7 pF.
 - **Timestep too small in the controller clock's window (open).** With 1.7 pF on the OTA side, the CI run of commit 2bf1242 (`.ci/run` on a clean clone) stopped the channel run at tt, 0 C and 0.8 mV at 82.9326 us with the step cut to 6.25e-21 s and "trouble with node ibias", as in the stops of the comparator clock. The stop lies 12.6 ns after the comparator clock's rise and about 5 ns before the controller clock's, where the clock block's second ramp (ramp_ctl) reaches its inverter and the controller's clock, the cosimulation and every control line switch next. The step marks end at 927 ns, so nothing bounds the step there. The other ten channel runs of that CI run finished. The candidate fix extends the marks at 1 ns from 928 to 960 ns, which covers the controller clock at every corner (13 to 31 ns after the comparator clock). The stopping deck, run with ngspice alone with those marks and stopped at 100 us, passed 82.93 us, but it took 895 time points a microsecond against 783 without them (14 % more), which the CI time has no room for, and one deck that passes a stop proves little. It is not in the channel bench yet.
+- **Span point stopped inside the marks (open).** On the 0.7 pF core the span point at tt with the ETF at 45 C and 0.8 mV stopped at 235.922 us with a timestep too small, inside the comparator clock's marks (commit 6b83669). The same deck, run again with ngspice alone and the clock block's and the comparator's nodes saved, stopped at the same time after the same 181,502 points. The comparator clock had risen at about 920.7 ns into the period, the latch had decided on 1.8 mV by 921.3 ns, and at the last accepted point (921.61 ns, 78 ps after the one before) the set node stood at 0.75 V and the set-reset latch had begun to flip. The step that failed carried that flip and the comparator's output. So a stop can start at any fast regenerative flip that one step spans, not only at the clock block's ramp, and the marks, which bound the step to about 0.4 ns, make such a step rarer without ruling it out. Two circuit changes were judged on the clock-and-comparator decks without marks (tt, the seven inputs of `make stops`, 300 periods), where the kept circuit stops five of seven. With 10 fF on each node of the comparator's latch the 2.2 kHz deck stopped at 128.92 us. With MIM loads in place of the clock block's two MOS gate loads, sized to give 3.09 to 9.58 ns and 12.9 to 39.9 ns over the four corners (clocks bench), two of the first five decks stopped, at 107.918 and 171.918 us. Neither change was kept.
 
 ## Model parameters
 
