@@ -6,7 +6,7 @@ These runs are too long for CI. Each is a make target, and its results are recor
 
 `make noise-sweep` runs the `phase_noise` bench at tt over the ETF span (0 to 125 C in five points), at 0.8 and 1.6 mV and with the channel at 27 and 125 C: 20 runs, about 45 s of CPU each. Each run takes the OTA's input-referred density at 1 MHz from `.noise` on the extracted core and the thermopile's 8 kOhm at the run's temperature, and drives the ideal loop of the model with them as seeded white noise, because ngspice's devices make no noise in a transient. The figures are estimates on the model.
 
-The table gives the rms phase in degrees of 400 back-to-back 1 ms conversions (1000 periods) with the channel at 125 C, and of one calibrated 128-period conversion over 100 power-ups, each with its own calibration and noise (run of 2026-12-21 `build/noise_sweep`).
+The table gives the rms phase in degrees of 400 back-to-back 1 ms conversions (1000 periods) with the channel at 125 C, and of one calibrated 128-period conversion over 100 power-ups, each with its own calibration and noise (`make noise-sweep` on commit 5713c9d, 2026-12-21, model with the OTA density of the extracted core).
 
 | ETF (C) | 1 ms, 0.8 mV | 1 ms, 1.6 mV | 128 periods, 0.8 mV, 27 C | 128 periods, 0.8 mV, 125 C | 128 periods, 1.6 mV, 27 C | 128 periods, 1.6 mV, 125 C |
 |---|---|---|---|---|---|---|
