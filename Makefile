@@ -18,7 +18,7 @@ PAMPHASE := $(wildcard pamphase/*.py)
 COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
 .PHONY: test signoff channel crossed rtl layout extracted controller controller-reset controller-sequence \
-	controller-bench model model-verilator model-test generated stops flow comparator-offset
+	controller-bench model model-verilator model-test generated stops flow comparator-offset swing
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
@@ -45,6 +45,15 @@ stops:
 comparator-offset:
 	$(SIGNOFF) sim bench/offset.toml comparator_offset --corner tt --samples 20 -j $(or $(JOBS),4) \
 		--out build/comparator_offset
+
+# Run the core's swing transient over the yield bench's 100 mismatch seeds at ss_hot,
+# outside CI (bench/sweeps.toml), and print the worst sample
+swing: extracted
+	$(SIGNOFF) sim bench/sweeps.toml swing --corner ss_hot --samples 100 -j $(or $(JOBS),2) \
+		--out build/swing; \
+	runs=$$?; \
+	$(PYTHON) bench/swing_worst.py build/swing/spec/swing; \
+	test $$runs -eq 0 -a $$? -eq 0
 
 # Draw the readout core from its schematic with the kit's PCells
 layout: build/layout/core.gds

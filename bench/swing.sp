@@ -21,12 +21,12 @@ cref1 ref1 0 40f
 
 * ideal comparator, sampled 5.5 ns after ref1 falls
 * The controller's register then passes the bit to sel at its clock, 16 ns
-* later. Periods start at 0.937 us: reset in period 0, sel held low in period 1,
+* later. Periods end at x.937 us: reset in period 0, sel held low in period 1,
 * 11 counted periods, hold with the chop change in period 13, 12 periods.
 ecompare compare 0 outp outn 1
 vsample sample_clock 0 pulse(0 1 920.8n 0.1n 0.1n 5n 1u)
 vcontrol control_clock 0 pulse(0 1 936.8n 0.1n 0.1n 5n 1u)
-venable enable 0 pwl(0 0 2.9u 0 2.901u 1)
+venable enable 0 pwl(0 0 1.9u 0 1.901u 1)
 abridge_in [compare sample_clock control_clock enable] [dcompare dsample dcontrol denable] to_digital
 .model to_digital adc_bridge(in_low=0 in_high=0)
 asample dcompare dsample NULL NULL dbit NULL flop
@@ -38,9 +38,9 @@ abridge_out [dsel] [sel_in] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * controls as the controller sets them
-Vrst rst_in 0 pwl(0 {vdd} 1.937u {vdd} 1.938u 0)
-Vhold hold_in 0 pwl(0 0 13.937u 0 13.938u {vdd} 14.937u {vdd} 14.938u 0)
-Vchop chop_in 0 pwl(0 0 13.937u 0 13.938u {vdd})
+Vrst rst_in 0 pwl(0 {vdd} 0.937u {vdd} 0.938u 0)
+Vhold hold_in 0 pwl(0 0 12.937u 0 12.938u {vdd} 13.937u {vdd} 13.938u 0)
+Vchop chop_in 0 pwl(0 0 12.937u 0 12.938u {vdd})
 Xbuf_sel sel sel_in vdd 0 sg13g2_buf_1
 Xbuf_chop chop chop_in vdd 0 sg13g2_buf_1
 Xbuf_hold hold hold_in vdd 0 sg13g2_buf_1
@@ -53,27 +53,31 @@ Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm cm vcm_out vbp_t
 Ccmp_p outp 0 20f
 Ccmp_n outn 0 20f
 
+* Tolerances of the channel bench. Against reltol = 1e-4 with a 1 ns step cap
+* the swing moved by 0.7 % (tt, extracted core), in half the CPU time.
+.options reltol=1e-3 vntol=1e-4 abstol=1e-9
+
 .control
 save outp outn vcm_out sel vdd
-tran 1n 27u
+tran 5n 26u
 let side_p = 1000 * (v(outp) - v(vcm_out))
 let side_n = 1000 * (v(outn) - v(vcm_out))
 let state = 1000 * (v(outp) - v(outn))
 let cm_error = 1000 * ((v(outp) + v(outn))/2 - v(vcm_out))
 
 * excursions from period 3 to the end of the conversion
-meas tran p_high max side_p from=3.937u to=26.937u
-meas tran p_low min side_p from=3.937u to=26.937u
-meas tran n_high max side_n from=3.937u to=26.937u
-meas tran n_low min side_n from=3.937u to=26.937u
-meas tran state_high max state from=3.937u to=26.937u
-meas tran state_low min state from=3.937u to=26.937u
-meas tran cm_high max cm_error from=3.937u to=26.937u
-meas tran cm_low min cm_error from=3.937u to=26.937u
+meas tran p_high max side_p from=2.937u to=25.937u
+meas tran p_low min side_p from=2.937u to=25.937u
+meas tran n_high max side_n from=2.937u to=25.937u
+meas tran n_low min side_n from=2.937u to=25.937u
+meas tran state_high max state from=2.937u to=25.937u
+meas tran state_low min state from=2.937u to=25.937u
+meas tran cm_high max cm_error from=2.937u to=25.937u
+meas tran cm_low min cm_error from=2.937u to=25.937u
 
 * decisions of each half
-meas tran sel_first avg v(sel) from=1.937u to=13.937u
-meas tran sel_second avg v(sel) from=14.937u to=26.937u
+meas tran sel_first avg v(sel) from=0.937u to=12.937u
+meas tran sel_second avg v(sel) from=13.937u to=25.937u
 
 * largest excursion and its margin
 let p_peak = (abs(p_high) + abs(p_low) + abs(abs(p_high) - abs(p_low))) / 2
@@ -82,7 +86,7 @@ let swing_mv = (p_peak + n_peak + abs(p_peak - n_peak)) / 2
 let swing_margin_mv = 85 - swing_mv
 let state_peak_mv = (abs(state_high) + abs(state_low) + abs(abs(state_high) - abs(state_low))) / 2
 let cm_peak_mv = (abs(cm_high) + abs(cm_low) + abs(abs(cm_high) - abs(cm_low))) / 2
-meas tran supply avg v(vdd) from=1u to=2u
+meas tran supply avg v(vdd) from=0.1u to=0.9u
 let ones_first = 12 * sel_first / supply
 let ones_second = 12 * sel_second / supply
 print swing_mv swing_margin_mv p_high p_low n_high n_low state_peak_mv cm_peak_mv ones_first ones_second
