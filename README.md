@@ -78,6 +78,12 @@ To run the block benches once at the crossed corners (for example ss at 1.32 V a
 
 It takes about 30 minutes on two cores and never runs the channel bench. The corners and the last recorded figures are in `doc/crossed_corners.md`.
 
+To run the core's swing transient in a closed loop over the yield bench's 100 mismatch seeds at ss_hot, which CI does not run either, run:
+
+    make swing
+
+It prints the worst sample's swing of the integrator outputs. The bench and the recorded figures are in `doc/sweeps.md`.
+
 ## Channel
 
 | Port | Direction | Function |

@@ -1,0 +1,51 @@
+# Sweeps
+
+The runs below take too long for CI and are recorded here instead. Their benches are defined in `bench/sweeps.toml`, which includes `signoff/channel.toml`, so each bench simulates the same cells and views as the channel rows (the core as its reduced extraction). The file sits outside `signoff/`, so CI never runs it.
+
+## Core swing
+
+The integrator's outputs must stay within the headroom of the OTA's output stacks, which leave about ±85 mV per side around the output common mode at ss, 1.08 V and 125 C. The swing bench (`bench/swing.sp`) runs the core in a closed sigma-delta loop at the largest ETF amplitude of the budget and reports how far either output moves from the CM reference `vcm_out`.
+
+The deck holds `core` with the bias block, the CM loop closed and 20 fF of comparator input on each output, as `bench/core_tran.sp` does. The ETF comes from `bench/etf.inc` with the heater on, at 125 C and 1.6 mV fundamental (parameters `etf_temp` and `etf_mv`), so its DC term and harmonics are included. The references are the channel bench's (ref0 rising at 117.5 deg, ref1 at 149.5 deg, through `sg13g2_inv_4`). An ideal comparator (XSPICE `adc_bridge` and `d_dff`) samples the sign of v(outp) - v(outn) 5.5 ns after ref1 falls, and a second register passes the bit to `sel` 16 ns later, where the controller's clock would change it. The controls follow the controller's sequence for a conversion of 24 periods:
+
+| Period | Controls |
+|---|---|
+| 0 | int_rst high |
+| 1 | sel low |
+| 2 to 12 | sel from the comparator, chop low |
+| 13 | hold high, chop set |
+| 14 to 25 | sel from the comparator, chop high |
+
+The transient runs at the channel bench's tolerances (reltol = 1e-3, vntol = 100 uV, abstol = 1 nA, 5 ns step cap). At tt the swing differed by 0.7 % from a run at reltol = 1e-4 with a 1 ns step cap (27.38 against 27.58 mV), and the run took half the CPU time.
+
+| Figure | Meaning |
+|---|---|
+| swing_mv | largest excursion of outp or outn from vcm_out, periods 3 to 25 |
+| swing_margin_mv | 85 mV minus swing_mv |
+| p_high, p_low, n_high, n_low | extremes of v(outp) - v(vcm_out) and v(outn) - v(vcm_out) in mV |
+| state_peak_mv | largest magnitude of v(outp) - v(outn) |
+| cm_peak_mv | largest magnitude of the output CM error |
+| ones_first, ones_second | periods with sel high in each half of 12 periods |
+
+### Running
+
+To run one corner without mismatch, run:
+
+    signoff sim bench/sweeps.toml swing --corner ss_hot --samples 0 --out build/swing_ss_hot
+
+One run takes about 2 minutes of CPU. To run the 100 mismatch seeds of the yield bench at ss_hot, run:
+
+    make swing JOBS=2
+
+The target calls `signoff sim bench/sweeps.toml swing --corner ss_hot --samples 100 -j $(JOBS) --out build/swing`, then `bench/swing_worst.py build/swing/spec/swing`, which reads `swing_mv` from each sample's `run.log` and prints the worst sample, the mean, the standard deviation and the number of samples read. A sample whose log is missing or prints no single numeric `swing_mv` is listed as failed, and the target then exits non-zero. On two cores the 100 samples take about two hours.
+
+The samples use the yield bench's seeds (1 to 100), but not its devices' draws. The kit's mismatch models draw each instance's deviation in netlist order, and this deck holds the extracted core behind other instances, where the yield bench holds the schematic core. The transient is noiseless, as every transient here is.
+
+### Results
+
+The figures come from the extracted core (reduced extraction of `make extracted`) with the bias block and the standard cells as schematics, with the deck of commit 1b0d56c. The runs without mismatch used `signoff sim bench/sweeps.toml swing --corner tt --samples 0` and the same at ss_hot.
+
+| Run | swing_mv | swing_margin_mv | state_peak_mv | cm_peak_mv | ones_first, ones_second |
+|---|---|---|---|---|---|
+| tt, no mismatch | 27.39 | 57.62 | 50.05 | 9.95 | 9.0, 8.0 |
+| ss_hot, no mismatch | 19.74 | 65.27 | 35.45 | 9.55 | 8.0, 8.0 |
