@@ -49,3 +49,14 @@ The figures come from the extracted core (reduced extraction of `make extracted`
 |---|---|---|---|---|---|
 | tt, no mismatch | 27.39 | 57.62 | 50.05 | 9.95 | 9.0, 8.0 |
 | ss_hot, no mismatch | 19.74 | 65.27 | 35.45 | 9.55 | 8.0, 8.0 |
+
+The mismatch sweep ran `make swing JOBS=2` with the same deck, and it was stopped after 58 of the 100 samples, because the time set aside for it ran out. Samples 1 to 58 finished and every one printed its figures. Samples 59 and 60 were stopped while running, so the script listed them as failed, and samples 61 to 100 were never started. Over the 58 samples at ss_hot:
+
+| Statistic | swing_mv |
+|---|---|
+| worst (sample 57) | 41.33 |
+| mean | 23.85 |
+| standard deviation | 6.57 |
+| smallest (sample 53) | 10.24 |
+
+The worst sample leaves a margin of 43.67 mV. Its outn stayed between +2.2 and +41.3 mV from vcm_out, and its output CM error reached 21.8 mV, against 9.6 mV without mismatch, so most of that swing is the CM loop's own offset. The next largest are sample 41 (35.06 mV) and sample 52 (32.85 mV).
