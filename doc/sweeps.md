@@ -59,4 +59,4 @@ The mismatch sweep ran `make swing JOBS=2` with the same deck, and it was stoppe
 | standard deviation | 6.57 |
 | smallest (sample 53) | 10.24 |
 
-The worst sample leaves a margin of 43.67 mV. Its outn stayed between +2.2 and +41.3 mV from vcm_out, and its output CM error reached 21.8 mV, against 9.6 mV without mismatch, so most of that swing is the CM loop's own offset. The next largest are sample 41 (35.06 mV) and sample 52 (32.85 mV).
+The worst sample leaves a margin of 43.67 mV. Its outn stayed between +2.2 and +41.3 mV from vcm_out, and its output CM error reached 21.8 mV, against 9.6 mV without mismatch, so about half of that swing is the CM error of the sample. The next largest are sample 41 (35.06 mV) and sample 52 (32.85 mV).
