@@ -19,7 +19,7 @@ COMPILE = $(IVERILOG) -g2012 -I rtl -o $@
 
 .PHONY: test signoff channel crossed rtl layout extracted controller controller-reset controller-sequence \
 	controller-bench model model-verilator model-test generated stops flow comparator-offset datasheet sweeps \
-	noise-sweep swing
+	noise-sweep swing swing-margin
 
 # Run the unit tests, the controller's sequence bench and the whole sign-off
 test: rtl model-test controller-sequence signoff
@@ -68,6 +68,15 @@ swing: extracted
 		--out build/swing; \
 	runs=$$?; \
 	$(PYTHON) bench/swing_worst.py build/swing/spec/swing; \
+	test $$runs -eq 0 -a $$? -eq 0
+
+# Run the same loop on the schematic core over the 100 seeds at ss_hot, outside CI,
+# and print the smallest saturation margin of an OTA device
+swing-margin:
+	$(SIGNOFF) sim bench/sweeps.toml swing_margin --corner ss_hot --samples 100 --schematic -j $(or $(JOBS),2) \
+		--out build/swing_margin; \
+	runs=$$?; \
+	$(PYTHON) bench/swing_worst.py build/swing_margin/spec/swing_margin --figure margin_mv --lowest; \
 	test $$runs -eq 0 -a $$? -eq 0
 
 # Draw the readout core from its schematic with the kit's PCells

@@ -41,11 +41,12 @@ def collect(runs, name):
     return values, failures
 
 
-def summarise(values):
-    """Largest value with its label, mean and sample standard deviation."""
+def summarise(values, lowest=False):
+    """Largest value (smallest with lowest) with its label, mean and sample standard deviation."""
     if not values:
         raise ValueError("no value to summarise")
-    worst = max(values, key=lambda label: values[label])
+    pick = min if lowest else max
+    worst = pick(values, key=lambda label: values[label])
     count = len(values)
     mean = sum(values.values()) / count
     sigma = 0.0
@@ -58,6 +59,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=pathlib.Path, help="folder with one run folder per sample")
     parser.add_argument("--figure", default="swing_mv")
+    parser.add_argument("--lowest", action="store_true", help="the smallest value is the worst, as for a margin")
     args = parser.parse_args(argv)
 
     # Read every run
@@ -74,7 +76,7 @@ def main(argv=None):
     if not values:
         print(f"no run printed {args.figure}", file=sys.stderr)
         return 1
-    summary = summarise(values)
+    summary = summarise(values, args.lowest)
     print(f"worst_sample = {summary['worst_sample']}")
     print(f"worst = {summary['worst']:.4g}")
     print(f"mean = {summary['mean']:.4g}")

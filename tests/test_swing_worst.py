@@ -67,6 +67,25 @@ class SwingWorstTest(unittest.TestCase):
         self.assertIn("worst = 45", output)
         self.assertIn("count = 3", output)
 
+    def test_lowest_margin_in_both_orders(self):
+        for first, second in ((-12.5, 40.0), (40.0, -12.5)):
+            with self.subTest(first=first, second=second):
+                summary = swing_worst.summarise({1: first, 2: second}, lowest=True)
+                self.assertEqual(summary["worst"], -12.5)
+                self.assertEqual(summary["worst_sample"], 1 if first < second else 2)
+
+    def test_folders_pick_the_smallest_margin(self):
+        margin = "margin_mv = {value}\n"
+        self.write_run(1, margin.format(value="3.1e+01"))
+        self.write_run(2, margin.format(value="-4.5e+00"))
+        self.write_run(3, margin.format(value="2.2e+01"))
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+            status = swing_worst.main([str(self.runs), "--figure", "margin_mv", "--lowest"])
+        self.assertEqual(status, 0)
+        self.assertIn("worst_sample = 2", output.getvalue())
+        self.assertIn("worst = -4.5", output.getvalue())
+
     def test_missing_log_fails(self):
         self.write_run(1, LOG.format(value="3.1e+01"))
         (self.runs / "ss_hot_sample_2").mkdir()
