@@ -203,6 +203,17 @@ def by_corner(values, name):
     return {where.split(" ")[0]: value for where, value in values.get(name, []) if "sample" not in where}
 
 
+def sweep_model(run):
+    """The model's span and amplitude sweeps with the parameters of a run's block runs at tt"""
+    parameters = Path(run) / "spec" / "channel" / "tt" / "channel_model.params"
+    if not parameters.exists():
+        raise DatasheetError(f"{parameters} does not exist, so the model cannot be swept")
+    print("sweeping the model over the span")
+    delays, curves = span_sweep(parameters)
+    print("sweeping the model over the amplitude")
+    return delays, curves, amplitude_sweep(parameters)
+
+
 def write(run, commit, output=ROOT / "doc"):
     """Write doc/datasheet.md and its plots from a sign-off run's folder (build/signoff/channel)"""
     from . import plots
@@ -210,18 +221,11 @@ def write(run, commit, output=ROOT / "doc"):
     run, output = Path(run), Path(output)
     values = read_values(run / "spec" / "values.csv")
     rows = read_rows()
-    parameters = run / "spec" / "channel" / "tt" / "channel_model.params"
-    if not parameters.exists():
-        raise DatasheetError(f"{parameters} does not exist, so the model cannot be swept")
-
-    print("sweeping the model over the span")
-    delays, curves = span_sweep(parameters)
-    print("sweeping the model over the amplitude")
-    amplitudes = amplitude_sweep(parameters)
+    delays, curves, amplitudes = sweep_model(run)
     print("drawing the plots")
     plots.span(curves, transistor_points(values), output / "datasheet_span.png")
-    corner_model = {where.split(" ")[0]: value for where, value in values.get("model_residual", [])}
-    plots.corners(by_corner(values, "residual"), corner_model, output / "datasheet_corners.png")
+    plots.corners(by_corner(values, "residual"), by_corner(values, "model_residual"),
+                  output / "datasheet_corners.png")
     plots.noise(by_corner(values, "phase_noise"), output / "datasheet_noise.png")
 
     worst_span = max((abs(point["error_deg"]) for curve in curves.values() for point in finite(curve)),
@@ -319,13 +323,7 @@ def sweep_table(curves, key, label):
 def write_sweeps(run, commit, output=ROOT / "doc"):
     """Write doc/model_sweeps.md: the model's transfer curve and amplitude sweep from a run's parameters"""
     run, output = Path(run), Path(output)
-    parameters = run / "spec" / "channel" / "tt" / "channel_model.params"
-    if not parameters.exists():
-        raise DatasheetError(f"{parameters} does not exist, so the model cannot be swept")
-    print("sweeping the model over the span")
-    delays, curves = span_sweep(parameters)
-    print("sweeping the model over the amplitude")
-    amplitudes = amplitude_sweep(parameters)
+    delays, curves, amplitudes = sweep_model(run)
     span = sweep_table({f"{millivolts:g} mV": curve for millivolts, curve in curves.items()},
                        "temperature", "ETF (C)")
     amplitude = sweep_table({f"{temperature:g} C": curve for temperature, curve in amplitudes.items()},
