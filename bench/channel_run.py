@@ -35,7 +35,18 @@ def channel_deck(header, netlist, cosim):
         deck.append(line.replace("$ROOT/build/rtl/controller_cosim.vvp", cosim))
     if not any('"' + cosim + '"' in line for line in deck):
         raise RunError("the channel deck names no controller cosimulation")
+
+    # Repeat the run's parameters after the deck's own defaults, because the last
+    # definition of a parameter is the one that ngspice keeps
+    deck.extend(line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param"))
     return "\n".join(deck) + "\n.end\n"
+
+
+def check_point(figures, environment):
+    """Fail unless the deck ran at the ETF temperature and amplitude that the run set"""
+    for name, key in (("SIGNOFF_ETF_TEMP", "bench_etf_temp"), ("SIGNOFF_ETF_MV", "bench_etf_mv")):
+        if environment.get(name) is not None and not math.isclose(float(environment[name]), figures[key]):
+            raise RunError(f"the deck ran with {key} = {figures[key]:g}, but the run sets {environment[name]}")
 
 
 def read_measures(log):
@@ -102,6 +113,7 @@ def main():
         log, seconds = model_params.run_deck(folder, "channel", channel_deck(header, netlist, "./controller_cosim.vvp"))
         print(f"channel_cpu_s = {seconds:.0f}", flush=True)
         figures = read_measures(log)
+        check_point(figures, os.environ)
         temperature, millivolts = figures["bench_etf_temp"], figures["bench_etf_mv"]
         calibration, conversion = channel_post.read_record((folder / "controller.log").read_text())
         transistors = channel_post.figures(temperature, calibration, conversion)
