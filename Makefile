@@ -46,7 +46,7 @@ stops:
 RUN ?= build/signoff/channel
 COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet: model
-	$(PYTHON) -m pamphase datasheet $(RUN) --commit $(COMMIT)
+	$(PYTHON) -m pamphase datasheet $(RUN) --commit $(COMMIT) $(addprefix --replace ,$(REPLACE))
 
 sweeps: model
 	$(PYTHON) -m pamphase sweeps $(RUN) --commit $(COMMIT)

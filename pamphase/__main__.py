@@ -21,6 +21,14 @@ def integer(text):
         raise argparse.ArgumentTypeError(f"length must be an integer, got {text!r}") from None
 
 
+def replacement(text):
+    row, equals, rest = text.partition("=")
+    folder, at, commit = rest.rpartition("@")
+    if not (row and equals and folder and at and commit):
+        raise argparse.ArgumentTypeError(f"expected ROW=FOLDER@COMMIT, got {text!r}")
+    return row, folder, commit
+
+
 def parser():
     main = argparse.ArgumentParser(prog="python3 -m pamphase",
                                    description="ETF model and decoder of the phase readout")
@@ -49,6 +57,8 @@ def parser():
     item = commands.add_parser("datasheet", help="write doc/datasheet.md from a sign-off run's folder")
     item.add_argument("run", help="the run's folder, such as build/signoff/channel")
     item.add_argument("--commit", required=True, help="the commit that the run signed off")
+    item.add_argument("--replace", action="append", default=[], type=replacement, metavar="ROW=FOLDER@COMMIT",
+                      help="take a row from another run's folder, made on that commit")
     item = commands.add_parser("sweeps", help="write doc/model_sweeps.md from a sign-off run's folder")
     item.add_argument("run", help="the run's folder, such as build/signoff/channel")
     item.add_argument("--commit", required=True, help="the commit that the run signed off")
@@ -94,7 +104,7 @@ def run(arguments):
     if arguments.command == "datasheet":
         from . import datasheet
         try:
-            datasheet.write(arguments.run, arguments.commit)
+            datasheet.write(arguments.run, arguments.commit, replaced=arguments.replace)
         except datasheet.DatasheetError as error:
             raise ValueError(str(error)) from None
         return "datasheet written"

@@ -1,5 +1,6 @@
 """Datasheet table tests"""
 
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -57,6 +58,23 @@ class TableTest(unittest.TestCase):
         self.assertIn((62.5, 0.8, -0.04), points)
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.transistor_points({"function_typical": [("tt", 0.1)]})
+
+
+class ReplaceTest(unittest.TestCase):
+
+    def test_row_from_another_run(self):
+        values = datasheet.read_values(CASES / "values.csv")
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "spec").mkdir()
+            (Path(folder) / "spec" / "values.csv").write_text(
+                "row,where,value,unit,netlist\nfunction_typical,tt etf_mv=0.8 etf_temp=0,-0.3,deg,schematic\n"
+                "residual,tt etf_mv=0.8 etf_temp=0,9.9,deg,schematic\n")
+            replaced = datasheet.replace_rows(values, "function_typical", folder)
+            # Only the named row changes
+            self.assertEqual(replaced["function_typical"], [("tt etf_mv=0.8 etf_temp=0", -0.3)])
+            self.assertEqual(replaced["residual"], values["residual"])
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.replace_rows(values, "ota_noise", folder)
 
 
 class SweepTableTest(unittest.TestCase):
