@@ -422,8 +422,10 @@ R2. One count of calibration already exceeds the agreement limit
      - ``test_loop.CalibrationTest.test_fractional_residue`` (model); the
        controller bench checks the weighted count and the correction against
        the model's decisions in every calibration (row ``controller_bench``);
-       row ``model_agreement``: not run yet, because the channel bench does not
-       run the model yet.
+       row ``model_agreement``, in which the model, with the parameters of
+       block runs at the same corner, stays within 0.18 deg of the
+       transistors at the four corners (CI run of 04abfbd; weighted counts 1
+       to 5 below the transistors').
 
 R3. Equation 2.15 as printed lacks the alternating signs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

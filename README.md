@@ -14,7 +14,7 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 ## Results
 
-The channel and block rows below come from `.ci/run` on a clean clone of commit d111eea (2026-12-20), whose `signoff run signoff/channel.toml` simulated every row in ngspice. The circuits, the layout script and the channel's decks of this commit are those of that run, so its channel runs are the same simulations. The rows added since (`controller_bench`, the flow rows, `calibration_dac_weight` and the faults) come from the clean-clone CI run of commit 2bf1242 (2026-12-21), whose core carried 1.7 pF on each OTA output; none of them holds the core. `phase_noise` and `calibrated_noise` come from `signoff sim signoff/channel.toml phase_noise --corner tt,ss_hot,ss_cold,ff_cold --at temp=125` on this commit's tree (2026-12-21). The rows that hold the core (the channel rows, the OTA rows, `startup`, `supply_current`, `demodulator_sign`) ran on the core's reduced extraction (section Layout); `low_voltage_yield`, `yield_open_reset`, `reset_switch` and `flicker_check` include the core's schematic files, and the other blocks are schematics with estimated wire loads. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named.
+The rows below come from `.ci/run` on a clean clone of commit 04abfbd (2026-12-21, 1 h 39 min of wall time), whose `signoff run signoff/channel.toml` simulated every row in ngspice, except `function_typical`. In that run the channel's command bench put the run's ETF point before the deck's own default, so its four span points converted at mid-span; the row's figures come from `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on commit a5afb67, which mends that and otherwise runs the same decks. The rows that hold the core (the channel rows, the OTA rows, `startup`, `supply_current`, `demodulator_sign`) ran on the core's reduced extraction (section Layout); `low_voltage_yield`, `yield_open_reset`, `reset_switch` and `flicker_check` include the core's schematic files, and the other blocks are schematics with estimated wire loads. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named. The same figures, with the model's sweeps and plots, are in `doc/datasheet.md`.
 
 | Row | Limit | Figure | Netlist | State |
 |---|---|---|---|---|
@@ -48,11 +48,13 @@ The channel and block rows below come from `.ci/run` on a clean clone of commit 
 | flow_route | no routing violation | 0 | routed layout | met |
 | phase_noise | at most 0.08 deg rms, 1 ms at 125 C | 0.0539 (tt) to 0.0542 deg rms | model | met (stretch 0.05 missed) |
 | calibrated_noise | reported, no limit | 0.205 deg rms, one calibrated 128-period conversion at 125 C | model | reported |
-| model_agreement | at most 0.5 deg | not measured: the channel bench does not run the model yet | | open (pending) |
+| calibrated_noise_typical | reported, no limit | 0.165 deg rms, the same at 27 C | model | reported |
+| model_agreement | at most 0.5 deg | 0.073 (tt), 0.183 (ss_hot), 0.147 (ss_cold), 0.037 deg (ff_cold) | model and extracted | met |
+| model_residual | reported, no limit | +0.035 (tt), +0.418 (ss_hot), +0.204 (ss_cold), +0.169 deg (ff_cold) | model | reported |
 
-The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.2 deg rms of noise beside the noiseless residual. All three planted faults were caught in the CI run of 2bf1242: `reset_pmos_gate` by `ota_dc_gain` (23.8 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks) and `dac_unit_half_width` by `calibration_dac_weight` (0.713). The last also moves the model's DAC steps from 9.96 and -10.98 mV to 7.12 and -7.85 mV (block runs at tt with 1.7 pF on the OTA side, ETF at 45 C).
+The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.2 deg rms of noise beside the noiseless residual. All three planted faults were caught in the CI run of 04abfbd: `reset_pmos_gate` by `ota_dc_gain` (23.8 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks) and `dac_unit_half_width` by `calibration_dac_weight` (0.713). The last also moves the model's DAC steps from 9.96 and -10.98 mV to 7.12 and -7.85 mV (block runs at tt with 1.7 pF on the OTA side, ETF at 45 C, commit 2bf1242). In the residual runs the model, with the parameters of its block runs at the same corner, read the same conversion count as the transistors at every corner (59, 54, 52 and 63) and a weighted calibration count 1 to 5 below theirs (839 against 841 at tt, 794 against 799 at ss_hot). In the three mismatch samples the counts differed by up to 2 and W by up to 9, and the agreement was 0.177, 0.037 and 0.040 deg; there the comparator's block run draws its own mismatch (section Channel model).
 
-Every locked channel run of the d111eea run finished. With 1.7 pF on the OTA side (commit 2bf1242) the run at tt, 0 C and 0.8 mV stopped with a timestep too small in the controller clock's window, and the `startup` bench at ss_cold and one yield sample stopped too, so the capacitors are back at 0.7 pF and `cm_phase_margin_hold` stands pending (`doc/failures.md`). The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); in their last run, at commit d111eea with a load that lacked the integrator's 4 pF of CM capacitance per side, sample 2 of 20 stopped with a timestep too small and the other 19 gave a sigma of 4.83 mV and a mean of +0.78 mV. The figures of the drawn core, extracted, are in the section Layout below.
+Every locked channel run of the 04abfbd run finished, as in the runs of d111eea and 7da2875. With 1.7 pF on the OTA side (commit 2bf1242) the run at tt, 0 C and 0.8 mV stopped with a timestep too small in the controller clock's window, and the `startup` bench at ss_cold and one yield sample stopped too, so the capacitors are back at 0.7 pF and `cm_phase_margin_hold` stands pending (`doc/failures.md`). The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); in their last run, at commit d111eea with a load that lacked the integrator's 4 pF of CM capacitance per side, sample 2 of 20 stopped with a timestep too small and the other 19 gave a sigma of 4.83 mV and a mean of +0.78 mV. The figures of the drawn core, extracted, are in the section Layout below.
 
 The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
 
@@ -200,7 +202,7 @@ The ideal parameter file is written from the Python model. The gain of 0.125 V/m
 
 It prints `calibration weighted=875 correction=0.000000` and `conversion count=64 result=64.000000 overrange=0`, in the format of the cosimulation's `controller.log`, so `bench/channel_post.py` and `loop.decode` read them unchanged. `+log=FILE` copies these two lines into a file, and `+length=N` sets the conversion's length. `model-params` also takes `--delay` (a signal-path delay of the ETF and the DAC in degrees), `--gain` and `--comparator-offset` (in V). `make model-verilator` (or `model/build.sh verilator`) builds the same run with Verilator as `build/model/verilator/model_run`, and `tests/test_model.py` checks that both simulators print the same lines.
 
-The channel bench runs the block runs, the transistors and the model in one run folder. `bench/channel_run.py` first runs the two decks of the block runs, writes the model's parameter file (`channel_model.params`), then runs the channel deck of `bench/channel.sp` through the same header and netlist with the controller in the cosimulation, and last runs the model's calibration and conversion. It prints the transistors' figures, the model's (`model_count`, `model_cal_weighted`, `model_error_deg` and the others with a `model_` prefix) and `agreement_deg`, the magnitude of the model's calibrated phase minus the transistors'. The model runs beside the residual runs alone (the four corners and the three mismatch samples, ETF at mid-span and 0.8 mV); the span points of `function_typical` run the transistors only. The block runs add about 330 s of CPU to a channel run of about 3,500 s. At tt the run (ngspice alone on the extracted core, 2026-12-21) read W = 841 and a count of 59 on the transistors, W = 839 and a count of 59 on the model, and an agreement of 0.073 deg; its transistor figures equal those of the channel deck bench that it replaced (error -0.0387 deg). `signoff sim signoff/channel.toml model_params --corner tt` runs the block runs alone.
+The channel bench runs the block runs, the transistors and the model in one run folder. `bench/channel_run.py` first runs the two decks of the block runs, writes the model's parameter file (`channel_model.params`), then runs the channel deck of `bench/channel.sp` through the same header and netlist with the controller in the cosimulation, and last runs the model's calibration and conversion. It prints the transistors' figures, the model's (`model_count`, `model_cal_weighted`, `model_error_deg` and the others with a `model_` prefix) and `agreement_deg`, the magnitude of the model's calibrated phase minus the transistors'. The model runs beside the residual runs alone (the four corners and the three mismatch samples, ETF at mid-span and 0.8 mV); the span points of `function_typical` run the transistors only. The block runs add about 360 s of CPU to a channel run of about 3,450 s (CI run of 04abfbd). At tt the run (ngspice alone on the extracted core, 2026-12-21) read W = 841 and a count of 59 on the transistors, W = 839 and a count of 59 on the model, and an agreement of 0.073 deg; its transistor figures equal those of the channel deck bench that it replaced (error -0.0387 deg). `signoff sim signoff/channel.toml model_params --corner tt` runs the block runs alone.
 
 ### Controller bench
 
@@ -287,8 +289,8 @@ Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--schema
 
 ## Run time
 
-One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run on d111eea, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes of wall time. The whole CI run on d111eea (`.ci/run` on a clean clone with an empty HOME) took 1 h 30 min of wall time and 41,462 s of user CPU. The CI run of 2bf1242, which added the flow (527 s of CPU), the controller bench and the phase-noise bench with the model's block runs (about 390 s a corner), and dropped the 20 offset searches, took 1 h 42 min and 42,319 s of user CPU while a further ngspice run shared the cores. The phase-noise bench now runs the model with ideal steps (41 s a corner). On a machine with fewer than eight cores CI would not fit in two hours.
+One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run on d111eea, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes of wall time. The whole CI run on d111eea (`.ci/run` on a clean clone with an empty HOME) took 1 h 30 min of wall time and 41,462 s of user CPU. The CI run of 2bf1242, which added the flow (527 s of CPU), the controller bench and the phase-noise bench with the model's block runs (about 390 s a corner), and dropped the 20 offset searches, took 1 h 42 min and 42,319 s of user CPU while a further ngspice run shared the cores. The phase-noise bench now runs the model with ideal steps (41 s a corner). The CI run of 04abfbd, in which the seven residual runs also run the model's block runs (about 290 s and 70 s of CPU each) and the model, took 1 h 39 min of wall time with nothing else on the machine; its channel decks took 3,306 to 3,526 s of CPU each. On a machine with fewer than eight cores CI would not fit in two hours.
 
 ## Status
 
-The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every locked channel run finish on this core. The common-mode loop misses its 55 deg margin in hold at tt and ff_cold with 0.7 pF on each OTA output; 1.7 pF meets it at every corner but made three runs of a CI run fail (two stops and a failed operating point), and the row stands pending until the step marks cover the controller clock within the CI time. The controller's self-checking bench around the real-number model, the logic fault, the flow through OpenROAD, the phase-noise estimate and the DAC fault are built and met. The model takes its parameters from block runs of the channel, but the channel bench does not run the model beside the transistors yet, so `model_agreement` stands pending, and the datasheet and the recorded long sweeps are not built; each stands in `signoff/pending` with its reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
+The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every locked channel run finish on this core in the CI runs of d111eea, 7da2875 and 04abfbd. The remedy is not complete: one of eight further span points stopped inside the marks, and no circuit or bench change tried so far rules such a stop out within the CI time (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold at tt and ff_cold with 0.7 pF on each OTA output; 1.7 pF meets it at every corner but made three runs of a CI run fail (two stops and a failed operating point), so the row stands pending. The real-number model runs beside the transistors in every residual run from block runs of the same corner and sample and agrees within 0.18 deg. The controller's self-checking bench, the logic fault, the flow through OpenROAD, the phase-noise estimate and the DAC fault are built and met. `doc/datasheet.md` is written from the CI run of 04abfbd, and the long runs are recorded in `doc/sweeps.md` and `doc/model_sweeps.md`. The device margins of the swing transient stand in `signoff/pending` with their reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
