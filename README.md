@@ -84,7 +84,7 @@ To run the core's swing transient in a closed loop over the yield bench's 100 mi
 
     make swing
 
-It prints the worst sample's swing of the integrator outputs. The bench and the recorded figures are in `doc/sweeps.md`.
+It prints the worst sample's swing of the integrator outputs. `make swing-margin` runs the same loop on the schematic core, whose device names its probes need, and prints the smallest saturation margin of an OTA device during the conversion. The benches and the recorded figures are in `doc/sweeps.md`.
 
 ## Channel
 
