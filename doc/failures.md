@@ -82,6 +82,8 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Operating-point warning read as a failure.** At tt and 125 C the `.noise` deck's operating point needs ngspice's source stepping after its gmin stepping fails, and ngspice says so in two warnings. The log check of the block runs, which the phase-noise bench shares, took any line with "failed" for an error and stopped the bench. It now passes warnings and still stops on an error line (`tests/test_model_params.py`).
 - **Block runs in the phase-noise bench.** With the model's block runs (37 periods of the channel and the comparator's search) at each corner, the phase-noise bench took about 6.5 minutes of CPU a corner, which CI had no room for. The figure is the ratio of the noise to the ETF's demodulated slope, so the bench now runs the model with the ideal loop's steps and the corner's own `.noise` density, 41 s of CPU a corner. With the block runs' parameters it read 0.0533 to 0.0544 deg rms at the four corners, with the ideal steps 0.0539 deg at tt.
 
+- **Span points converted at mid-span.** The channel's command bench, which runs the block runs, the transistors and the model in one folder, first put the run's header, which carries the ETF point of a span point, ahead of the deck, whose own `.param etf_temp=62.5 etf_mv=0.8` then won. In the CI run of 04abfbd all four points of `function_typical` therefore converted at mid-span and 0.8 mV and read the residual run's -0.039 deg, while their run folders named 0 and 125 C. The row passed and hid it. The bench now repeats the header's parameters after the deck, as `signoff` does for a deck bench, and fails a run whose deck reports an ETF point other than the run's (`tests/test_channel_run.py`).
+
 ## Layout
 
 - **CM loop read with the wrong sign.** The first drawn core wired every net on its own track in the order of its name, so oa and ob met different neighbours and different track lengths. The extracted core read a CM loop phase of +157 deg at 1 kHz, and the cmfb_loop bench reported a margin of 0 at tt, while the phase at the crossover was still about 90 deg. At 1 kHz the OTA's differential gain is still about 73 dB (80.2 dB with its pole at 500 Hz), so a common-mode injection that an unequal load turns into a differential output comes back through the same imbalance. 20 fF added to oa alone in the schematic gives the same reading. The differential nets now run side by side between vss shields, on tracks of equal length, and a pair net that meets a channel alone gets a tied track of its partner beside it. The extracted oa and ob now differ by about 1 fF and the margin is 90 deg at tt.
