@@ -70,8 +70,13 @@ O3. The chopped OTA offset was missing from the swing budget
      - Two anti-parallel 5 pF cap_cmim between the outputs and input devices of
        120 um x 0.5 um (60 um2 each).
    * - Covered by
-     - the swing transient of ``core`` over the 100 yield seeds at ss 125 C:
-       not run yet.
+     - ``make swing`` (extracted core, closed loop, 1.6 mV with the ETF's DC
+       term): 58 of the 100 seeds at ss_hot, worst swing 41.3 mV against
+       85 mV. ``make swing-margin`` (schematic core, all 100 seeds): the
+       output cascodes dip to 20 mV below saturation for well under a
+       nanosecond at ref1's rising edge, and keep the 50 mV budget over the
+       rest of the period (``doc/sweeps.md``). The dip misses the budget and
+       stands in ``signoff/pending``.
 
 O4. The yield bench had no differential DC path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -61,6 +61,20 @@ The mismatch sweep ran `make swing JOBS=2` with the same deck, and it was stoppe
 
 The worst sample leaves a margin of 43.67 mV. Its outn stayed between +2.2 and +41.3 mV from vcm_out, and its output CM error reached 21.8 mV, against 9.6 mV without mismatch, so about half of that swing is the CM error of the sample. The next largest are sample 41 (35.06 mV) and sample 52 (32.85 mV).
 
+## Saturation margins during a conversion
+
+The margin bench (`bench/swing_margin.sp`) runs the same closed loop from `bench/swing.inc` on the schematic core, because its device probes name the schematic's instances, which the extraction renumbers. It saves vds and vdss of the 29 OTA devices and prints, for each, the smallest vds - vdss over periods 3 to 25, and `margin_mv`, the smallest of these less the 50 mV that the headroom budget keeps. A negative `margin_mv` means that a device came closer to the edge of saturation than the budget allows.
+
+`make swing-margin JOBS=4` on commit 52ec91d (ss_hot, seeds 1 to 100, 2026-12-21) ran all 100 samples:
+
+| Statistic | margin_mv |
+|---|---|
+| worst (sample 20) | -70.4 |
+| mean | -44.5 |
+| standard deviation | 12.3 |
+
+Every sample misses the 50 mV budget, and in 98 of them the smallest margin belongs to an output cascode (XMP12 in 70, XMP13 in 28), in two to a PMOS source (XMP10). In sample 20 both cascodes reach vds - vdss = -20 mV, so they leave saturation. The dip is a switching transient: every minimum falls about 1.6 ns after ref1 rises, where the choppers steer the current. In a run without mismatch at ss_hot, XMP12 has 71 mV before that edge, 6 mV at 416.4 ns, 78 mV 2 ns later and 93 to 101 mV over the rest of the period, and it stays below 50 mV for about 0.3 ns at an edge. Outside the edges the budget holds. The residual and the integrator's steps, which the channel rows hold, include these dips, and no row measures the margin during the edge.
+
 ## Noise of calibrated conversions
 
 `make noise-sweep` runs the `phase_noise` bench at tt over the ETF span (0 to 125 C in five points), at 0.8 and 1.6 mV and with the channel at 27 and 125 C: 20 runs, about 45 s of CPU each. Each run takes the OTA's input-referred density at 1 MHz from `.noise` on the extracted core and the thermopile's 8 kOhm at the run's temperature, and drives the ideal loop of the model with them as seeded white noise, because ngspice's devices make no noise in a transient. The figures are estimates on the model.
