@@ -115,7 +115,8 @@ O5. The bench ETF had no DC term
    * - Covered by
      - ``test_etf.ImpedanceTest.test_dc_term`` and ``test_deck.NgspiceTest``
        (the bench ETF against the model); row ``function_typical`` at 1.6 mV;
-       the swing transient with the DC term: not run yet.
+       ``make swing`` and ``make swing-margin`` at 1.6 mV with the ETF's DC
+       term (``doc/sweeps.md``).
 
 O6. The DAC had one period to come up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -155,8 +156,9 @@ L1. Offsets were calibrated only at the DAC's amplitude
        the other 64, so offsets after the choppers cancel at any amplitude.
    * - Covered by
      - ``test_loop.StructureTest.test_chop_cancels_offset`` (model); row
-       ``function_typical`` at 0.8 and 1.6 mV; the model sweep from 0.8 to 2 mV:
-       not run yet.
+       ``function_typical`` at 0.8 and 1.6 mV; ``make sweeps`` from the CI
+       run of 04abfbd: the model's calibrated error does not move from 0.8 to
+       2 mV at 0, 62.5 and 125 C (``doc/model_sweeps.md``).
 
 L2. The span ends had no error budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -172,8 +174,9 @@ L2. The span ends had no error budget
      - At least 80 dB of DC gain at ss 125 C, and the chop of L1.
    * - Covered by
      - row ``ota_dc_gain``: 80.2 dB at ss_hot; row ``function_typical`` at 0 C
-       and 125 C; the model transfer curve with the leakage of the gain runs:
-       not run yet.
+       and 125 C; ``make sweeps`` from the CI run of 04abfbd: the model, with
+       the leakage of the tt block runs, stays within -0.07 to +0.33 deg over
+       0 to 125 C (``doc/model_sweeps.md``).
 
 L3. The output stack did not fit at ss 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

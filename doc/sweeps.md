@@ -75,6 +75,10 @@ The margin bench (`bench/swing_margin.sp`) runs the same closed loop from `bench
 
 Every sample misses the 50 mV budget, and in 98 of them the smallest margin belongs to an output cascode (XMP12 in 70, XMP13 in 28), in two to a PMOS source (XMP10). In sample 20 both cascodes reach vds - vdss = -20 mV, so they leave saturation. The dip is a switching transient: every minimum falls about 1.6 ns after ref1 rises, where the choppers steer the current. In a run without mismatch at ss_hot, XMP12 has 71 mV before that edge, 6 mV at 416.4 ns, 78 mV 2 ns later and 93 to 101 mV over the rest of the period, and it stays below 50 mV for about 0.3 ns at an edge. Outside the edges the budget holds. The residual and the integrator's steps, which the channel rows hold, include these dips, and no row measures the margin during the edge.
 
+## Model sweeps
+
+`make sweeps RUN=build/signoff/channel` writes `doc/model_sweeps.md` from the block runs at tt of a sign-off run. From the CI run of 04abfbd the model's calibrated error stays within -0.07 to +0.33 deg over 0 to 125 C at 0.8 and 1.6 mV, a sawtooth of one count of the 128-period conversion over a small offset. It does not move at all from 0.8 to 2 mV, because in the model every step scales with the amplitude and the offsets after the choppers cancel between the two halves, so the amplitude sweep shows only that the model holds that structure. The transistor points at 0.8 and 1.6 mV are the rows `residual` and `function_typical`.
+
 ## Noise of calibrated conversions
 
 `make noise-sweep` runs the `phase_noise` bench at tt over the ETF span (0 to 125 C in five points), at 0.8 and 1.6 mV and with the channel at 27 and 125 C: 20 runs, about 45 s of CPU each. Each run takes the OTA's input-referred density at 1 MHz from `.noise` on the extracted core and the thermopile's 8 kOhm at the run's temperature, and drives the ideal loop of the model with them as seeded white noise, because ngspice's devices make no noise in a transient. The figures are estimates on the model.
