@@ -86,7 +86,10 @@ def within(row, value):
 
 
 def worst(row, values):
-    """The value furthest outside the limits or, if all meet them, nearest to a limit"""
+    """The value furthest outside the limits or, if all meet them, nearest to a limit
+
+    A row without limits is worst at its largest magnitude.
+    """
     def margin(item):
         value = item[1]
         distances = []
@@ -94,7 +97,8 @@ def worst(row, values):
             distances.append(value - row["min"])
         if row.get("max") is not None:
             distances.append(row["max"] - value)
-        return min(distances) if distances else 0.0
+        # A reported row without limits is worst at its largest magnitude
+        return min(distances) if distances else -abs(value)
     return min(values, key=margin)
 
 

@@ -37,6 +37,11 @@ class TableTest(unittest.TestCase):
         for values in ([("tt", 10.2), ("ss_hot", 12.8)], [("ss_hot", 12.8), ("tt", 10.2)]):
             self.assertEqual(datasheet.worst(NOISE, values), ("ss_hot", 12.8))
 
+    def test_reported_row_worst_is_largest_magnitude(self):
+        reported = {"name": "model_residual", "unit": "deg", "about": "Model residual (model)"}
+        for values in ([("tt", 0.035), ("ss_hot", -0.418)], [("ss_hot", -0.418), ("tt", 0.035)]):
+            self.assertEqual(datasheet.worst(reported, values), ("ss_hot", -0.418))
+
     def test_views_and_states(self):
         values = datasheet.read_values(CASES / "values.csv")
         lines = datasheet.table([RESIDUAL, NOISE, YIELD], values).splitlines()

@@ -21,7 +21,7 @@ The rows below come from `.ci/run` on a clean clone of commit 04abfbd (2026-12-2
 | residual | -0.75 to 0.75 deg at each corner | -0.04 (tt), +0.23 (ss_hot), +0.06 (ss_cold), +0.13 deg (ff_cold) | extracted | met |
 | precal_error | reported, no limit | -1.29 (tt), -2.57 (ss_hot), -3.08 (ss_cold), -0.27 deg (ff_cold) | extracted | reported |
 | residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | +0.002, +0.029, +0.029 deg | extracted | met |
-| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.20 deg at 0 C and +0.02 deg at 125 C, at both amplitudes (the same counts, 25 at 0 C) | extracted | met |
+| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.201 deg at 0 C and +0.019 deg at 125 C, at both amplitudes (the same counts, 25 and 94; commit a5afb67) | extracted | met |
 | calibration_dac_drift | at most 0.5 % | 0.005 (ss_cold) to 0.37 % (tt) | extracted | met |
 | ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.79 nV/rtHz, worst ss_hot | extracted | met |
 | ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | extracted | met |
