@@ -97,7 +97,6 @@ def worst(row, values):
             distances.append(value - row["min"])
         if row.get("max") is not None:
             distances.append(row["max"] - value)
-        # A reported row without limits is worst at its largest magnitude
         return min(distances) if distances else -abs(value)
     return min(values, key=margin)
 

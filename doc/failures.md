@@ -16,6 +16,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs, and about 3 % of the state is lost at the reconnection with 0.7 pF on the OTA side. With 1.7 pF (see the CM loop in hold below) the hold and its reconnection kept 0.910 of the state (`hold_gain` of the model's block runs at tt).
 - **Swap switches of 31 kOhm at ss 0 C.** They use the L = 1 um devices of the reset switch.
 - **Bench servo.** The operating point did not converge with an infinite-gain servo. The servo has a DC gain of one and is open above 1 Hz.
+- **Output cascodes leave saturation at ref1's edge (open).** In the closed-loop transient of the schematic core at ss_hot with the ETF at 1.6 mV (`make swing-margin`, 100 seeds), the PMOS output cascodes XMP12 and XMP13 came within 6 mV of vdss without mismatch and 20 mV past it in the worst seed, about 1.6 ns after ref1 rises, for about 0.3 ns. The choppers steer the current at that edge. Over the rest of the period they keep the 50 mV of the headroom budget. No circuit change has been made; the item stands in `signoff/pending` (`doc/sweeps.md`).
 
 ## Comparator, clocks and calibration DAC
 
