@@ -64,6 +64,6 @@ xcode0 code0 code0_b vdd 0 sg13g2_inv_2
 * are raised from 1 uV and 1 pA to 100 uV and 1 nA, because at a comparator
 * decision the Newton updates stayed above the default floors. The step marks
 * included above keep every step short where the clocks and the comparator switch.
-.options reltol=1e-3 vntol=1e-4 abstol=1e-9
+.options reltol=1e-3 vntol=1e-4 abstol=1e-9 acct
 .save v(inp) v(inn) v(outp) v(outn)
 .tran 5n 273.5u

@@ -113,6 +113,7 @@ def main():
         log, seconds = model_params.run_deck(folder, "channel", channel_deck(header, netlist, "./controller_cosim.vvp"))
         print(f"channel_cpu_s = {seconds:.0f}", flush=True)
         figures = read_measures(log)
+        figures |= {f"channel_{name}": count for name, count in model_params.read_counts(log).items()}
         check_point(figures, os.environ)
         temperature, millivolts = figures["bench_etf_temp"], figures["bench_etf_mv"]
         calibration, conversion = channel_post.read_record((folder / "controller.log").read_text())
@@ -130,13 +131,18 @@ def main():
 
     print(f"ETF at {temperature:g} C, {millivolts:g} mV")
     figures |= transistors
+    iterations = figures["channel_iterations"]
     if residual_run:
         figures |= {f"model_{name}": value for name, value in predicted.items()
                     if name in ("count", "result_code", "cal_weighted", "calibrated_deg", "error_deg")}
         figures["model_minus_transistors_deg"] = predicted["calibrated_deg"] - transistors["calibrated_deg"]
         figures["agreement_deg"] = abs(figures["model_minus_transistors_deg"])
+        for deck in ("model_steps", "model_comparator"):
+            figures |= {f"{deck}_{name}": measured[f"{deck}_{name}"] for name in model_params.COUNTS}
+            iterations += measured[f"{deck}_iterations"]
+    figures["run_iterations"] = iterations
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -53,6 +53,7 @@ rsource_n source_n inn 1k
 .control
 save v(inp) v(inn) v(comp) v(clk_cmp) v(clk_ctl)
 tran 5n @STOP@
+rusage all
 let difference = v(inp) - v(inn)
 let half = @vdd[dc]/2
 

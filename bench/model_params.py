@@ -235,6 +235,23 @@ def check_log(name, log, returncode):
         raise ModelParamsError(f"{name}: {failed.group(0).strip()}")
 
 
+# ngspice's own counts, printed by .options acct at the end of a run
+COUNTS = {"timepoints": "Transient timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def read_counts(log):
+    """Time points, rejected points and Newton iterations of a transient"""
+    counts = {}
+    for name, label in COUNTS.items():
+        values = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", log, re.M)
+        if len(values) != 1:
+            raise ModelParamsError(f"'{label}' is printed {len(values)} times in the log")
+        if not values[0].isdigit():
+            raise ModelParamsError(f"'{label}' = {values[0]} is not a count")
+        counts[name] = int(values[0])
+    return counts
+
+
 def read_indexed(log, prefix, indices):
     """Values of prefix_N for N in indices (or in range(indices)) as ngspice's measures print them"""
     indices = list(range(indices)) if isinstance(indices, int) else list(indices)
@@ -471,6 +488,7 @@ def measure(header, netlist, folder, etf_temp, etf_mv):
     log, seconds = run_deck(folder, "model_steps", steps_deck(header, netlist, channel, etf_line, sequence))
     print(f"model_steps_cpu_s = {seconds:.1f}", flush=True)
     samples = read_indexed(log, "sample", len(sequence))
+    figures.update({f"model_steps_{name}": count for name, count in read_counts(log).items()})
     figures.update(solve_steps(samples, sequence, etf_mv))
 
     # comparator threshold and delay
@@ -481,6 +499,7 @@ def measure(header, netlist, folder, etf_temp, etf_mv):
     search_periods, probes = comparator_sequence()
     log, seconds = run_deck(folder, "model_comparator", comparator_deck(header, netlist, search_periods, probes))
     print(f"model_comparator_cpu_s = {seconds:.1f}", flush=True)
+    figures.update({f"model_comparator_{name}": count for name, count in read_counts(log).items()})
     periods = search_periods + 1 + len(probes)
     first_probe = search_periods + 1
     probe_periods = range(first_probe, first_probe + len(probes))

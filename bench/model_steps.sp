@@ -38,6 +38,7 @@ xcomp comp_buffered comp vdd 0 sg13g2_buf_1
 .control
 save v(outp) v(outn)
 tran 5n @STOP@
+rusage all
 let difference = v(outp) - v(outn)
 
 * integrator state at 930 ns of each period

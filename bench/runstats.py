@@ -67,6 +67,46 @@ def steps(vectors, first, last, sample=SAMPLE_TIME):
     return np.diff(state)
 
 
+def step_classes(vectors, first, last, sample=SAMPLE_TIME, smallest=5e-3):
+    """Settled step at zero state for each kind of period, from first to last
+
+    A period's kind is the sign of its step and of the step before it, so runs
+    whose comparators decide differently near zero still compare like with
+    like. Steps below smallest (a reset, a hold) and the periods after them are
+    left out. Each kind is fitted as a straight line against the state before
+    the step, to remove the integrator's leakage.
+    """
+    if "v(outp)" not in vectors or "v(outn)" not in vectors:
+        raise ValueError("the run saved no v(outp) and v(outn)")
+    time = vectors["time"]
+    instants = np.arange(first, last + 1) * PERIOD + sample
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError("the periods lie outside the run")
+    state = np.interp(instants, time, vectors["v(outp)"] - vectors["v(outn)"])
+    step = np.diff(state)
+    classes = {}
+    for sign in (1, -1):
+        for before in (1, -1):
+            chosen = [index for index in range(1, len(step))
+                      if abs(step[index]) > smallest and abs(step[index - 1]) > smallest
+                      and np.sign(step[index]) == sign and np.sign(step[index - 1]) == before]
+            if len(chosen) < 2:
+                continue
+            slope, intercept = np.polyfit(state[chosen], step[chosen], 1)
+            classes[(sign, before)] = (intercept, len(chosen))
+    if not classes:
+        raise ValueError("no kind of period occurs twice")
+    return classes
+
+
+def worst_class_difference(candidate, reference):
+    """Largest relative difference of the step kinds that both runs hold"""
+    common = sorted(set(candidate) & set(reference))
+    if not common:
+        raise ValueError("the runs share no kind of period")
+    return max(abs(candidate[kind][0] / reference[kind][0] - 1) for kind in common)
+
+
 def worst_difference(candidate, reference):
     """Largest step difference over the reference's largest step magnitude"""
     candidate, reference = np.asarray(candidate), np.asarray(reference)
@@ -88,6 +128,11 @@ def main():
     compare.add_argument("reference")
     compare.add_argument("--first", type=int, required=True, help="first period")
     compare.add_argument("--last", type=int, required=True, help="last period")
+    kinds = commands.add_parser("kinds", help="settled steps by kind of period against a reference run")
+    kinds.add_argument("raw")
+    kinds.add_argument("reference")
+    kinds.add_argument("--first", type=int, required=True, help="first period")
+    kinds.add_argument("--last", type=int, required=True, help="last period")
     args = parser.parse_args()
 
     if args.command == "points":
@@ -99,6 +144,14 @@ def main():
             print(f"steps_at_cap_pct = {100 * capped:.1f}")
         for index, count in enumerate(counts):
             print(f"  {10 * index:3d} to {10 * index + 10:3d} deg: {count:6.1f}")
+    elif args.command == "kinds":
+        candidate = step_classes(read_raw(args.raw), args.first, args.last)
+        reference = step_classes(read_raw(args.reference), args.first, args.last)
+        for kind in sorted(set(candidate) & set(reference)):
+            (value, count), (expected, _) = candidate[kind], reference[kind]
+            print(f"  step {kind[0]:+d} after {kind[1]:+d}: {1e3 * value:9.4f} mV over {count} periods, "
+                  f"reference {1e3 * expected:9.4f} mV")
+        print(f"worst_step_difference_pct = {100 * worst_class_difference(candidate, reference):.3f}")
     else:
         candidate = steps(read_raw(args.raw), args.first, args.last)
         reference = steps(read_raw(args.reference), args.first, args.last)

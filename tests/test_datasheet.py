@@ -99,5 +99,31 @@ class SweepTableTest(unittest.TestCase):
         self.assertEqual(datasheet.by_corner(values, "residual_mismatch"), {})
 
 
+class PlotsTest(unittest.TestCase):
+
+    def test_plots_from_the_case_values(self):
+        from pamphase import plots
+
+        values = datasheet.read_values(CASES / "values.csv")
+        curves = {0.8: [{"temperature": 0.0, "error_deg": 0.1}, {"temperature": 125.0, "error_deg": -0.2}]}
+        with tempfile.TemporaryDirectory() as folder:
+            print("drawing the three datasheet plots from the case values")
+            paths = [Path(folder) / name for name in ("span.png", "corners.png", "noise.png")]
+            plots.span(curves, datasheet.transistor_points(values), paths[0])
+            plots.corners(datasheet.by_corner(values, "residual"), datasheet.by_corner(values, "model_residual"),
+                          paths[1])
+            plots.noise(datasheet.by_corner(values, "phase_noise"), paths[2])
+            for path in paths:
+                self.assertEqual(path.read_bytes()[:8], b"\x89PNG\r\n\x1a\n")
+                self.assertGreater(path.stat().st_size, 5000)
+
+    def test_plot_of_garbled_points_fails(self):
+        from pamphase import plots
+
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises((KeyError, TypeError)):
+                plots.span({0.8: [{"error_deg": 0.1}]}, [], Path(folder) / "span.png")
+
+
 if __name__ == "__main__":
     unittest.main()

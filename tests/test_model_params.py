@@ -258,6 +258,17 @@ class ReadLogTest(unittest.TestCase):
         with self.assertRaises(model_params.ModelParamsError):
             model_params.read_indexed("", "sample", 1)
 
+    def test_counts(self):
+        counts = model_params.read_counts(self.read("steps.log"))
+        self.assertEqual(counts, {"timepoints": 10072, "rejected": 262, "iterations": 20142})
+
+    def test_missing_or_garbled_counts_fail(self):
+        text = self.read("steps.log")
+        for log in (self.read("garbled.log"), text.replace("Rejected timepoints = 262", "Rejected timepoints = 2.6e2"),
+                    text + "Transient iterations = 20142\n"):
+            with self.assertRaises(model_params.ModelParamsError):
+                model_params.read_counts(log)
+
     def test_stop_fails(self):
         with self.assertRaises(model_params.ModelParamsError):
             model_params.check_log("model_steps", self.read("stopped.log"), 0)

@@ -68,6 +68,34 @@ class DistributionTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             runstats.worst_difference([1.0], reference)
 
+    def test_step_kinds_of_a_known_sequence(self):
+        # alternating steps of +9 and -10 mV, with a leak of 1 % of the state a
+        # period, then two periods that repeat the sign at +12 and +12.5 mV
+        signs = [1, -1] * 6 + [1, 1, 1]
+        state, states = 0.0, [0.0]
+        for number, sign in enumerate(signs):
+            if sign > 0:
+                value = 12e-3 if number >= 13 else 9e-3
+            else:
+                value = -10e-3
+            state += value - 0.01 * state
+            states.append(state)
+        time = np.arange(len(states)) * 1e-6 + runstats.SAMPLE_TIME
+        write_raw(self.path, time, np.array(states), np.zeros(len(states)))
+        kinds = runstats.step_classes(runstats.read_raw(self.path), 0, len(states) - 1)
+        self.assertAlmostEqual(kinds[(1, -1)][0], 9e-3, delta=1e-9)
+        self.assertAlmostEqual(kinds[(-1, 1)][0], -10e-3, delta=1e-9)
+        self.assertAlmostEqual(kinds[(1, 1)][0], 12e-3, delta=1e-9)
+
+    def test_kind_difference_picks_the_worst_in_either_order(self):
+        reference = {(1, -1): (9e-3, 5), (-1, 1): (-10e-3, 5)}
+        first = {(1, -1): (9.009e-3, 5), (-1, 1): (-10.02e-3, 5)}
+        second = {(1, -1): (9.018e-3, 5), (-1, 1): (-10.01e-3, 5)}
+        self.assertAlmostEqual(runstats.worst_class_difference(first, reference), 0.002)
+        self.assertAlmostEqual(runstats.worst_class_difference(second, reference), 0.002)
+        with self.assertRaises(ValueError):
+            runstats.worst_class_difference({(1, 1): (1e-3, 2)}, reference)
+
     def test_periods_outside_the_run_fail(self):
         time = np.linspace(0, 2e-6, 201)
         write_raw(self.path, time)
