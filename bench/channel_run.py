@@ -135,6 +135,7 @@ def main():
                     if name in ("count", "result_code", "cal_weighted", "calibrated_deg", "error_deg")}
         figures["model_minus_transistors_deg"] = predicted["calibrated_deg"] - transistors["calibrated_deg"]
         figures["agreement_deg"] = abs(figures["model_minus_transistors_deg"])
+        figures["hold_gain"] = measured["hold_gain"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -30,7 +30,7 @@ Xbuf_rst int_rst rst_in vdd 0 sg13g2_buf_1
 * core from its blocks, CM loop closed
 Xota vdd 0 inp inn oa ob fa fb sa sb ga gb boost_a boost_b pa pb qa qb cm cm vcm_out vbp_tail vbn_sink vbp_casc vfold ota
 Xdemod vdd 0 ref0 ref1 sel chop hold fa fb sa sb ga gb boost_a boost_b pa pb qa qb demod
-Xint vdd 0 oa ob outp outn chop hold int_rst integrator
+Xint vdd 0 oa ob outp outn chop hold int_rst vcm_out integrator
 
 * comparator inputs
 Ccmp_p outp 0 20f

@@ -45,8 +45,4 @@ XMN13 cm_load ob cm_tail_b vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN11
 XMN14 cm_sense vcm_out cm_tail_b vss sg13_lv_nmos w=20u l=1u ng=2 $ as XMN11
 XMP14 cm_load cm_load vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ balances XMP15
 XMP15 cm_sense cm_sense vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 $ five eighths of a PMOS source, so the pairs balance at the source current the folds need
-
-* common-mode compensation while the integrator is detached
-XC1 oa vss cap_cmim w=22u l=22u $ 0.7 pF keeps the CM loop margin in hold; costs about 3 % of the state at each reconnection
-XC2 ob vss cap_cmim w=22u l=22u $ as XC1
 .ends ota

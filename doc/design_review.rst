@@ -539,19 +539,24 @@ F2. The common-mode loop in hold is held by no row
    * - Severity
      - serious
    * - Fix
-     - Not in place yet. The project row ``cm_phase_margin_hold`` runs
-       ``cmfb_loop`` with ``hold_on = 1`` at every corner, at least 55 deg.
-       On the reduced extraction it reads 54.5 deg at tt and 51.8 deg at
-       ff_cold with 0.7 pF on each OTA output. Raising the OTA-side
-       capacitors to 1.0, 1.35 and 1.7 pF gave 54.1, 56.0 and 57.5 deg at
-       ff_cold, but with 1.7 pF one channel run stopped with a timestep too
-       small in the controller clock's window (``doc/failures.md``), so the
-       capacitors stay at 0.7 pF until that stop is mended.
+     - The fixed OTA-side capacitors are replaced by 1 pF hold capacitors,
+       which the integrator switches onto the OTA outputs only while the
+       equalizer holds them equal and parks on vcm_out between holds, so
+       they carry common mode alone and take no state at the reconnection.
+       The project row ``cm_phase_margin_hold`` runs ``cmfb_loop`` with
+       ``hold_on = 1`` at every corner, at least 55 deg, and the row
+       ``hold_gain`` holds the state kept across the hold at 0.98 or more.
+       With 0.7 pF fixed the margin was 54.5 deg at tt and 51.8 deg at
+       ff_cold. 1.7 pF fixed gave 57.5 deg at ff_cold but kept only 0.910
+       of the state, and one channel run stopped with it
+       (``doc/failures.md``).
    * - Covered by
-     - row ``cm_phase_margin_hold`` (pending): 59.4 (tt), 61.3 (ss_hot),
-       57.9 (ss_cold) and 57.5 deg (ff_cold) with 1.7 pF, one ``signoff sim``
-       run of ``cmfb_loop`` at the four corners on commit 21a2e0c; 54.5,
-       56.3, 55.1 and 51.8 deg with 0.7 pF.
+     - row ``cm_phase_margin_hold``: 75.9 (tt), 84.6 (ss_hot), 84.7 (ss_cold)
+       and 69.1 deg (ff_cold), one ``signoff sim`` run of ``cmfb_loop`` at
+       each corner on the reduced extraction. Row ``hold_gain``: 0.9836,
+       0.9841, 0.9847 and 0.9822 at the same corners, one ``signoff sim``
+       run of ``model_params`` each. No channel run has been made on this
+       core yet.
 
 F3. CI time
 ~~~~~~~~~~~

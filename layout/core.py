@@ -113,7 +113,7 @@ DEMOD_GATES = ["xdemod.x1", "xdemod.x2", "xdemod.x3", "xdemod.x4", "xdemod.x5", 
                "xdemod.x10", "xdemod.x11", "xdemod.x12", "xdemod.x13", "xdemod.x14",
                "xdemod.x20", "xdemod.x21", "xdemod.x22", "xdemod.x23", "xdemod.x24"]
 INTEGRATOR_GATES = ["xint.x1", "xint.x2", "xint.x3", "xint.x4", "xint.x5", "xint.x6", "xint.x7",
-                    "xint.x8", "xint.x9"]
+                    "xint.x8", "xint.x9", "xint.x10", "xint.x11", "xint.x12", "xint.x13", "xint.x14"]
 
 ROWS = [
     # NMOS sinks
@@ -127,12 +127,14 @@ ROWS = [
      + [("xdemod.xmn5", 1), ("xdemod.xmn6", 1), ("xdemod.xmn7", 1), ("xdemod.xmn8", 1)]
      + [("xdemod.xmn1", 1), ("xdemod.xmn2", 1), ("xdemod.xmn3", 1), ("xdemod.xmn4", 1)]
      + logic(DEMOD_GATES, "n")),
-    # integrator logic, swap, equalizer and reset switches
+    # integrator logic, hold capacitor, swap, equalizer and reset switches
     ("n", "vss", logic(INTEGRATOR_GATES, "n")
+     + [("xint.xmn9", 1), ("xint.xmn10", 1), ("xint.xmn7", 1), ("xint.xmn8", 1)]
      + [("xint.xmn1", 1), ("xint.xmn2", 1), ("xint.xmn3", 1), ("xint.xmn4", 1), ("xint.xmn5", 1), ("xint.xmn6", 1)]),
     # P chopper, logic and integrator switches
     ("p", "vdd", [("xdemod.xmp1", 2), ("xdemod.xmp2", 2), ("xdemod.xmp3", 2), ("xdemod.xmp4", 2)]
      + logic(DEMOD_GATES, "p") + logic(INTEGRATOR_GATES, "p")
+     + [("xint.xmp9", 1), ("xint.xmp10", 1), ("xint.xmp7", 1), ("xint.xmp8", 1)]
      + [("xint.xmp1", 1), ("xint.xmp2", 1), ("xint.xmp3", 1), ("xint.xmp4", 1), ("xint.xmp5", 1), ("xint.xmp6", 1)]),
     # PMOS sources, cascodes and CM loads
     ("p", "vdd", [dummy("xota.xmp10", "vdd")] + pair("xota.xmp10", "xota.xmp11", 6)
@@ -146,7 +148,7 @@ ROWS = [
      + [("xota.xmp5", 3), ("xota.xmp6", 3), ("xota.xmp9", 3), ("xota.xmp8", 3)]),
 ]
 
-CAPACITORS = ["xint.xc3", "xint.xc1", "xint.xc2", "xint.xc4", "xota.xc1", "xota.xc2"]
+CAPACITORS = ["xint.xc3", "xint.xc1", "xint.xc2", "xint.xc4", "xint.xc5", "xint.xc6"]
 
 LAYOUT = db.Layout()
 LAYOUT.dbu = 0.001
@@ -336,9 +338,16 @@ for index, row in enumerate(ROW_OBJECTS):
 # lengths, because the CM loop bench sees a 20 fF imbalance between oa and
 # ob as a loop of the wrong sign at 1 kHz.
 SHIELD = "shield"
+GAP = "gap"
 PAIRS = [("oa", "ob"), ("outp", "outn"), ("fa", "fb"), ("sa", "sb"), ("ga", "gb"), ("pa", "pb"), ("qa", "qb"),
          ("boost_a", "boost_b"), ("xota.boost_tail_a", "xota.boost_tail_b"),
-         ("xota.boost_mirror_a", "xota.boost_mirror_b"), ("xota.cm_tail_a", "xota.cm_tail_b"), ("inp", "inn")]
+         ("xota.boost_mirror_a", "xota.boost_mirror_b"), ("xota.cm_tail_a", "xota.cm_tail_b"), ("inp", "inn"),
+         ("xint.hold_a", "xint.hold_b")]
+
+# The OTA outputs are charged from the integrator at each reconnection after
+# hold, so they run a track away from their shields and with a shield between
+# them, which more than halves their wiring capacitance.
+SPREAD = [("oa", "ob")]
 PARTNER = {}
 for first, second in PAIRS:
     PARTNER[first] = second
@@ -351,7 +360,9 @@ def order(nets, pairs_first=False):
     paired = []
     for pair_nets in PAIRS:
         present = [net for net in pair_nets if net in nets]
-        if present:
+        if present and pair_nets in SPREAD:
+            paired += [SHIELD, GAP, pair_nets[0], GAP, SHIELD, GAP, pair_nets[1], GAP]
+        elif present:
             paired += [SHIELD] + present
     if paired:
         paired.append(SHIELD)
@@ -378,7 +389,7 @@ for key, nets in sections.items():
         spanning[net] = spanning.get(net, 0) + 1
 spine_nets = order(set(net for net in spanning if spanning[net] > 1 or net in cap_nets))
 row_right = max(row.width for row in ROW_OBJECTS)
-spine_x = {net: row_right + 3.0 + index * PITCH for index, net in enumerate(spine_nets) if net != SHIELD}
+spine_x = {net: row_right + 3.0 + index * PITCH for index, net in enumerate(spine_nets) if net not in (SHIELD, GAP)}
 shield_x = [row_right + 3.0 + index * PITCH for index, net in enumerate(spine_nets) if net == SHIELD]
 
 # vertical placement
@@ -394,7 +405,7 @@ for index in range(len(ROW_OBJECTS) + 1):
             for net in nets:
                 if net == SHIELD:
                     shield_y.append(y)
-                else:
+                elif net != GAP:
                     track_y[(index, part, net)] = y
                 y += PITCH
     y += SECTION_MARGIN

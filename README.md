@@ -26,7 +26,8 @@ The rows below come from `.ci/run` on a clean clone of commit 04abfbd (2026-12-2
 | ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.79 nV/rtHz, worst ss_hot | extracted | met |
 | ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | extracted | met |
 | cm_phase_margin | at least 55 deg | 83.9 (ff_cold) to 103.2 deg | extracted | met |
-| cm_phase_margin_hold | at least 55 deg, hold on | 51.8 (ff_cold), 54.5 (tt), 55.1 (ss_cold), 56.3 deg (ss_hot) | extracted | open (pending) |
+| cm_phase_margin_hold | at least 55 deg, hold on | 69.1 (ff_cold), 75.9 (tt), 84.6 (ss_hot), 84.7 deg (ss_cold), core with hold capacitors | extracted | met outside CI |
+| hold_gain | at least 0.98 | 0.9822 (ff_cold), 0.9836 (tt), 0.9841 (ss_hot), 0.9847 (ss_cold), core with hold capacitors | extracted, block runs | met outside CI |
 | startup | at most 50 mV | 0.96 to 3.86 mV, worst ff_cold | extracted | met |
 | low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | schematic | met |
 | supply_current | at most 0.6 mA at tt | 0.243 mA | extracted | met |
@@ -54,7 +55,7 @@ The rows below come from `.ci/run` on a clean clone of commit 04abfbd (2026-12-2
 
 The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.2 deg rms of noise beside the noiseless residual. All three planted faults were caught in the CI run of 04abfbd: `reset_pmos_gate` by `ota_dc_gain` (23.8 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks) and `dac_unit_half_width` by `calibration_dac_weight` (0.713). The last also moves the model's DAC steps from 9.96 and -10.98 mV to 7.12 and -7.85 mV (block runs at tt with 1.7 pF on the OTA side, ETF at 45 C, commit 2bf1242). In the residual runs the model, with the parameters of its block runs at the same corner, read the same conversion count as the transistors at every corner (59, 54, 52 and 63) and a weighted calibration count 1 to 5 below theirs (839 against 841 at tt, 794 against 799 at ss_hot). In the three mismatch samples the counts differed by up to 2 and W by up to 9, and the agreement was 0.177, 0.037 and 0.040 deg; there the comparator's block run draws its own mismatch (section Channel model).
 
-Every locked channel run of the 04abfbd run finished, as in the runs of d111eea and 7da2875. With 1.7 pF on the OTA side (commit 2bf1242) the run at tt, 0 C and 0.8 mV stopped with a timestep too small in the controller clock's window, and the `startup` bench at ss_cold and one yield sample stopped too, so the capacitors are back at 0.7 pF and `cm_phase_margin_hold` stands pending (`doc/failures.md`). The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); in their last run, at commit d111eea with a load that lacked the integrator's 4 pF of CM capacitance per side, sample 2 of 20 stopped with a timestep too small and the other 19 gave a sigma of 4.83 mV and a mean of +0.78 mV. The figures of the drawn core, extracted, are in the section Layout below.
+Every locked channel run of the 04abfbd run finished, as in the runs of d111eea and 7da2875. With 1.7 pF on the OTA side (commit 2bf1242) the run at tt, 0 C and 0.8 mV stopped with a timestep too small in the controller clock's window, and the `startup` bench at ss_cold and one yield sample stopped too, so the capacitors went back to 0.7 pF (`doc/failures.md`). The core now has switched hold capacitors instead, which take no state at the reconnection after hold (section Layout). On that core the rows `cm_phase_margin_hold` and `hold_gain` come from `signoff sim` runs of `cmfb_loop` and `model_params` at each corner, and no channel run and no CI run has been made on it yet, so the other figures of the table stand for the 0.7 pF core. The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); in their last run, at commit d111eea with a load that lacked the integrator's 4 pF of CM capacitance per side, sample 2 of 20 stopped with a timestep too small and the other 19 gave a sigma of 4.83 mV and a mean of +0.78 mV. The figures of the drawn core, extracted, are in the section Layout below.
 
 The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
 
@@ -250,7 +251,7 @@ The Python package `pamphase` holds the harmonic thermal-impedance model of the 
 
 ## Layout
 
-The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 213.7 um x 284.6 um (60,816 um2).
+The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 237.1 um x 298.1 um (70,668 um2).
 
 ![Core layout](doc/core_layout.png)
 
@@ -262,30 +263,33 @@ The picture is written by `layout/plot.py` (`make doc/core_layout.png`).
 | NMOS sinks, NMOS cascodes | A B B A in units of half a device, a dummy at each end |
 | PMOS sources, PMOS cascodes | A B B A in units of half a device, dummies at the outer ends |
 | demodulator, integrator switches and logic | one NMOS row and one PMOS row for the logic and switches; the integrator's switches are placed at the end nearer the capacitors |
-| capacitors | one column of cap_cmim beside the routing: the integrator's XC3, XC1, XC2 and XC4, mirrored about the middle, then the OTA's XC1 and XC2 |
+| capacitors | one column of cap_cmim beside the routing: the integrator's XC3, XC1, XC2 and XC4, mirrored about the middle, then its hold capacitors XC5 and XC6 |
 | guard rings | a p-tap ring tied to vss around each NMOS row, an n-tap ring in the well around each PMOS row |
 | ports | labelled on Metal3 |
 
-Each device unit takes its gate, drain and source on Metal2 to Metal3 tracks in the channel above or below its row, and nets that span channels meet on Metal4 spines between the rows and the capacitors. The differential nets (oa and ob, outp and outn, and the OTA's internal pairs) run side by side between vss shields on tracks of equal length, because the CM loop bench reads a few femtofarads of imbalance between oa and ob (see `doc/failures.md`). The extracted oa and ob differ by about 1 fF.
+Each device unit takes its gate, drain and source on Metal2 to Metal3 tracks in the channel above or below its row, and nets that span channels meet on Metal4 spines between the rows and the capacitors. The differential nets (oa and ob, outp and outn, the hold capacitors' nodes and the OTA's internal pairs) run side by side between vss shields on tracks of equal length, because the CM loop bench reads a few femtofarads of imbalance between oa and ob (see `doc/failures.md`). oa and ob also keep an empty track on either side and a shield between them, because their wiring is charged from the integrator at each reconnection after hold. Each carries about 125 fF of extracted wiring, and the two differ by 3.3 fF.
 
-`signoff run signoff/core.toml` checks the layout with the kit's KLayout DRC deck, matches it with netgen after Magic's extraction, and simulates the row `core_ota_noise` on the extracted netlist (capacitance only). In the run of 2026-12-20 it passed: DRC clean, 139 devices and 19 ports matched, 5,351 fF of wiring capacitance, noise 9.37 to 12.79 nV/rtHz at 1 MHz (worst ss_hot, limit 15), and the planted fault `ring_tie_via` (rings drawn without their tie via) caught by LVS. `signoff extract signoff/core.toml core` writes the extracted netlist to `build/extracted/core.spice` in about 4 s.
+`signoff run signoff/core.toml` checks the layout with the kit's KLayout DRC deck, matches it with netgen after Magic's extraction, and simulates the row `core_ota_noise` on the extracted netlist (capacitance only). In the run of 2026-12-21 it passed: DRC clean, 163 devices and 19 ports matched, 6,789 fF of wiring capacitance, noise 9.37 to 12.79 nV/rtHz at 1 MHz (worst ss_hot, limit 15), and the planted fault `ring_tie_via` (rings drawn without their tie via) caught by LVS. `signoff extract signoff/core.toml core` writes the extracted netlist to `build/extracted/core.spice` in about 4 s.
 
-The channel configuration simulates a reduced form of the same extraction, because Magic's netlist has one transistor for each finger and 1,883 coupling capacitors, which made a channel run twice as slow as on the schematic. `make extracted` runs `signoff extract signoff/core.toml core` and then `layout/reduce.py`, which merges each device's fingers into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF to ground from both nets. The result, `build/extracted/core_reduced.spice`, has 133 transistors and 695 capacitors and keeps all of Magic's capacitance; `signoff` matches it against the schematic before it simulates it. Its integrator steps differ from those of Magic's whole netlist by 0.8 % (tt, 30 us runs, `doc/failures.md`).
+The channel configuration simulates a reduced form of the same extraction, because Magic's netlist has one transistor for each finger and 1,883 coupling capacitors, which made a channel run twice as slow as on the schematic. `make extracted` runs `signoff extract signoff/core.toml core` and then `layout/reduce.py`, which merges each device's fingers into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF to ground from both nets. The result, `build/extracted/core_reduced.spice`, has 157 transistors and 925 capacitors and keeps all of Magic's capacitance; `signoff` matches it against the schematic before it simulates it. On the 0.7 pF core its integrator steps differed from those of Magic's whole netlist by 0.8 % (tt, 30 us runs, `doc/failures.md`).
 
-The short benches that hold the core gave, one run each on 2026-12-20 with Magic's whole netlist:
+The benches that hold the core gave, one run each on 2026-12-21 on the reduced extraction of the core with hold capacitors:
 
-| Bench (corner) | Figure | Extracted core | Schematic, no wire loads |
-|---|---|---|---|
-| ota_noise (ss_hot) | noise at 1 MHz | 12.788 nV/rtHz | 12.785 nV/rtHz |
-| ota_gain (ss_hot) | DC gain | 80.20 dB | 80.20 dB |
-| cmfb_loop (tt) | CM phase margin | 90.2 deg | 92.0 deg |
-| cmfb_loop (ss_hot, ss_cold, ff_cold) | CM phase margin | 101.3, 97.8, 82.3 deg | 104.0, 100.0, 83.8 deg |
-| startup (tt) | CM error after start-up | 1.23 mV | 1.20 mV |
-| supply (tt) | supply current | 0.2436 mA | 0.2413 mA |
-| core_tran (tt) | step after the chop changes | 20.31 mV | 21.61 mV |
-| core_switch (tt) | reset switch | 4.07 kOhm | 4.07 kOhm |
+| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ota_noise | noise at 1 MHz (nV/rtHz) | 10.12 | 12.79 | 9.44 | 9.37 |
+| ota_gain | DC gain (dB) | | 80.16 | | |
+| cmfb_loop | CM phase margin, hold off (deg) | 110.1 | 120.6 | 110.6 | 98.6 |
+| cmfb_loop | CM phase margin, hold on (deg) | 75.9 | 84.6 | 84.7 | 69.1 |
+| model_params | hold_gain | 0.9836 | 0.9841 | 0.9847 | 0.9822 |
+| startup | CM error after start-up (mV) | 1.16 | 1.00 | 1.55 | 3.81 |
+| supply | supply current (mA) | 0.2439 | | | |
+| core_tran | step after the chop changes (mV) | 21.99 | 15.87 | 21.15 | 26.28 |
+| core_switch | reset switch (kOhm) | 4.07 | 7.95 | 7.26 | 2.50 |
+| yield | passing share of 100 samples | | 1.00 | 1.00 | |
+| yield, reset open | passing share of 20 samples | | 0 | | |
 
-Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--schematic` for the last column. The core_switch bench includes `circuit/integrator.spice` itself, so it measures the schematic in both columns. The integrator steps of the extracted core are 4 to 8 % smaller than those of the schematic (first step 22.10 against 22.94 mV, step with ref1 17.54 against 19.03 mV).
+Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--at hold_on=0,1` for `cmfb_loop`, `--samples 100 --at reset_closed=1` for `yield` and `--samples 20 --at reset_closed=0` for the open reset. The core_switch and yield benches include the core's schematic files themselves, so they measure the schematic. Without the fixed 0.7 pF the integrator steps are larger: the block runs at tt read DAC steps of 10.51 and -11.92 mV, against 10.35 and -11.41 mV on the 0.7 pF core (`model_params` on the reduced extraction of commit 134b46e).
 
 ## Run time
 
@@ -293,4 +297,4 @@ One channel run (power-up, 8 settling periods, the 128-period calibration and on
 
 ## Status
 
-The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every locked channel run finish on this core in the CI runs of d111eea, 7da2875 and 04abfbd. The remedy is not complete: one of eight further span points stopped inside the marks, and no circuit or bench change tried so far rules such a stop out within the CI time (`doc/failures.md`). The common-mode loop misses its 55 deg margin in hold at tt and ff_cold with 0.7 pF on each OTA output; 1.7 pF meets it at every corner but made three runs of a CI run fail (two stops and a failed operating point), so the row stands pending. The real-number model runs beside the transistors in every residual run from block runs of the same corner and sample and agrees within 0.18 deg. The controller's self-checking bench, the logic fault, the flow through OpenROAD, the phase-noise estimate and the DAC fault are built and met. `doc/datasheet.md` is written from the CI run of 04abfbd, and the long runs are recorded in `doc/sweeps.md` and `doc/model_sweeps.md`. The device margins of the swing transient stand in `signoff/pending` with their reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
+The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every locked channel run finish on this core in the CI runs of d111eea, 7da2875 and 04abfbd. The remedy is not complete: one of eight further span points stopped inside the marks, and no circuit or bench change tried so far rules such a stop out within the CI time (`doc/failures.md`). The fixed capacitors on the OTA outputs are replaced by hold capacitors that are switched in only while the outputs are equalized. On the reduced extraction they give the common-mode loop at least 69 deg of margin in hold and keep at least 0.982 of the state across the hold at every corner, but no channel run has been made on this core yet. The real-number model runs beside the transistors in every residual run from block runs of the same corner and sample and agrees within 0.18 deg. The controller's self-checking bench, the logic fault, the flow through OpenROAD, the phase-noise estimate and the DAC fault are built and met. `doc/datasheet.md` is written from the CI run of 04abfbd, and the long runs are recorded in `doc/sweeps.md` and `doc/model_sweeps.md`. The device margins of the swing transient stand in `signoff/pending` with their reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.

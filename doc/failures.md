@@ -12,8 +12,9 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Single-transistor cascode boosters.** Their vgs temperature coefficient put one of 100 samples below the saturation margin at ss 0 C. The boosters are differential and referenced to vfold (0.268 vdd).
 - **Booster offset through the sink conductance.** It gave about 24 nA of post-chopper offset at 1 sigma. Each booster now senses its own sink drain, and its output is chopped onto the cascode gates with the sinks.
 - **CM loop margin of 42 to 52 degrees.** The cm_sense node was slow. Shorter PMOS sources fixed it.
-- **CM capacitors on the OTA side.** They lost 40 % of the integrator state at each output swap. They moved to the capacitor side, with 0.7 pF left on the OTA side for the loop's margin in hold.
-- **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs, and about 3 % of the state is lost at the reconnection with 0.7 pF on the OTA side. With 1.7 pF (see the CM loop in hold below) the hold and its reconnection kept 0.910 of the state (`hold_gain` of the model's block runs at tt).
+- **CM capacitors on the OTA side.** They lost 40 % of the integrator state at each output swap. They moved to the capacitor side. The loop in hold has its own capacitors, which are switched onto the OTA outputs only while the equalizer holds them equal (see the CM loop margin in hold below).
+- **State lost in hold.** With every chopper switch on, the cascode sources are tied and the differential output resistance falls to a few hundred kOhm, which bled 32 mV of a 92 mV state in one period. During hold the integrator now opens its swap switches and equalizes the OTA outputs. At the reconnection the capacitance of the OTA outputs is charged from the integrator, so the hold and its reconnection kept 0.9455 of the state with 0.7 pF fixed on each OTA output and 0.910 with 1.7 pF (`hold_gain` of the model's block runs at tt). With the switched hold capacitors and the spread wiring of the OTA outputs (section Layout) they keep 0.9822 (ff_cold) to 0.9847 (ss_cold), and 0.9836 at tt (`signoff sim signoff/channel.toml model_params --corner C` on the reduced extraction).
+- **Floating hold capacitors.** With the hold capacitors left floating between holds, the operating point of `cmfb_loop` with hold off failed at ss_cold (gmin stepping, source stepping and the transient operating point all failed) with gates of 2/4 um and 3/6 um, and passed with 5/10 um. The capacitor nodes were reached only through switches that were off, and a 1 GOhm resistor to vss alone made the same deck pass (schematic core). The capacitors are now parked on vcm_out by minimum switches whenever the equalizer is off.
 - **Swap switches of 31 kOhm at ss 0 C.** They use the L = 1 um devices of the reset switch.
 - **Bench servo.** The operating point did not converge with an infinite-gain servo. The servo has a DC gain of one and is open above 1 Hz.
 - **Output cascodes leave saturation at ref1's edge (open).** In the closed-loop transient of the schematic core at ss_hot with the ETF at 1.6 mV (`make swing-margin`, 100 seeds), the PMOS output cascodes XMP12 and XMP13 came within 6 mV of vdss without mismatch and 20 mV past it in the worst seed, about 1.6 ns after ref1 rises, for about 0.3 ns. The choppers steer the current at that edge. Over the rest of the period they keep the 50 mV of the headroom budget. No circuit change has been made; the item stands in `signoff/pending` (`doc/sweeps.md`).
@@ -56,7 +57,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Supply bench stop at a crossed corner.** At ff, 1.08 V and 125 C with wcs passives, the supply bench (trapezoidal rule, reltol = 1e-3) stopped with a timestep too small at 1.326 us, where ref0 starts to rise, with "trouble with node ibias" although every bias node was still. Before the stop, v(ref0) alternated between about 19 and 27 uV from one time point to the next, the trapezoidal rule's ringing. Gear at reltol = 1e-3 finished but read 0.262 mA against 0.249 mA at reltol = 1e-4 with either method. The bench now keeps the trapezoidal rule at reltol = 1e-4, and it finished at all eleven corners of `bench/crossed.toml` (the four locked ones and the seven crossed ones). Where both settings finished, the figure moved by at most 0.5 %.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
 
-- **CM loop margin in hold on the extracted core (open).** With hold on, the CM loop had 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carried only its 0.7 pF and the wiring, so the loop's unity gain sat at 12 to 21 MHz, where the extracted wiring adds phase. The OTA-side capacitors were raised in three recorded steps, each drawn, extracted and run at the four corners with `signoff sim signoff/channel.toml cmfb_loop --at hold_on=0,1`:
+- **CM loop margin in hold on the extracted core.** With hold on, the CM loop had 55.3 to 58.2 deg on the schematic core but 54.5 deg at tt and 51.8 deg at ff_cold on the reduced extraction (`cmfb_loop` with `hold_on = 1`). In hold each OTA output carried only its 0.7 pF and the wiring, so the loop's unity gain sat at 12 to 21 MHz, where the extracted wiring adds phase. The OTA-side capacitors were raised in three recorded steps, each drawn, extracted and run at the four corners with `signoff sim signoff/channel.toml cmfb_loop --at hold_on=0,1`:
 
   | OTA-side capacitor | tt | ss_hot | ss_cold | ff_cold | worst crossed corner (schematic) |
   |---|---|---|---|---|---|
@@ -67,6 +68,15 @@ Each entry is a failure met while the first circuits were designed, with its cau
 
   The margin with hold off rose too (82.1 deg at ff_cold). The capacitors carry no differential charge in hold, because the equaliser shorts the OTA outputs, so at reconnection they take about 1.7 / 25.7 of the state (6.6 %, from the capacitances per side), the same in the calibration and in every conversion. The model's block runs read 0.910 of the state kept across the hold and its reconnection at tt. With 1.7 pF, however, the channel run at tt with the ETF at 0 C and 0.8 mV stopped in a clean-clone CI run (next entry), so the capacitors are back at 0.7 pF and the row stands pending.
   The CI run of the next entry also stopped the `startup` bench at ss_cold at 0.55 us ("trouble with node ibias_high") and failed the operating point of sample 97 of the yield bench at ss_cold, two more runs that had finished with 0.7 pF.
+
+  The fixed capacitors are now gone. Each OTA output gets a 1 pF hold capacitor (XC5 and XC6 in `circuit/integrator.spice`) through a transmission gate of the swap switches' size. The hold logic closes these gates only after both swap pairs have opened and the equalizer is on, and it keeps the equalizer on until the gates are off again, before the swap switches close. The capacitors therefore meet equal outputs alone, carry common-mode charge only and take no state at the reconnection, and the charge of their gates goes into outputs that are still shorted. Between holds they are parked on vcm_out. The order of the edges was checked in a transient of the schematic core at the four corners: at the end of hold both devices of each gate are off 0.31 ns (ff_cold) to 0.63 ns (ss_hot) after hold falls, and the equalizer starts to open 0.12 to 0.28 ns later. On the reduced extraction (`signoff sim signoff/channel.toml cmfb_loop --at hold_on=0,1 --corner C`, one run at each corner) the loop then reads:
+
+  | Hold | tt | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|
+  | on | 75.9 | 84.6 | 84.7 | 69.1 |
+  | off | 110.1 | 120.6 | 110.6 | 98.6 |
+
+  At the seven crossed corners of `bench/crossed.toml` the same extraction reads 71.4 (ff_hot) to 80.2 deg in hold (`signoff sim bench/crossed.toml cmfb_loop --at hold_on=0,1 --corner C`). The series resistance of the gates adds phase lead at the crossover in hold: gates of twice the width gave 64.6 deg at ff_cold, and 2 pF capacitors 77.8 deg. The 1 pF capacitors fit beside the device rows, so the core grew only with the new devices and the spread wiring. The break between the equalizer and the swap switches at the end of hold is longer than before (0.6 to 1.3 ns from hold to the swap switches' NMOS), and in it the OTA's CM current charges the bare outputs. In `core_tran` at tt the OTA outputs rise by 87 mV for about 5 ns, vcm_out by 22 mV through the CM sense pairs, and the integrator's CM error peaks at 25.4 mV, against 6.8 mV on the 0.7 pF core (41.8 against 35.1 mV at ff_cold, both on the reduced extraction). It is common mode and has settled long before the next comparator decision, and no row holds it.
 - **Timestep too small in the controller clock's window (open).** With 1.7 pF on the OTA side, the CI run of commit 2bf1242 (`.ci/run` on a clean clone) stopped the channel run at tt, 0 C and 0.8 mV at 82.9326 us with the step cut to 6.25e-21 s and "trouble with node ibias", as in the stops of the comparator clock. The stop lies 12.6 ns after the comparator clock's rise and about 5 ns before the controller clock's, where the clock block's second ramp (ramp_ctl) reaches its inverter and the controller's clock, the cosimulation and every control line switch next. The step marks end at 927 ns, so nothing bounds the step there. The other ten channel runs of that CI run finished. The candidate fix extends the marks at 1 ns from 928 to 960 ns, which covers the controller clock at every corner (13 to 31 ns after the comparator clock). The stopping deck, run with ngspice alone with those marks and stopped at 100 us, passed 82.93 us, but it took 895 time points a microsecond against 783 without them (14 % more), which the CI time has no room for, and one deck that passes a stop proves little. It is not in the channel bench yet.
 - **Span point stopped inside the marks (open).** On the 0.7 pF core the span point at tt with the ETF at 45 C and 0.8 mV stopped at 235.922 us with a timestep too small, inside the comparator clock's marks (commit 6b83669). The same deck, run again with ngspice alone and the clock block's and the comparator's nodes saved, stopped at the same time after the same 181,502 points. The comparator clock had risen at about 920.7 ns into the period, the latch had decided on 1.8 mV by 921.3 ns, and at the last accepted point (921.61 ns, 78 ps after the one before) the set node stood at 0.75 V and the set-reset latch had begun to flip. The step that failed carried that flip and the comparator's output. So a stop can start at any fast regenerative flip that one step spans, not only at the clock block's ramp, and the marks, which bound the step to about 0.4 ns, make such a step rarer without ruling it out. Two circuit changes were judged on the clock-and-comparator decks without marks (tt, the seven inputs of `make stops`, 300 periods), where the kept circuit stops five of seven. With 10 fF on each node of the comparator's latch the 2.2 kHz deck stopped at 128.92 us. With MIM loads in place of the clock block's two MOS gate loads, sized to give 3.09 to 9.58 ns and 12.9 to 39.9 ns over the four corners (clocks bench), two of the first five decks stopped, at 107.918 and 171.918 us. Neither change was kept.
 
@@ -88,6 +98,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 ## Layout
 
 - **CM loop read with the wrong sign.** The first drawn core wired every net on its own track in the order of its name, so oa and ob met different neighbours and different track lengths. The extracted core read a CM loop phase of +157 deg at 1 kHz, and the cmfb_loop bench reported a margin of 0 at tt, while the phase at the crossover was still about 90 deg. At 1 kHz the OTA's differential gain is still about 73 dB (80.2 dB with its pole at 500 Hz), so a common-mode injection that an unequal load turns into a differential output comes back through the same imbalance. 20 fF added to oa alone in the schematic gives the same reading. The differential nets now run side by side between vss shields, on tracks of equal length, and a pair net that meets a channel alone gets a tied track of its partner beside it. The extracted oa and ob now differ by about 1 fF and the margin is 90 deg at tt.
+- **Wiring of the OTA outputs.** With the fixed OTA-side capacitors removed, the extracted core kept 0.974 of the state across a hold, against 0.987 on the schematic. Each of oa and ob carried 128 fF to vss and 115 fF to the other, and the coupling counts twice for a differential step. With that wiring deleted from the extracted netlist the core kept 0.988. These three figures come from a 5 us transient of the core at tt, outside the project's benches, which set two states with current sources into the integrator and compared them before and after one hold. On the 0.7 pF core it read 0.9456 where the model's block runs read 0.9455. oa and ob now run with an empty track on each side and a vss shield between them, which leaves 125 fF on each, and the block runs read 0.9836 at tt on the drawn core.
 - **Long stubs to pair tracks.** With the pairs above the plain nets in every channel, the reset switch's stubs to outp crossed every plain track of the logic channels, and outp carried 13 um2 more Metal2 than outn. The pairs now sit next to the row that they serve.
 
 
