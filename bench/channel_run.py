@@ -137,6 +137,7 @@ def main():
                     if name in ("count", "result_code", "cal_weighted", "calibrated_deg", "error_deg")}
         figures["model_minus_transistors_deg"] = predicted["calibrated_deg"] - transistors["calibrated_deg"]
         figures["agreement_deg"] = abs(figures["model_minus_transistors_deg"])
+        figures["hold_gain"] = measured["hold_gain"]
         for deck in ("model_steps", "model_comparator"):
             figures |= {f"{deck}_{name}": measured[f"{deck}_{name}"] for name in model_params.COUNTS}
             iterations += measured[f"{deck}_iterations"]
