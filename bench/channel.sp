@@ -56,14 +56,16 @@ xcode0 code0 code0_b vdd 0 sg13g2_inv_2
 .meas tran bench_etf_temp param='etf_temp'
 .meas tran bench_etf_mv param='etf_mv'
 
-* Tolerances. reltol = 1e-3 with ngspice's own truncation tolerance for circuits
-* with XSPICE devices (trtol = 1) gives the calibration's integrator steps within
-* 0.05 % of a run at reltol = 1e-4 with a 1 ns step cap (tt, extracted core,
-* periods 12 to 19). trtol = 7 moved the steps by 3 %, and a 20 ns step cap saved
-* a tenth of the run but moved them by 0.37 %. The floors of the convergence tests
-* are raised from 1 uV and 1 pA to 100 uV and 1 nA, because at a comparator
-* decision the Newton updates stayed above the default floors. The step marks
-* included above keep every step short where the clocks and the comparator switch.
-.options reltol=1e-3 vntol=1e-4 abstol=1e-9 acct
+* Tolerances
+* The trapezoidal rule at reltol = 1e-3, with ngspice's truncation tolerance for
+* circuits with XSPICE devices (trtol = 1) and a 10 ns step cap, keeps the
+* calibration's settled integrator steps within 0.01 % at tt and 0.08 % at ss_hot
+* of a gear run at reltol = 1e-4 with a 1 ns cap, in a quarter fewer Newton
+* iterations than gear with a 5 ns cap. A 20 ns cap or chgtol = 1e-13 moved the
+* steps at ss_hot by 0.18 to 0.26 %, and trtol = 2 those at tt by 0.25 %
+* (doc/run_cost.md). The floors of the
+* convergence tests are raised to 100 uV and 1 nA, because at a comparator
+* decision the Newton updates stayed above the default floors.
+.options method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9 acct
 .save v(inp) v(inn) v(outp) v(outn)
-.tran 5n 273.5u
+.tran 5n 273.5u 0 10n

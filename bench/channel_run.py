@@ -17,6 +17,9 @@ COSIM = ROOT / "build" / "rtl" / "controller_cosim.vvp"
 MODEL = ROOT / "build" / "model" / "model_run.vvp"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 MEASURES = ("dac_drift_pct", "bench_etf_temp", "bench_etf_mv")
+MARKS = re.compile(r"^(vmarks\s+step_marks\s+0\s+pwl\()(.*?)(\)\s*r=0)$", re.I | re.M | re.S)
+MARKS_SHIFT = 0.3e-9
+SUFFIXES = {"": 1.0, "n": 1e-9, "u": 1e-6, "p": 1e-12}
 
 
 class RunError(Exception):
@@ -40,6 +43,32 @@ def channel_deck(header, netlist, cosim):
     # definition of a parameter is the one that ngspice keeps
     deck.extend(line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param"))
     return "\n".join(deck) + "\n.end\n"
+
+
+def time_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([nup]?)", text, re.I)
+    if not match:
+        raise RunError(f"step mark time {text} is not a number")
+    return float(match[1]) * SUFFIXES[match[2].lower()]
+
+
+def shifted_marks(deck, shift):
+    """The deck with every inner time of its step marks moved by shift seconds"""
+    matches = list(MARKS.finditer(deck))
+    if len(matches) != 1:
+        raise RunError(f"the channel deck holds {len(matches)} step-mark sources, not one")
+    match = matches[0]
+    tokens = match[2].replace("\n+", " ").split()
+    if len(tokens) < 6 or len(tokens) % 2:
+        raise RunError("the step marks are not pairs of time and value")
+    times = [time_value(token) for token in tokens[0::2]]
+    if times != sorted(times) or times[0] != 0:
+        raise RunError("the step marks do not start at 0 and rise")
+    moved = [times[0]] + [time + shift for time in times[1:-1]] + [times[-1]]
+    if not moved[-2] < moved[-1]:
+        raise RunError("the shift moves a step mark past the end of the period")
+    pairs = " ".join(f"{time * 1e9:.4f}n {value}" for time, value in zip(moved, tokens[1::2]))
+    return deck[:match.start(2)] + pairs + deck[match.end(2):]
 
 
 def check_point(figures, environment):
@@ -110,10 +139,23 @@ def main():
         cosim.unlink(missing_ok=True)
         cosim.symlink_to(COSIM)
         (folder / "controller.log").unlink(missing_ok=True)
-        log, seconds = model_params.run_deck(folder, "channel", channel_deck(header, netlist, "./controller_cosim.vvp"))
+        deck = channel_deck(header, netlist, "./controller_cosim.vvp")
+        reruns = 0
+        try:
+            log, seconds = model_params.run_deck(folder, "channel", deck)
+        except model_params.TimestepStop as stop:
+            # Repeat a stopped run once with its marks moved. A stop is one Newton
+            # attempt across a flip that overflows, and other steps pass that flip.
+            print(f"note: {stop}; repeating once with the step marks moved by "
+                  f"{MARKS_SHIFT * 1e9:g} ns", flush=True)
+            (folder / "controller.log").unlink(missing_ok=True)
+            log, seconds = model_params.run_deck(folder, "channel_repeat", shifted_marks(deck, MARKS_SHIFT))
+            seconds += stop.seconds
+            reruns = 1
         print(f"channel_cpu_s = {seconds:.0f}", flush=True)
         figures = read_measures(log)
         figures |= {f"channel_{name}": count for name, count in model_params.read_counts(log).items()}
+        figures["channel_reruns"] = reruns
         check_point(figures, os.environ)
         temperature, millivolts = figures["bench_etf_temp"], figures["bench_etf_mv"]
         calibration, conversion = channel_post.read_record((folder / "controller.log").read_text())

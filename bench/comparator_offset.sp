@@ -29,10 +29,10 @@ Cw_inp inp 0 8f
 Cw_inn inn 0 8f
 
 * integrator seen by the comparator: 2 x 5 pF across the outputs, and per side
-* 4 pF of CM compensation and 0.7 pF on the OTA side
+* 4 pF of CM compensation and about 0.3 pF of OTA output wiring and devices
 Cint inp inn 10p
-Cota_p inp 0 4.7p
-Cota_n inn 0 4.7p
+Cota_p inp 0 4.3p
+Cota_n inn 0 4.3p
 
 * Search for the threshold, one step per period against the last decision.
 * Each step moves the trim node in a 200 ns window that starts 80 ns after the

@@ -30,6 +30,10 @@ class ModelParamsError(Exception):
     pass
 
 
+class TimestepStop(ModelParamsError):
+    pass
+
+
 @dataclasses.dataclass(frozen=True)
 class Period:
     role: str
@@ -219,7 +223,11 @@ def run_deck(folder, name, text):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    check_log(name, log, result.returncode)
+    try:
+        check_log(name, log, result.returncode)
+    except ModelParamsError as error:
+        error.seconds = seconds
+        raise
     return log, seconds
 
 
@@ -227,7 +235,9 @@ def check_log(name, log, returncode):
     if returncode != 0:
         raise ModelParamsError(f"{name}: ngspice exited with {returncode}")
     if re.search(r"timestep too small", log, re.I):
-        raise ModelParamsError(f"{name}: transient stopped with a timestep too small")
+        stop = re.search(r"timestep too small; time = (\S+?),", log, re.I)
+        where = f" at {float(stop.group(1)) * 1e6:.4f} us" if stop else ""
+        raise TimestepStop(f"{name}: transient stopped with a timestep too small{where}")
     # ngspice warns when one of its operating-point methods fails and another succeeds,
     # so a warning alone is no failure
     failed = re.search(r"^(?!\s*warning:).*(?:error|failed|out of interval).*$", log, re.I | re.M)

@@ -38,6 +38,35 @@ class DeckTest(unittest.TestCase):
         self.assertTrue(deck.endswith(".end\n"))
 
 
+class MarksTest(unittest.TestCase):
+
+    def test_inner_marks_move_by_the_shift(self):
+        deck = "* deck\nvmarks step_marks 0 pwl(0 0 326n 0 327n 0\n+ 916.5n 0 1u 0) r=0\nrmarks step_marks 0 1meg\n"
+        moved = channel_run.shifted_marks(deck, 0.3e-9)
+        self.assertIn("pwl(0.0000n 0 326.3000n 0 327.3000n 0 916.8000n 0 1000.0000n 0) r=0", moved)
+        self.assertTrue(moved.startswith("* deck\nvmarks"))
+        self.assertTrue(moved.endswith("rmarks step_marks 0 1meg\n"))
+
+    def test_bench_marks_keep_their_count(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = pathlib.Path(folder) / "header.spice"
+            header.write_text(HEADER)
+            deck = channel_run.channel_deck(header, pathlib.Path(folder) / "cells.spice", "./cosim.vvp")
+        before = channel_run.MARKS.search(deck)[2].replace("\n+", " ").split()[0::2]
+        after = channel_run.MARKS.search(channel_run.shifted_marks(deck, -0.25e-9))[2].split()[0::2]
+        self.assertEqual(len(before), len(after))
+        for old, new in zip(before[1:-1], after[1:-1]):
+            self.assertAlmostEqual(channel_run.time_value(new) - channel_run.time_value(old), -0.25e-9, delta=1e-15)
+
+    def test_missing_garbled_or_doubled_marks_fail(self):
+        marks = "vmarks step_marks 0 pwl(0 0 326n 0 327n 0 1u 0) r=0\n"
+        for deck in ("* no marks\n", marks.replace("327n", "late"), marks + marks,
+                     marks.replace("327n 0 1u", "327n 0 999.9n 0 1u")):
+            with self.subTest(deck=deck):
+                with self.assertRaises(channel_run.RunError):
+                    channel_run.shifted_marks(deck, 0.3e-9)
+
+
 class PointTest(unittest.TestCase):
 
     def test_matching_point_passes(self):
