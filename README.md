@@ -61,7 +61,7 @@ The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.
 
 ## Getting started
 
-You need the tools that the project runs but does not build: `signoff`, the sign-off command of this project, ngspice 45 with OSDI and `d_cosim` for Icarus, Icarus Verilog 13, Python 3.11 with numpy, GNU make, KLayout 0.30 with the kit's PCells, Magic and netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+You need the tools that the project runs but does not build: `signoff`, the sign-off command of this project, ngspice 45 with OSDI and `d_cosim` for Icarus, Icarus Verilog 13, Python 3.11 with numpy and matplotlib (for the datasheet plots), GNU make, KLayout 0.30 with the kit's PCells, Magic and netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
 
 To calibrate and convert once at the typical corner, with the ETF at mid-span (62.5 C) and 0.8 mV, run:
 
@@ -190,7 +190,7 @@ Here u is in mV demodulated. While heat_en is set it holds etf_mv etf_step[s] (e
 | comparator_delay_ns | ns | comparator clock to decision | 0 | slowest of 0.5 mV probes |
 | clock_lag_ns | ns | comparator clock to controller clock | 15 | shortest over the probes |
 
-The block runs are two decks that `bench/model_params.py` writes and runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they see the same corner, mismatch sample and extracted core as the channel run. The steps deck (`bench/model_steps.sp`) is the whole channel with the controller replaced by fixed control sequences through kit inverters and the comparator's clock held low. It runs 37 periods and samples v at 930 ns of each period, after both references have fallen and before the controls change. The comparator deck (`bench/model_comparator.sp`) drives the comparator from the clock block with the integrator's capacitance on its inputs, searches its threshold over 30 periods and then times five probes 0.5 mV past it. They took about 300 s and 60 s of CPU at tt on a loaded machine. ngspice gives each device its mismatch in the order of the netlist, so in a mismatch sample the steps deck, which keeps the channel's order, sees the channel's draws, while the comparator deck draws its own. The comparator's offset of a mismatch sample is therefore not that of the channel's comparator, which `bench/model_params.py` notes in its output.
+The block runs are two decks that `bench/model_params.py` writes and runs through the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so they see the same corner, mismatch sample and extracted core as the channel run. The steps deck (`bench/model_steps.sp`) is the whole channel with the controller replaced by fixed control sequences through kit inverters and the comparator's clock held low. It runs 37 periods and samples v at 930 ns of each period, after both references have fallen and before the controls change. The comparator deck (`bench/model_comparator.sp`) drives the comparator from the clock block with the integrator's capacitance on its inputs, searches its threshold over 30 periods and then times five probes 0.5 mV past it. The steps deck runs with the channel deck's method and step cap (`doc/run_cost.md`). ngspice gives each device its mismatch in the order of the netlist, so in a mismatch sample the steps deck, which keeps the channel's order, sees the channel's draws, while the comparator deck draws its own. The comparator's offset of a mismatch sample is therefore not that of the channel's comparator, which `bench/model_params.py` notes in its output.
 
 The model reads its parameters at run time from a text file of `name = value` lines given by `+params=FILE`. Blank lines and `#` comments are allowed. Every parameter is required, and a missing, repeated, unknown or garbled one stops the run with a message. A decision that comes with or after the controller's clock (`comparator_delay_ns >= clock_lag_ns`) is registered a period late. The model then prints a warning and counts the late periods, and `model_run` exits with an error.
 
@@ -203,7 +203,7 @@ The ideal parameter file is written from the Python model. The gain of 0.125 V/m
 
 It prints `calibration weighted=875 correction=0.000000` and `conversion count=64 result=64.000000 overrange=0`, in the format of the cosimulation's `controller.log`, so `bench/channel_post.py` and `loop.decode` read them unchanged. `+log=FILE` copies these two lines into a file, and `+length=N` sets the conversion's length. `model-params` also takes `--delay` (a signal-path delay of the ETF and the DAC in degrees), `--gain` and `--comparator-offset` (in V). `make model-verilator` (or `model/build.sh verilator`) builds the same run with Verilator as `build/model/verilator/model_run`, and `tests/test_model.py` checks that both simulators print the same lines.
 
-The channel bench runs the block runs, the transistors and the model in one run folder. `bench/channel_run.py` first runs the two decks of the block runs, writes the model's parameter file (`channel_model.params`), then runs the channel deck of `bench/channel.sp` through the same header and netlist with the controller in the cosimulation, and last runs the model's calibration and conversion. It prints the transistors' figures, the model's (`model_count`, `model_cal_weighted`, `model_error_deg` and the others with a `model_` prefix) and `agreement_deg`, the magnitude of the model's calibrated phase minus the transistors'. The model runs beside the residual runs alone (the four corners and the three mismatch samples, ETF at mid-span and 0.8 mV); the span points of `function_typical` run the transistors only. The block runs add about 360 s of CPU to a channel run of about 3,450 s (CI run of 04abfbd). At tt the run (ngspice alone on the extracted core, 2026-12-21) read W = 841 and a count of 59 on the transistors, W = 839 and a count of 59 on the model, and an agreement of 0.073 deg; its transistor figures equal those of the channel deck bench that it replaced (error -0.0387 deg). `signoff sim signoff/channel.toml model_params --corner tt` runs the block runs alone.
+The channel bench runs the block runs, the transistors and the model in one run folder. `bench/channel_run.py` first runs the two decks of the block runs, writes the model's parameter file (`channel_model.params`), then runs the channel deck of `bench/channel.sp` through the same header and netlist with the controller in the cosimulation, and last runs the model's calibration and conversion. It prints the transistors' figures, the model's (`model_count`, `model_cal_weighted`, `model_error_deg` and the others with a `model_` prefix) and `agreement_deg`, the magnitude of the model's calibrated phase minus the transistors'. The model runs beside the residual runs alone (the four corners and the three mismatch samples, ETF at mid-span and 0.8 mV); the span points of `function_typical` run the transistors only. The bench also prints ngspice's counts of each deck (`doc/run_cost.md`), and it repeats a channel deck that stops with a timestep too small once, with its step marks moved by 0.3 ns, and prints `channel_reruns`; a stop of the repeat fails the run (`doc/stops.md`). `signoff sim signoff/channel.toml model_params --corner tt` runs the block runs alone.
 
 ### Controller bench
 
@@ -273,28 +273,6 @@ Each device unit takes its gate, drain and source on Metal2 to Metal3 tracks in 
 
 The channel configuration simulates a reduced form of the same extraction, because Magic's netlist has one transistor for each finger and 1,883 coupling capacitors, which made a channel run twice as slow as on the schematic. `make extracted` runs `signoff extract signoff/core.toml core` and then `layout/reduce.py`, which merges each device's fingers into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF to ground from both nets. The result, `build/extracted/core_reduced.spice`, has 157 transistors and 925 capacitors and keeps all of Magic's capacitance; `signoff` matches it against the schematic before it simulates it. On the 0.7 pF core its integrator steps differed from those of Magic's whole netlist by 0.8 % (tt, 30 us runs, `doc/failures.md`).
 
-The benches that hold the core gave, one run each on 2026-12-21 on the reduced extraction of the core with hold capacitors:
+## Open items and records
 
-| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| ota_noise | noise at 1 MHz (nV/rtHz) | 10.12 | 12.79 | 9.44 | 9.37 |
-| ota_gain | DC gain (dB) | | 80.16 | | |
-| cmfb_loop | CM phase margin, hold off (deg) | 110.1 | 120.6 | 110.6 | 98.6 |
-| cmfb_loop | CM phase margin, hold on (deg) | 75.9 | 84.6 | 84.7 | 69.1 |
-| model_params | hold_gain | 0.9836 | 0.9841 | 0.9847 | 0.9822 |
-| startup | CM error after start-up (mV) | 1.16 | 1.00 | 1.55 | 3.81 |
-| supply | supply current (mA) | 0.2439 | | | |
-| core_tran | step after the chop changes (mV) | 21.99 | 15.87 | 21.15 | 26.28 |
-| core_switch | reset switch (kOhm) | 4.07 | 7.95 | 7.26 | 2.50 |
-| yield | passing share of 100 samples | | 1.00 | 1.00 | |
-| yield, reset open | passing share of 20 samples | | 0 | | |
-
-Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--at hold_on=0,1` for `cmfb_loop`, `--samples 100 --at reset_closed=1` for `yield` and `--samples 20 --at reset_closed=0` for the open reset. The core_switch and yield benches include the core's schematic files themselves, so they measure the schematic. Without the fixed 0.7 pF the integrator steps are larger: the block runs at tt read DAC steps of 10.51 and -11.92 mV, against 10.35 and -11.41 mV on the 0.7 pF core (`model_params` on the reduced extraction of commit 134b46e).
-
-## Run time
-
-One channel run (power-up, 8 settling periods, the 128-period calibration and one 130-period conversion, 273.5 us) on the reduced extraction with the step marks took 3,338 to 3,662 s of ngspice analysis time with eight runs sharing the eight cores (the runs of `signoff run` on commit b4c5ddb), and 4,872 to 5,294 s in the CI run on d111eea, where all eleven start together on eight cores. Before the core was drawn and the marks were added, a schematic run took 1,431 s. The channel bench's limit is 110 minutes of wall time. The whole CI run on d111eea (`.ci/run` on a clean clone with an empty HOME) took 1 h 30 min of wall time and 41,462 s of user CPU. The CI run of 2bf1242, which added the flow (527 s of CPU), the controller bench and the phase-noise bench with the model's block runs (about 390 s a corner), and dropped the 20 offset searches, took 1 h 42 min and 42,319 s of user CPU while a further ngspice run shared the cores. The phase-noise bench now runs the model with ideal steps (41 s a corner). The CI run of 04abfbd, in which the seven residual runs also run the model's block runs (about 290 s and 70 s of CPU each) and the model, took 1 h 39 min of wall time with nothing else on the machine; its channel decks took 3,306 to 3,526 s of CPU each. On a machine with fewer than eight cores CI would not fit in two hours.
-
-## Status
-
-The core is drawn and signed off in `signoff/core.toml`, and every channel row simulates its reduced extraction. The channel bench bounds its time step where the clocks and the comparator switch, which let every locked channel run finish on this core in the CI runs of d111eea, 7da2875 and 04abfbd. The remedy is not complete: one of eight further span points stopped inside the marks, and no circuit or bench change tried so far rules such a stop out within the CI time (`doc/failures.md`). The fixed capacitors on the OTA outputs are replaced by hold capacitors that are switched in only while the outputs are equalized. On the reduced extraction they give the common-mode loop at least 69 deg of margin in hold and keep at least 0.982 of the state across the hold at every corner, but no channel run has been made on this core yet. The real-number model runs beside the transistors in every residual run from block runs of the same corner and sample and agrees within 0.18 deg. The controller's self-checking bench, the logic fault, the flow through OpenROAD, the phase-noise estimate and the DAC fault are built and met. `doc/datasheet.md` is written from the CI run of 04abfbd, and the long runs are recorded in `doc/sweeps.md` and `doc/model_sweeps.md`. The device margins of the swing transient stand in `signoff/pending` with their reason. The design review of the plan and of the first channel, with the test that covers each finding, is in `doc/design_review.rst`, the design failures met so far are in `doc/failures.md`, and the block figures at the crossed corners are in `doc/crossed_corners.md`.
+What is not met yet stands in `signoff/pending` with its reason, and CI prints that list before it signs off. The records of CI runs and of channel runs outside CI are in `doc/runs.md`, the cost of a channel run and the changes judged for it in `doc/run_cost.md`, the timestep stops and their instrument in `doc/stops.md`, the design review with the test or run that covers each finding in `doc/design_review.rst`, the design failures met so far in `doc/failures.md`, and the block figures at the crossed corners in `doc/crossed_corners.md`.

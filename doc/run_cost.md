@@ -1,0 +1,55 @@
+# Channel run cost
+
+A channel run simulates 273.5 us of the whole channel (supply ramp, 8 settling periods, the 130-period calibration, 2 heating periods and one 130-period conversion) with the core's reduced extraction, the controller in the cosimulation and the bench's step marks. Its cost is set by ngspice's Newton iterations, because about 86 % of the analysis time is spent loading the devices and every load evaluates all of the kit's PSP103 devices (about 4.3 ms an iteration at tt). The channel bench therefore prints ngspice's own counts of its transient and of the model's block runs, and the figures below are given as counts first.
+
+| Figure (bench output) | Meaning |
+|---|---|
+| `channel_timepoints`, `channel_rejected`, `channel_iterations` | time points, rejected points and Newton iterations of the channel deck |
+| `model_steps_*`, `model_comparator_*` | the same counts of the two block runs (residual runs only) |
+| `run_iterations` | the channel deck and the block runs together, capped by the row `run_iterations` at tt |
+| `channel_cpu_s` | CPU seconds of the channel deck under the load of the run; recorded, gates nothing |
+| `channel_reruns` | 1 when a stopped channel deck was repeated with its step marks moved |
+
+## Where the iterations go
+
+A traced build of ngspice 45 (the installed release, built outside the project with the same options and a step log) recorded what set each time step in periods 12 to 23 of the tt residual deck with gear and a 5 ns cap. A calibration period took 783 points and 3,012 iterations, and 29 % of the iterations went to steps that the truncation-error test rejected.
+
+| Part that sets the step | Points a period | Share |
+|---|---|---|
+| extracted coupling capacitors on the demodulator's logic nets | 250 | 32 % |
+| 5 ns step cap, in the quiet parts of the period | 174 | 22 % |
+| clock block | 78 | 10 % |
+| calibration DAC | 64 | 8 % |
+| reference lines (wire loads and couplings of ref0 and ref1) | 58 | 7 % |
+| breakpoints of sources and step marks | 57 | 7 % |
+| comparator | 48 | 6 % |
+| all else (controller buffers, OTA, bias) | 54 | 7 % |
+
+The coupling capacitors that set the most steps are 21 to 40 fF between logic nets that switch in opposite directions or one after the other (px to py, nx to ny, and the inner stack nodes of the demodulator's NAND3 and AOI22 gates). Their charges lie below ngspice's charge tolerance floor, so each logic edge is resolved to the floor's accuracy whatever the capacitor's size.
+
+## Changes judged
+
+Each change was run over the first 30 us (11 periods of start-up, then 19 periods of calibration) and judged on two figures: the Newton iterations, and the settled integrator steps of the calibration against a gear run at reltol = 1e-4 with a 1 ns cap on the same core and corner (`bench/runstats.py kinds`, which compares the steps of each kind of period after a fit against the state, so that runs whose comparators decide differently near zero still compare like with like). The limit on the steps is 0.15 %.
+
+| Change (30 us) | Corner | Iterations | Worst step difference | Kept |
+|---|---|---|---|---|
+| bench as it was: gear, 5 ns cap (0.7 pF core) | tt | 88,150 | 0.014 % | |
+| bench as it was (0.7 pF core) | ss_hot | 86,512 | 0.120 % | |
+| gear, chgtol = 1e-13 | tt | 55,403 | 0.094 % | no: 0.24 % at ss_hot |
+| gear, chgtol = 1e-12 | tt | | comparator stopped deciding | no |
+| gear, 50 ns cap | tt | 80,300 | 0.183 % | no |
+| trapezoidal, chgtol = 1e-13 | tt | 46,276 | 0.029 % | no: stopped at ss_hot with a 5 ns cap, 0.26 % with 10 ns |
+| trapezoidal, chgtol = 1e-13, 10 ns cap, 7 step marks in place of 18 | tt | 39,494 | 0.130 % | no |
+| trapezoidal, chgtol = 1e-13, reltol = 2e-3 | tt | 34,501 | 0.396 % | no |
+| trapezoidal, trtol = 2 and 4 (`xtrtol`) | tt | 31,862 and 26,923 | 0.253 and 0.181 % | no |
+| trapezoidal, 20 ns cap | tt | 63,541 | 0.046 % | no: 0.178 % at ss_hot |
+| couplings between two logic nets folded to ground | tt | 63,857 | 2.76 % | no |
+| coupling capacitors of the logic gates' inner stack nodes removed | tt | 62,539 | 1.82 % | no |
+| trapezoidal, 10 ns cap (0.7 pF core) | tt | 66,497 | 0.005 % | yes |
+| trapezoidal, 10 ns cap (0.7 pF core) | ss_hot | 64,417 | 0.075 % | yes |
+| bench as it was (hold-capacitor core) | tt | 90,095 | 0.019 % | |
+| trapezoidal, 10 ns cap (hold-capacitor core) | tt | 68,911 | 0.007 % | yes |
+
+Two of the rejected changes say something about the extraction rather than the solver: the logic nets' couplings and the stack nodes' capacitance move the chopper drivers' timing enough to change the integrator steps by about 2 %, so the drawn demodulator's wiring is part of the channel's behaviour and stays in the netlist that the channel runs simulate.
+
+The model's steps deck has no XSPICE device, so ngspice keeps its truncation tolerance at 7 there. With the trapezoidal rule and a 10 ns cap it took 37,250 iterations against 59,792 with gear and a 5 ns cap (tt, hold-capacitor core), and its DAC and ETF steps moved by at most 0.09 %. With the channel's trtol of 1 it took 72,078 iterations and moved them by up to 0.18 %, so the deck keeps ngspice's own trtol.

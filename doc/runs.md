@@ -1,0 +1,42 @@
+# Run records
+
+Each CI run is `.ci/run` on a clean clone of the named commit with an empty HOME, on the 8-core machine unless another is named. A figure that the README's results table quotes comes from the newest run here. The cost of a channel run and the changes judged for it are in `doc/run_cost.md`, and the stop records in `doc/stops.md`.
+
+## CI runs
+
+| Commit | Wall time | CPU (user) | Outcome |
+|---|---|---|---|
+| d111eea | 1 h 30 min | 41,462 s | every locked channel run finished; two stale pending rows ended it FAIL, mended by the next commits |
+| 2bf1242 | 1 h 42 min | 42,319 s | 1.7 pF OTA-side capacitors: the channel run at tt, 0 C, 0.8 mV stopped in the controller clock's window, `startup` stopped at ss_cold and one yield sample failed its operating point; the capacitors went back to 0.7 pF |
+| 04abfbd | 1 h 39 min | about 42,000 s | core SIGNOFF PASS; channel 28 of 29 rows met, `cm_phase_margin_hold` pending; channel decks 3,306 to 3,526 s of CPU each, block runs about 290 s and 70 s |
+
+In the run of 04abfbd the four points of `function_typical` converted at mid-span, because the command bench put the run's ETF point before the deck's own default (`doc/failures.md`). `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on a5afb67, which mends that, gave +0.201 deg at 0 C and +0.019 deg at 125 C at both amplitudes (0.7 pF core).
+
+## Channel runs outside CI
+
+| Commit | Runs | Outcome |
+|---|---|---|
+| b4c5ddb | eight locked channel runs of `signoff run` | finished, 3,338 to 3,662 s of analysis time each |
+| 2bf1242 | eight span points (20, 45, 80, 105 C at 0.8 and 1.6 mV, tt), 1.7 pF core | no stop, but all eight were ended by the bench's wall-clock limit while other runs shared the cores |
+| 6b83669 | the same eight points, 0.7 pF core | the point at 45 C and 0.8 mV stopped at 235.922 us inside the comparator clock's marks; the other seven were stopped unfinished |
+| 134b46e | residual point at tt (`--at etf_temp=62.5 --at etf_mv=0.8`), 0.7 pF core | 3,474 s of CPU, 269,110 time points, 58,840 rejected, 794,290 Newton iterations; count 59, W 841, error -0.039 deg |
+
+## Core benches on the hold-capacitor core
+
+The benches that hold the core gave, one run each on 2026-12-21 on the reduced extraction of the core with hold capacitors (commit c0dcd9e):
+
+| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ota_noise | noise at 1 MHz (nV/rtHz) | 10.12 | 12.79 | 9.44 | 9.37 |
+| ota_gain | DC gain (dB) | | 80.16 | | |
+| cmfb_loop | CM phase margin, hold off (deg) | 110.1 | 120.6 | 110.6 | 98.6 |
+| cmfb_loop | CM phase margin, hold on (deg) | 75.9 | 84.6 | 84.7 | 69.1 |
+| model_params | hold_gain | 0.9836 | 0.9841 | 0.9847 | 0.9822 |
+| startup | CM error after start-up (mV) | 1.16 | 1.00 | 1.55 | 3.81 |
+| supply | supply current (mA) | 0.2439 | | | |
+| core_tran | step after the chop changes (mV) | 21.99 | 15.87 | 21.15 | 26.28 |
+| core_switch | reset switch (kOhm) | 4.07 | 7.95 | 7.26 | 2.50 |
+| yield | passing share of 100 samples | | 1.00 | 1.00 | |
+| yield, reset open | passing share of 20 samples | | 0 | | |
+
+Each run was `signoff sim signoff/channel.toml BENCH --corner C`, with `--at hold_on=0,1` for `cmfb_loop`, `--samples 100 --at reset_closed=1` for `yield` and `--samples 20 --at reset_closed=0` for the open reset. The core_switch and yield benches include the core's schematic files themselves, so they measure the schematic. Without the fixed 0.7 pF the integrator steps are larger: the block runs at tt read DAC steps of 10.51 and -11.92 mV, against 10.35 and -11.41 mV on the 0.7 pF core (`model_params` on the reduced extraction of commit 134b46e).
