@@ -38,9 +38,10 @@ channel: rtl layout extracted
 flow:
 	$(PYTHON) flow/flow.py
 
-# Run the clock block into the comparator over the stop-deck set (4 corners x 7 inputs)
+# Count the timestep stops of the clocked logic over the stop-deck set; STOPS_ARGS takes
+# the script's options (another .options line, marks file, netlist, seed set or corners)
 stops:
-	$(PYTHON) bench/stops.py --stop-us 300 --jobs $(or $(JOBS),4)
+	$(PYTHON) bench/stops.py --jobs $(or $(JOBS),3) $(STOPS_ARGS)
 
 # Write the datasheet and the model's sweeps from a sign-off run's folder
 RUN ?= build/signoff/channel

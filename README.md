@@ -86,6 +86,12 @@ To run the core's swing transient in a closed loop over the yield bench's 100 mi
 
 It prints the worst sample's swing of the integrator outputs. `make swing-margin` runs the same loop on the schematic core, whose device names its probes need, and prints the smallest saturation margin of an OTA device during the conversion. The benches and the recorded figures are in `doc/sweeps.md`.
 
+To count the timestep-too-small stops of the clock block, the comparator and the demodulator's and integrator's logic at the channel bench's tolerances and step marks, which CI does not run either, run:
+
+    make stops JOBS=3
+
+It runs 200 seeded decks of 100 comparator decisions at the four corners and prints the stops and their rate. The decks, their options and the recorded runs are in `doc/stops.md`.
+
 ## Channel
 
 | Port | Direction | Function |
