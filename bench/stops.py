@@ -26,9 +26,10 @@ CORNERS = {
     "ff_cold": ("ff", "bcs", "ff", 1.32, 0),
 }
 
-# channel bench's tolerances, after the header's method=gear. The bridges make
-# ngspice lower trtol to 1, as in the channel.
-OPTIONS = "reltol=1e-3 vntol=1e-4 abstol=1e-9"
+# channel bench's method and tolerances, after the header's method=gear. The
+# bridges make ngspice lower trtol to 1, as in the channel.
+OPTIONS = "method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9"
+STEP_CAP = 10e-9
 MARKS = ROOT / "bench/step_marks.inc"
 
 PERIOD = 1e-6
@@ -211,13 +212,12 @@ vdrive_a drive_a 0 pwl({drive_points(periods, vdd, 1)})
 vdrive_b drive_b 0 pwl({drive_points(periods, vdd, -1)})
 rdrive_a drive_a oa 2k
 rdrive_b drive_b ob 2k
-xca oa 0 cap_cmim w=22u l=22u
-xcb ob 0 cap_cmim w=22u l=22u
-xintegrator vdd 0 oa ob outp outn chop hold int_rst integrator
+vcm vcm_out 0 {{vdd/2}}
+xintegrator vdd 0 oa ob outp outn chop hold int_rst vcm_out integrator
 
 .control
 save v(clk_cmp) v(comp) v(outp) v(outn)
-tran 5n {stop:.9g}
+tran 5n {stop:.9g} 0 {STEP_CAP:g}
 let clock_high = v(clk_cmp) gt {vdd / 2:g}
 let points = length(clock_high)
 let clock_rises = clock_high[1,points-1] gt clock_high[0,points-2]

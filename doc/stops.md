@@ -1,10 +1,37 @@
 # Timestep stops
 
-The channel transient sometimes stops with a timestep too small where one time step spans a regenerative flip of the clocked logic (`doc/failures.md`). One channel run takes about 3,400 s of CPU for 273 decisions, so a rate of one stop in several thousand decisions cannot be measured on channel runs. `bench/stops.py` measures it on small decks that hold every block that flips each period, at the channel bench's tolerances and step marks, and counts the stops over a fixed set of seeded decks.
+The channel transient sometimes stops with a timestep too small, about once in 6,000 comparator decisions over the channel runs made so far. A stop always starts where one time step spans a regenerative flip of the clocked logic: the clock block's ramp crossing its inverter, the comparator's StrongARM and set-reset latch, and the logic that follows the controller clock.
+
+## How a run stops
+
+The mechanism was traced in a build of ngspice 45 made outside the project from the release commit with the installed binary's options, which stops the recorded decks at the same time points as the installed binary (the 3.1416 kHz, 2 mV clock-and-comparator deck at tt without marks, and two decks at ss_cold).
+
+1. A Newton attempt spans the flip. In the traced stop a 2 ns step carried the clock block's inverter, its NAND and driver, the comparator's decision and its latch at once.
+2. Nothing limits the node voltages inside the kit's PSP103 devices, so the iterates ran away: -8.8 V on the clock driver's input after six iterations, tens of volts on the comparator's nodes, 2.7e4 V on a latch node, and then device currents of 1e93 A and more. From the 44th iteration on, 163 of 231 unknowns were NaN.
+3. After the 101st iteration ngspice rejects the step, cuts it by 8 and retries from the last iterate, because every device, built-in or OSDI, starts an attempt from `CKTrhsOld`. With a NaN iterate all twelve retries failed down to the minimum step, and the run stopped. The node in ngspice's message is only the last one that its convergence test named, often the first node of the matrix (`ref0` or `ibias`).
+
+Newton failures that end with a finite iterate are common and harmless: in the same decks the retry from such an iterate converged at the first try, 378 times in the seven decks at ss_cold. Only a runaway to NaN stops a run. In the traced build, restarting a retry from the last accepted solution whenever the failed iterate holds NaN let every deck that the installed binary stops finish, and so did limiting each Newton update to 0.5 V. Neither is available in the installed ngspice, so the bench cannot remove the cause. It can only make a step across a flip rarer, and recover from a stop.
+
+## What the channel bench does
+
+- The step marks of `bench/step_marks.inc` bound the step to about 0.4 ns at the first reference's rise (326 to 330 ns) and around the comparator clock at every corner (916 to 927 ns).
+- A channel deck that stops is repeated once with every mark moved by 0.3 ns, at the same tolerances, and the bench prints `channel_reruns`. A stop of the repeat fails the run. A repeat doubles that run's CPU.
+
+## Remedies tried
+
+| Change | Judged on | Result |
+|---|---|---|
+| 10 fF on each node of the comparator's latch | clock-and-comparator decks, tt, no marks | the 2.2 kHz deck stopped at 128.92 us |
+| MIM gate loads in the clock block | the same | two of the first five decks stopped |
+| RC delay of rppd into MIM in the clock block | the same | 2.24 times delay spread, two of four decks stopped |
+| `cshunt`, `rshunt`, `gmin`, KLU, `pivrel`, trapezoidal rule | channel and small decks | each moved the stops elsewhere |
+| the kit's antenna diodes (dantenna to vss, dpantenna to vdd) on 24 nodes of the clock block and comparator, whose built-in junction limiting could bound the iterates | 2.2 kHz deck at tt, no marks | the transient stalled at the first reference's edge (326.7 ns after 20 min of CPU) |
+
+The first three and the options are older records (`doc/failures.md`). The diodes were tried after the trace showed that the built-in devices' limiting is the one thing that would bound the runaway.
 
 ## Decks
 
-Each deck runs the schematic netlists of the blocks below with the kit's corner libraries, as signoff's header sets them, and the channel bench's options (`method=gear` from the header, then `reltol=1e-3 vntol=1e-4 abstol=1e-9`), `.tran 5n` and `bench/step_marks.inc`. The XSPICE bridges make ngspice lower trtol to 1, as in the channel.
+Each deck runs the schematic netlists of the blocks below with the kit's corner libraries, as signoff's header sets them, and the channel bench's options (`method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9` after the header's `method=gear`), `.tran 5n` with a 10 ns step cap, and `bench/step_marks.inc`. The XSPICE bridges make ngspice lower trtol to 1, as in the channel. The runs recorded below were made before the channel bench moved to the trapezoidal rule, with gear and the 5 ns cap.
 
 | Part | Netlist | Drive and load |
 |---|---|---|
@@ -14,7 +41,7 @@ Each deck runs the schematic netlists of the blocks below with the kit's corner 
 | comparator | `circuit/comparator.spice` | the integrator's outputs as inputs, 8 fF each, 5 fF and the controller's `sg13g2_buf_1` on comp |
 | controller | adc_bridge, d_dff, dac_bridge | sel, chop and hold registered on the controller clock, driven through `sg13g2_inv_2` from inverting bridges with 1 ns edges, as in the channel bench |
 | demodulator | `circuit/demod.spice` | every switch terminal through 10 kOhm (100 kOhm on the cascode gates and booster outputs) to a source at the channel's operating point, with 0.2 pF to ground (1 pF on the cascode gates, none on the booster outputs) |
-| integrator | `circuit/integrator.spice` | its own capacitors on the comparator's inputs, int_rst low, oa and ob driven through 2 kOhm, with the OTA's 0.7 pF cap_cmim each |
+| integrator | `circuit/integrator.spice` | its own capacitors on the comparator's inputs, int_rst low, oa and ob driven through 2 kOhm, its hold capacitors parked on a vcm_out source at vdd/2 |
 
 The demodulator's terminals sit at fractions of vdd taken from the operating point of the schematic bias and core at the four corners: 0.265 on fa and fb, 0.268 on sa and sb, 0.46 on the cascode gates and the boosters, 0.795 on pa and pb and 0.792 on qa and qb. Every corner lies within 0.02 of vdd of these, except the cascode gates (0.43 to 0.53).
 
@@ -50,7 +77,7 @@ prints one line a deck with the decisions it reached, where it stopped or that i
 
 | Option | Default | Use |
 |---|---|---|
-| `--options` | `reltol=1e-3 vntol=1e-4 abstol=1e-9` | the `.options` line that follows the header |
+| `--options` | `method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9` | the `.options` line that follows the header |
 | `--marks` | `bench/step_marks.inc` | another marks file, or `none` |
 | `--clocks`, `--comparator` | `circuit/clocks.spice`, `circuit/comparator.spice` | another netlist of either block |
 | `--seed` | 1 | a fresh seed set |
@@ -60,7 +87,7 @@ prints one line a deck with the decisions it reached, where it stopped or that i
 
 ## Cost
 
-A deck takes about 5 s of CPU a decision, against about 12.5 s a decision in a channel run. The 5 ns step limit of `.tran 5n` sets about 200 time points a period, the edges and the marks about 350 more, and the evaluation of the PSP devices takes about nine tenths of the CPU time, so the cost grows with the number of devices. Runs of 8 periods at tt, four of them sharing the machine, took per period:
+With gear and the 5 ns cap a deck took about 5 s of CPU a decision, against about 12.5 s a decision in a channel run. The 5 ns step limit set about 200 time points a period, the edges and the marks about 350 more, and the evaluation of the PSP devices takes about nine tenths of the CPU time, so the cost grows with the number of devices. Runs of 8 periods at tt, four of them sharing the machine, took per period:
 
 | Deck | CPU a period |
 |---|---|
@@ -73,7 +100,7 @@ The whole set therefore takes about 100,000 s of CPU, about 9 hours on three cor
 
 ## Runs
 
-The runs below used the decks of this script on the schematic netlists of commit 134b46e, with the machine's eight cores fully loaded by these and other runs. Decks of a run share its seed set 1, so deck tt_000 has the same inputs in every row.
+The runs below used the decks of this script on the schematic netlists of commit 134b46e (0.7 pF on the OTA outputs, gear with a 5 ns cap), with the machine's eight cores fully loaded by these and other runs. Decks of a run share its seed set 1, so deck tt_000 has the same inputs in every row.
 
 Today's bench (the defaults) ran the first decks of each corner of seed set 1:
 
@@ -93,7 +120,7 @@ To find a setting that stops these decks at all, other settings ran at tt from d
 |---|---|---|---|
 | no marks | 300 | 0 | 1,590 s |
 | no marks, reltol = 1e-2 | 200 | 0 | 658 s |
-| itl4 = 4 (Newton iterations a time point) | 100 | 0 | 564 s |
+| itl4 = 4, which ngspice raises to 100, so it changes nothing | 100 | 0 | 564 s |
 | no marks, ngspice's own floors (vntol = 1 uV, abstol = 1 pA) | 100 | 0 | 574 s |
 | the same with inputs from 30 nV to 30 uV (`--span 3e-5`) | 100 | 0 | 568 s |
 
