@@ -1,9 +1,9 @@
 // Controller wrapper for d_cosim
 
-// The cosimulation's tick is 10 ns, longer than the analog bench's largest step
-// (5 ns). When ngspice rejects a time point after Icarus has advanced to it, it
-// steps back by less than one step, which then stays within one tick; with a
-// 1 ps tick the shim reported such a step as a time reversal (channel run at
+// The cosimulation's tick is 10 ns, no shorter than the analog bench's largest
+// step (10 ns). When ngspice rejects a time point after Icarus has advanced to
+// it, it steps back by at most one step, which the shim accepts within one tick;
+// with a 1 ps tick it reported such a step as a time reversal (channel run at
 // ss_cold). The controller acts about 20 ns after its clock edge and nothing in
 // it waits on simulated time, so the tick only rounds when Icarus sees a change.
 `timescale 10ns/10ns

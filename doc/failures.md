@@ -50,9 +50,9 @@ Each entry is a failure met while the first circuits were designed, with its cau
 
 - **Channel run time.** A first channel run with 314 PSP devices (374 with the bench's drivers) needed about 17 s of CPU a period at reltol = 1e-4, because ngspice tightens the truncation tolerance (trtol = 1) where XSPICE devices are present. The calibration DAC's bits are now single devices with ungated code switches (92 devices instead of 135), and the channel bench runs at reltol = 1e-3 with ngspice's own trtol (see the bench and the run times in the README).
 - **Loosened truncation tolerance.** With trtol = 7 (ngspice's `xtrtol`) six of eleven channel runs of one sign-off run stopped with a timestep too small (cut by 8 down to 6.25e-21 s) at a comparator clock or a reference edge, with "trouble with node ibias" or no cause named. The same run point also stopped with reltol = 1e-4, with gmin = 1e-10, with itl4 = 100, with abstol = 1e-10, with rshunt = 1e12, with cshunt = 1e-16 and with trapezoidal integration; each change either stopped at the same point or stopped elsewhere in the run. The calibration's integrator steps also varied by 0.2 mV rms from period to period and sat 3 % above those of a run at reltol = 1e-4, so a calibration could move by 40 weighted counts between two decks (about 2 deg after the correction at ss_hot). At ngspice's own trtol the stop of the first mismatch sample passes at reltol = 1e-3 and 1e-4, and that of ss_cold at 1e-4, and the steps agree with a run at reltol = 1e-4 within 0.15 % (tt, first 60 us).
-- **Timestep too small at the comparator clock and the first reference's rise.** Six of eleven channel runs of one sign-off run stopped with the step cut by 8 below its minimum (6.25e-21 s), at a comparator clock's rise (x.919 us) or at the first reference's rise (x.326 us), and so did five of seven 300-period decks of the clock block driving the comparator alone. Each stop repeated exactly, and any change of the matrix (a `.meas` line, KLU, `pivrel`, wire loads) moved it elsewhere. The step before a stop was about 1.5 ns long and carried the clock block's ramp to its inverter's threshold, so the next step had to carry the inverter, the NAND, the clock driver and the comparator's whole decision at once. Its Newton iteration failed. ngspice then cuts the step by 8 and retries without restoring the last accepted solution, and, as ngspice's transient and OSDI code read, the kit's OSDI devices take no part in the per-device prediction of the built-in models and have no voltage limiting, so each retry starts from the failed iterate. That fits what was seen: every retry failed down to the minimum step, and the node named in the message was the first free node of the netlist (`ibias` in the channel, `ref0` or `ref1` in the small decks), not a node of the clock block. The mechanism was inferred from the source and the symptoms, not traced in the simulator. Smaller steps in those two windows avoid the first failure. The channel bench now includes `bench/step_marks.inc`, a source that only sets breakpoints every 0.5 to 1 ns from 326 to 330 ns and from 916 to 927 ns of every period, which bounds the step there to about 0.4 ns. The clock-and-comparator decks of the former `make stops` (4 corners, 7 input frequencies and amplitudes, 1 pF on each comparator input) ran with the marks, and all 28 finished 120 periods each, where the same decks without marks had stopped one of seven at tt. A calibration period of the channel now takes about 785 time points with the marks and the extracted core, against 589 on the schematic without marks (tt, periods 12 to 30, `bench/runstats.py`). Two other remedies were tried: an RC delay of rppd into MIM in place of the starved pull-down and MOS gate load (its delay spread 2.24 times, and it stopped two of four small decks at tt), and MIM gate loads alone (a 3.1 times delay spread, which misses the 3 to 10 ns row at ss_hot).
-- **Extracted core too slow for CI.** Magic's netlist of the drawn core has 297 transistors, one for each finger, and 1,883 coupling capacitors, against 79 transistors in the schematic. The first 30 us of a channel run took 619 s of CPU against 296 s on the schematic (tt), so eleven runs would not fit in CI's two hours. `layout/reduce.py` merges the fingers of each device into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF (1.1 % of the wiring capacitance) to ground from both nets, which leaves 133 transistors and 695 capacitors and took 335 s for the same 30 us. Its integrator steps differ from those of Magic's whole netlist by 0.8 % (tt, periods 12 to 19), about as much as the merging alone (0.75 %). A 20 ns step cap in place of 5 ns saved another tenth but moved the steps by 0.37 % against a run at reltol = 1e-4, so the 5 ns cap stays.
-- **Time reversal in the cosimulation.** At ss_cold the Icarus shim reported a time reversal when ngspice rejected a time point that Icarus had already reached (0.5 ns back, with a 1 ps tick), and the run was void. The cosimulation's tick is now 10 ns, longer than the bench's largest step of 5 ns, so such a step back stays within one tick; the controller acts about 20 ns after its clock, so nothing it does waits on the tick.
+- **Timestep too small at the comparator clock and the first reference's rise.** Six of eleven channel runs of one sign-off run stopped with the step cut by 8 below its minimum (6.25e-21 s), at a comparator clock's rise (x.919 us) or at the first reference's rise (x.326 us), and so did five of seven 300-period decks of the clock block driving the comparator alone. Each stop repeated exactly, and any change of the matrix (a `.meas` line, KLU, `pivrel`, wire loads) moved it elsewhere. The step before a stop was about 1.5 ns long and carried the clock block's ramp to its inverter's threshold, so the next step had to carry the inverter, the NAND, the clock driver and the comparator's whole decision at once. Its Newton iteration failed. ngspice then cuts the step by 8 and retries without restoring the last accepted solution, and, as ngspice's transient and OSDI code read, the kit's OSDI devices take no part in the per-device prediction of the built-in models and have no voltage limiting, so each retry starts from the failed iterate. That fits what was seen: every retry failed down to the minimum step, and the node named in the message was the first free node of the netlist (`ibias` in the channel, `ref0` or `ref1` in the small decks), not a node of the clock block. The mechanism was first inferred from the source and the symptoms; a build of ngspice 45 made outside the project later traced it to a Newton runaway to NaN, from which every retry starts (`doc/stops.md`). Smaller steps in those two windows avoid the first failure. The channel bench now includes `bench/step_marks.inc`, a source that only sets breakpoints every 0.5 to 1 ns from 326 to 330 ns and from 916 to 927 ns of every period, which bounds the step there to about 0.4 ns. The clock-and-comparator decks of the former `make stops` (4 corners, 7 input frequencies and amplitudes, 1 pF on each comparator input) ran with the marks, and all 28 finished 120 periods each, where the same decks without marks had stopped one of seven at tt. A calibration period of the channel now takes about 785 time points with the marks and the extracted core, against 589 on the schematic without marks (tt, periods 12 to 30, `bench/runstats.py`). Two other remedies were tried: an RC delay of rppd into MIM in place of the starved pull-down and MOS gate load (its delay spread 2.24 times, and it stopped two of four small decks at tt), and MIM gate loads alone (a 3.1 times delay spread, which misses the 3 to 10 ns row at ss_hot).
+- **Extracted core too slow for CI.** Magic's netlist of the drawn core has 297 transistors, one for each finger, and 1,883 coupling capacitors, against 79 transistors in the schematic. The first 30 us of a channel run took 619 s of CPU against 296 s on the schematic (tt), so eleven runs would not fit in CI's two hours. `layout/reduce.py` merges the fingers of each device into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF (1.1 % of the wiring capacitance) to ground from both nets, which leaves 133 transistors and 695 capacitors and took 335 s for the same 30 us. Its integrator steps differ from those of Magic's whole netlist by 0.8 % (tt, periods 12 to 19), about as much as the merging alone (0.75 %). A 20 ns step cap in place of 5 ns saved another tenth but moved the steps by 0.37 % against a run at reltol = 1e-4, so the 5 ns cap stayed, until the trapezoidal rule allowed 10 ns at the same accuracy (`doc/run_cost.md`).
+- **Time reversal in the cosimulation.** At ss_cold the Icarus shim reported a time reversal when ngspice rejected a time point that Icarus had already reached (0.5 ns back, with a 1 ps tick), and the run was void. The cosimulation's tick is now 10 ns, no shorter than the bench's largest step (5 ns then, 10 ns since the bench moved to the trapezoidal rule), and the shim accepts a step back of up to one tick; the controller acts about 20 ns after its clock, so nothing it does waits on the tick.
 - **Clipped heater gate.** The bench ETF clipped v(heat)/vdd to 0..1 while heat sits at a rail, a kink on the solution itself. The gate is now linear; the stops above did not change with it.
 - **Supply bench stop at a crossed corner.** At ff, 1.08 V and 125 C with wcs passives, the supply bench (trapezoidal rule, reltol = 1e-3) stopped with a timestep too small at 1.326 us, where ref0 starts to rise, with "trouble with node ibias" although every bias node was still. Before the stop, v(ref0) alternated between about 19 and 27 uV from one time point to the next, the trapezoidal rule's ringing. Gear at reltol = 1e-3 finished but read 0.262 mA against 0.249 mA at reltol = 1e-4 with either method. The bench now keeps the trapezoidal rule at reltol = 1e-4, and it finished at all eleven corners of `bench/crossed.toml` (the four locked ones and the seven crossed ones). Where both settings finished, the figure moved by at most 0.5 %.
 - **Generated ETF deck changed in its last digits.** The least-squares fit differed in its last bits between runs of the generator, and the test compares the text exactly. The coefficients are now written with ten significant digits.
@@ -79,6 +79,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
   At the seven crossed corners of `bench/crossed.toml` the same extraction reads 71.4 (ff_hot) to 80.2 deg in hold (`signoff sim bench/crossed.toml cmfb_loop --at hold_on=0,1 --corner C`). The series resistance of the gates adds phase lead at the crossover in hold: gates of twice the width gave 64.6 deg at ff_cold, and 2 pF capacitors 77.8 deg. The 1 pF capacitors fit beside the device rows, so the core grew only with the new devices and the spread wiring. The break between the equalizer and the swap switches at the end of hold is longer than before (0.6 to 1.3 ns from hold to the swap switches' NMOS), and in it the OTA's CM current charges the bare outputs. In `core_tran` at tt the OTA outputs rise by 87 mV for about 5 ns, vcm_out by 22 mV through the CM sense pairs, and the integrator's CM error peaks at 25.4 mV, against 6.8 mV on the 0.7 pF core (41.8 against 35.1 mV at ff_cold, both on the reduced extraction). It is common mode and has settled long before the next comparator decision, and no row holds it.
 - **Timestep too small in the controller clock's window (open).** With 1.7 pF on the OTA side, the CI run of commit 2bf1242 (`.ci/run` on a clean clone) stopped the channel run at tt, 0 C and 0.8 mV at 82.9326 us with the step cut to 6.25e-21 s and "trouble with node ibias", as in the stops of the comparator clock. The stop lies 12.6 ns after the comparator clock's rise and about 5 ns before the controller clock's, where the clock block's second ramp (ramp_ctl) reaches its inverter and the controller's clock, the cosimulation and every control line switch next. The step marks end at 927 ns, so nothing bounds the step there. The other ten channel runs of that CI run finished. The candidate fix extends the marks at 1 ns from 928 to 960 ns, which covers the controller clock at every corner (13 to 31 ns after the comparator clock). The stopping deck, run with ngspice alone with those marks and stopped at 100 us, passed 82.93 us, but it took 895 time points a microsecond against 783 without them (14 % more), which the CI time has no room for, and one deck that passes a stop proves little. It is not in the channel bench yet.
 - **Span point stopped inside the marks (open).** On the 0.7 pF core the span point at tt with the ETF at 45 C and 0.8 mV stopped at 235.922 us with a timestep too small, inside the comparator clock's marks (commit 6b83669). The same deck, run again with ngspice alone and the clock block's and the comparator's nodes saved, stopped at the same time after the same 181,502 points. The comparator clock had risen at about 920.7 ns into the period, the latch had decided on 1.8 mV by 921.3 ns, and at the last accepted point (921.61 ns, 78 ps after the one before) the set node stood at 0.75 V and the set-reset latch had begun to flip. The step that failed carried that flip and the comparator's output. So a stop can start at any fast regenerative flip that one step spans, not only at the clock block's ramp, and the marks, which bound the step to about 0.4 ns, make such a step rarer without ruling it out. Two circuit changes were judged on the clock-and-comparator decks without marks (tt, the seven inputs of the former `make stops`, 300 periods), where the kept circuit stops five of seven. With 10 fF on each node of the comparator's latch the 2.2 kHz deck stopped at 128.92 us. With MIM loads in place of the clock block's two MOS gate loads, sized to give 3.09 to 9.58 ns and 12.9 to 39.9 ns over the four corners (clocks bench), two of the first five decks stopped, at 107.918 and 171.918 us. Neither change was kept.
+- **Antenna diodes as Newton clamps.** The traced stops run away to NaN because nothing limits the node voltages inside the kit's PSP103 devices, while ngspice's built-in diodes limit their own junction voltage between iterations. The kit's antenna diodes (dantenna to vss and dpantenna to vdd, 0.78 um x 0.78 um) on 24 nodes of the clock block and the comparator were meant to bound those iterates. In the 2.2 kHz clock-and-comparator deck at tt without marks the transient instead stalled at 326.7 ns, the first reference's edge, and had not moved after 20 minutes of CPU, where the deck without them finished 300 us in about 6 minutes. The diodes were dropped.
 - **Stop rate on small decks (open).** The decks of `make stops` (`doc/stops.md`) hold the clock block, the comparator on the integrator, the demodulator's and the integrator's logic with their switches and the controller's bridges, at the channel bench's tolerances and marks. None of 5,600 decisions over the four corners stopped (seed set 1, decks 0 to 13 of each corner), and none of 800 further decisions at tt without marks, with itl4 = 4, at reltol = 1e-2, at ngspice's own floors or with inputs within 30 uV of balance. A decision costs about 5 s of CPU, so the set of 20,000 decisions takes about 100,000 s, and ten stops at the channel's rate would take about 300,000 s. The decks cannot judge a remedy until they stop as the channel does.
 
 ## Model parameters

@@ -53,3 +53,25 @@ Each change was run over the first 30 us (11 periods of start-up, then 19 period
 Two of the rejected changes say something about the extraction rather than the solver: the logic nets' couplings and the stack nodes' capacitance move the chopper drivers' timing enough to change the integrator steps by about 2 %, so the drawn demodulator's wiring is part of the channel's behaviour and stays in the netlist that the channel runs simulate.
 
 The model's steps deck has no XSPICE device, so ngspice keeps its truncation tolerance at 7 there. With the trapezoidal rule and a 10 ns cap it took 37,250 iterations against 59,792 with gear and a 5 ns cap (tt, hold-capacitor core), and its DAC and ETF steps moved by at most 0.09 %. With the channel's trtol of 1 it took 72,078 iterations and moved them by up to 0.18 %, so the deck keeps ngspice's own trtol.
+
+## Whole runs
+
+The residual run at tt (mid-span, 0.8 mV) on the hold-capacitor core, as the bench ran it before and after the change. Both were run with `bench/channel_run.py` through a header and netlist that `signoff` wrote, on a machine loaded by eight to thirteen ngspice runs, so the CPU seconds are only indicative.
+
+| Figure | Gear, 5 ns cap (commit eebdede) | Trapezoidal, 10 ns cap (commit 504d58b) |
+|---|---|---|
+| channel deck: time points | 276,140 | 190,391 |
+| channel deck: rejected points | 60,941 | 40,093 |
+| channel deck: Newton iterations | 811,880 | 601,762 |
+| steps deck: Newton iterations | 59,792 | 37,250 |
+| comparator deck: Newton iterations | 82,105 | 82,105 |
+| `run_iterations` | 953,777 | 721,117 |
+| channel deck CPU | 4,315 s | 3,141 s |
+| block runs CPU | 307 + 54 s | 174 + 55 s |
+| conversion count | 58 | 58 |
+| weighted calibration count W | 830 | 831 |
+| calibrated error | +0.112 deg | +0.075 deg |
+
+The gear run was made by `signoff sim` at the residual point with `--at`, which skips the block runs, so its block-run counts come from `signoff sim signoff/channel.toml model_params --corner tt` on the same core. The row `run_iterations` caps the trapezoidal run's count plus 10 % (793,229) at tt.
+
+The cut of a quarter is what the step control gives at the accuracy that the calibration needs. The budget of 900 s of CPU a run, its block runs included, would need about a quarter of the old iterations in all, and the profile above shows why it is out of reach without a new demodulator: the logic edges of the drawn demodulator and the clock block set most of the remaining points, and loosening their resolution moved the calibration's steps beyond 0.15 % at ss_hot. The run cost therefore stands in `signoff/pending`.
