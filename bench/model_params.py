@@ -232,12 +232,13 @@ def run_deck(folder, name, text):
 
 
 def check_log(name, log, returncode):
-    if returncode != 0:
-        raise ModelParamsError(f"{name}: ngspice exited with {returncode}")
+    # a stop comes first: in batch mode ngspice exits with 1 after it
     if re.search(r"timestep too small", log, re.I):
         stop = re.search(r"timestep too small; time = (\S+?),", log, re.I)
         where = f" at {float(stop.group(1)) * 1e6:.4f} us" if stop else ""
         raise TimestepStop(f"{name}: transient stopped with a timestep too small{where}")
+    if returncode != 0:
+        raise ModelParamsError(f"{name}: ngspice exited with {returncode}")
     # ngspice warns when one of its operating-point methods fails and another succeeds,
     # so a warning alone is no failure
     failed = re.search(r"^(?!\s*warning:).*(?:error|failed|out of interval).*$", log, re.I | re.M)

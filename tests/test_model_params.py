@@ -273,6 +273,15 @@ class ReadLogTest(unittest.TestCase):
         with self.assertRaises(model_params.ModelParamsError):
             model_params.check_log("model_steps", self.read("stopped.log"), 0)
 
+    def test_stop_is_a_stop_whatever_the_exit_status(self):
+        # ngspice -b exits with 1 after a stop in a deck with no control section
+        for returncode in (1, 0):
+            with self.assertRaises(model_params.TimestepStop):
+                model_params.check_log("channel", self.read("stopped.log"), returncode)
+        with self.assertRaises(model_params.ModelParamsError) as caught:
+            model_params.check_log("channel", self.read("steps.log"), 1)
+        self.assertNotIsInstance(caught.exception, model_params.TimestepStop)
+
     def test_failed_measure_fails(self):
         with self.assertRaises(model_params.ModelParamsError):
             model_params.check_log("model_steps", self.read("failed_measure.log"), 0)
@@ -344,6 +353,22 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("exited with 1", errors)
         self.assertFalse(written)
+
+    def test_stopped_deck_raises_a_stop_with_its_seconds(self):
+        # the real ngspice prints the stop and exits with 1 in batch mode
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            fake = folder / "bin" / "ngspice"
+            fake.parent.mkdir()
+            fake.write_text(f"#!/bin/sh\ncat {CASES / 'stopped.log'}\nexit 1\n")
+            fake.chmod(0o755)
+            path = f"{fake.parent}{os.pathsep}{os.environ.get('PATH', '')}"
+            with mock.patch.dict(os.environ, {"PATH": path, "SPICE_USERINIT_DIR": str(folder)}), \
+                    contextlib.redirect_stdout(io.StringIO()):
+                with self.assertRaises(model_params.TimestepStop) as caught:
+                    model_params.run_deck(folder, "channel", "* deck\n")
+            self.assertIn("17.9192 us", str(caught.exception))
+            self.assertGreaterEqual(caught.exception.seconds, 0)
 
 
 if __name__ == "__main__":

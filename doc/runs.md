@@ -20,6 +20,9 @@ In the run of 04abfbd the four points of `function_typical` converted at mid-spa
 | 2bf1242 | eight span points (20, 45, 80, 105 C at 0.8 and 1.6 mV, tt), 1.7 pF core | no stop, but all eight were ended by the bench's wall-clock limit while other runs shared the cores |
 | 6b83669 | the same eight points, 0.7 pF core | the point at 45 C and 0.8 mV stopped at 235.922 us inside the comparator clock's marks; the other seven were stopped unfinished |
 | 134b46e | residual point at tt (`--at etf_temp=62.5 --at etf_mv=0.8`), 0.7 pF core | 3,474 s of CPU, 269,110 time points, 58,840 rejected, 794,290 Newton iterations; count 59, W 841, error -0.039 deg |
+| 504d58b | eight span points (20, 45, 80, 105 C at 0.8 and 1.6 mV, tt) in one `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=20,45,80,105 --at etf_mv=0.8,1.6 -j 8`, hold-capacitor core, trapezoidal rule | all eight finished without a repeat; calibrated errors +0.258 (20 C), +0.009 (45 C), +0.144 (80 C) and -0.080 deg (105 C), the same at both amplitudes (counts 35, 48, 68 and 81, W 831); 594,480 to 602,388 Newton iterations and 3,014 to 3,066 s of CPU each, eight runs sharing eight cores with three more ngspice runs |
+| 504d58b | residual point at tt with the block runs and the model (`bench/channel_run.py` through signoff's header and netlist), hold-capacitor core | count 58, W 831, error +0.075 deg, agreement 0.110 deg, `hold_gain` 0.9835; `run_iterations` 721,117 (`doc/run_cost.md`) |
+| eebdede | residual point at tt (`--at`), hold-capacitor core, gear with a 5 ns cap | count 58, W 830, error +0.112 deg; 811,880 Newton iterations, 4,315 s of CPU |
 
 ## Core benches on the hold-capacitor core
 
