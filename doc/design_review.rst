@@ -190,9 +190,12 @@ whose test is not met or not built stands in ``signoff/pending``.
      - The channel deck uses the trapezoidal rule with a 10 ns step cap and
        the steps deck the same, a quarter fewer Newton iterations at the same
        accuracy (``doc/run_cost.md``). The budget of 900 s a run and
-       13,000 s for CI is not met (pending).
+       13,000 s for CI is not met (pending ``run_cost``): the CI run of
+       60ef6f5 took 16,961 s of CPU and 55 min on 8 cores, and its tt
+       residual run 1,261 s with its block runs.
      - The bench prints its counts, and row ``run_iterations`` caps them at
-       tt. CPU figures in ``doc/run_cost.md``.
+       tt (721,117 in the CI run of 60ef6f5). CPU figures in
+       ``doc/run_cost.md`` and ``doc/runs.md``.
    * - G2
      - A stop can start at any regenerative flip: a Newton attempt across the
        flip overflows to NaN, and every retry starts from that iterate.
@@ -200,9 +203,13 @@ whose test is not met or not built stands in ``signoff/pending``.
      - Traced in a build of ngspice 45 (``doc/stops.md``). Clamping the
        clock and comparator nodes with the kit's antenna diodes stalled the
        run at the first reference edge. The channel bench repeats a stopped
-       run once with its marks moved by 0.3 ns (``channel_reruns``).
-     - ``make stops`` with its recorded rate (``doc/stops.md``); every
-       locked channel run and the eight span points in one pass.
+       run once with its marks moved by 0.3 ns (``channel_reruns``), and
+       reads a stop before ngspice's exit status. The cause stays (pending
+       ``stop_rate``).
+     - ``tests/test_model_params.py``; CI run of 60ef6f5, where the residual
+       runs of ss_hot and ss_cold stopped and their repeats finished; the
+       eight span points in a pass of 504d58b; ``make stops``, not ready
+       (``doc/stops.md``).
    * - G3
      - With hold on, the CM loop read 51.8 deg at ff_cold on the extracted
        core, and the 0.7 pF that set it kept about 0.97 of the state.
@@ -211,7 +218,7 @@ whose test is not met or not built stands in ``signoff/pending``.
        equalizer holds them equal, parked on ``vcm_out`` between holds; the
        fixed 0.7 pF are gone.
      - Rows ``cm_phase_margin_hold`` (69.1 deg at worst, ff_cold) and
-       ``hold_gain`` (0.982 at worst).
+       ``hold_gain`` (0.982 at worst) in the CI run of 60ef6f5.
    * - G4
      - The calibration's frozen noise, about 0.14 deg rms at 125 C, is the
        largest error of a trim-free sensor.

@@ -14,48 +14,52 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 ## Results
 
-The rows below come from `.ci/run` on a clean clone of commit 04abfbd (2026-12-21, 1 h 39 min of wall time), whose `signoff run signoff/channel.toml` simulated every row in ngspice, except `function_typical`. In that run the channel's command bench put the run's ETF point before the deck's own default, so its four span points converted at mid-span; the row's figures come from `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on commit a5afb67, which mends that and otherwise runs the same decks. The rows that hold the core (the channel rows, the OTA rows, `startup`, `supply_current`, `demodulator_sign`) ran on the core's reduced extraction (section Layout); `low_voltage_yield`, `yield_open_reset`, `reset_switch` and `flicker_check` include the core's schematic files, and the other blocks are schematics with estimated wire loads. A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named. The same figures, with the model's sweeps and plots, are in `doc/datasheet.md`.
+Every figure below comes from `.ci/run` on a clean clone of commit 60ef6f5 (2026-12-21, 55 min of wall time and 16,961 s of CPU on 8 cores), whose `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` both ended SIGNOFF PASS. The view says what was simulated: "extracted" is the drawn core's reduced extraction (Magic's capacitance netlist with each device's fingers merged, section Layout), with the other blocks as schematics with estimated wire loads; "schematic" is the schematic alone; "model" is the channel's real-number model with its parameters from block runs on the extracted core. `signoff`'s own table labels every transistor figure of the channel "schematic", because it counts only its own extractions and the reduced netlist is the project's (its header says so). A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named. The same figures, with the model's sweeps and plots, are in `doc/datasheet.md`.
 
-| Row | Limit | Figure | Netlist | State |
+| Row | Limit | Figure | View | State |
 |---|---|---|---|---|
-| residual | -0.75 to 0.75 deg at each corner | -0.04 (tt), +0.23 (ss_hot), +0.06 (ss_cold), +0.13 deg (ff_cold) | extracted | met |
-| precal_error | reported, no limit | -1.29 (tt), -2.57 (ss_hot), -3.08 (ss_cold), -0.27 deg (ff_cold) | extracted | reported |
-| residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | +0.002, +0.029, +0.029 deg | extracted | met |
-| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.201 deg at 0 C and +0.019 deg at 125 C, at both amplitudes (the same counts, 25 and 94; commit a5afb67) | extracted | met |
-| calibration_dac_drift | at most 0.5 % | 0.005 (ss_cold) to 0.37 % (tt) | extracted | met |
+| residual | -0.75 to 0.75 deg at each corner | +0.075 (tt), +0.462 (ss_hot), +0.321 (ss_cold), +0.099 deg (ff_cold) | extracted | met |
+| residual_stretch | -0.5 to 0.5 deg, stretch | worst +0.462 deg (ss_hot) | extracted | met |
+| precal_error | reported, no limit | -1.55 (tt), -3.08 (ss_hot), -3.60 (ss_cold), -0.53 deg (ff_cold) | extracted | reported |
+| residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | +0.108, +0.259, +0.185 deg | extracted | met |
+| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.057 deg at 0 C and -0.115 deg at 125 C, at both amplitudes | extracted | met |
+| calibration_dac_drift | at most 0.5 % | 0.014 (ss_hot) to 0.499 % (ff_cold) | schematic DAC in the channel run | met |
+| model_agreement | at most 0.5 deg | 0.110 (tt), 0.107 (ss_hot), 0.107 (ss_cold), 0.073 deg (ff_cold) | model and extracted | met |
+| model_residual | reported, no limit | +0.185 (tt), +0.355 (ss_hot), +0.214 (ss_cold), +0.173 deg (ff_cold) | model | reported |
+| hold_gain | at least 0.98 | 0.9822 (ff_cold) to 0.9847 (ss_cold), 0.9835 at tt | extracted, block runs | met |
+| run_iterations | at most 793,229 at tt | 721,117 | extracted | met |
+| channel_reruns | reported, no limit | 0 (tt), 1 (ss_hot), 1 (ss_cold), 0 (ff_cold) | extracted | reported |
 | ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.79 nV/rtHz, worst ss_hot | extracted | met |
+| core_ota_noise | at most 15 nV/rtHz at 1 MHz (core configuration) | 9.37 to 12.79 nV/rtHz, worst ss_hot | extracted (Magic's netlist) | met |
 | ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | extracted | met |
-| cm_phase_margin | at least 55 deg | 83.9 (ff_cold) to 103.2 deg | extracted | met |
-| cm_phase_margin_hold | at least 55 deg, hold on | 69.1 (ff_cold), 75.9 (tt), 84.6 (ss_hot), 84.7 deg (ss_cold), core with hold capacitors | extracted | met outside CI |
-| hold_gain | at least 0.98 | 0.9822 (ff_cold), 0.9836 (tt), 0.9841 (ss_hot), 0.9847 (ss_cold), core with hold capacitors | extracted, block runs | met outside CI |
-| startup | at most 50 mV | 0.96 to 3.86 mV, worst ff_cold | extracted | met |
+| cm_phase_margin | at least 55 deg | 98.6 (ff_cold) to 120.6 deg | extracted | met |
+| cm_phase_margin_hold | at least 55 deg, hold on | 69.1 (ff_cold), 75.9 (tt), 84.6 (ss_hot), 84.7 deg (ss_cold) | extracted | met |
+| startup | at most 50 mV | 1.00 to 3.81 mV, worst ff_cold | extracted | met |
 | low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | schematic | met |
-| supply_current | at most 0.6 mA at tt | 0.243 mA | extracted | met |
+| supply_current | at most 0.6 mA at tt | 0.244 mA | extracted | met |
+| demodulator_sign | at least 5 mV | 15.9 (ss_hot) to 26.3 mV | extracted | met |
 | controller_reset | no unknown output in reset | 0 | RTL | met |
 | caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | schematic | met |
+| calibration_dac_weight | 0.98 to 1.02 | 0.9969 (ss_cold) to 0.9985 | schematic | met |
 | comparator_delay | at most 10 ns | 0.82 to 2.18 ns, worst ss_cold | schematic | met |
 | clocks_sample | 3 to 10 ns | 3.64 (ff_cold) to 8.66 ns | schematic | met |
 | clocks_control | 10 to 50 ns | 13.2 (ff_cold) to 30.4 ns | schematic | met |
 | reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | schematic | met |
 | thermopile_cm | 0.2 to 0.3 V | 0.219 (ss_hot) to 0.269 V | schematic | met |
 | thermopile_cm_load | at most 2 mV | 0.10 to 0.24 mV | schematic | met |
-| demodulator_sign | at least 5 mV | 14.8 (ss_hot) to 24.3 mV | extracted | met |
 | flicker_check | 0.98 to 1.02 | 1.000 | schematic | met |
 | yield_open_reset | at most 0.5 (a negative case) | 0 of 20 samples pass at ss_hot | schematic | met |
-| calibration_dac_weight | 0.98 to 1.02 | 0.9969 (ss_cold) to 0.9985 | schematic | met |
-| controller_bench | no failed check | 0 of 13,804 checks failed | RTL and model | met |
+| controller_bench | no failed check | 0 failed | RTL and model | met |
 | flow_setup_slack | at least 0 at the slow Liberty corner, 5 % derate | 0.554 ns | routed layout | met |
 | flow_hold_slack | at least 0 at the fast Liberty corner, 5 % derate | 0.097 ns | routed layout | met |
 | flow_route | no routing violation | 0 | routed layout | met |
 | phase_noise | at most 0.08 deg rms, 1 ms at 125 C | 0.0539 (tt) to 0.0542 deg rms | model | met (stretch 0.05 missed) |
 | calibrated_noise | reported, no limit | 0.205 deg rms, one calibrated 128-period conversion at 125 C | model | reported |
 | calibrated_noise_typical | reported, no limit | 0.165 deg rms, the same at 27 C | model | reported |
-| model_agreement | at most 0.5 deg | 0.073 (tt), 0.183 (ss_hot), 0.147 (ss_cold), 0.037 deg (ff_cold) | model and extracted | met |
-| model_residual | reported, no limit | +0.035 (tt), +0.418 (ss_hot), +0.204 (ss_cold), +0.169 deg (ff_cold) | model | reported |
 
-The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.2 deg rms of noise beside the noiseless residual. All three planted faults were caught in the CI run of 04abfbd: `reset_pmos_gate` by `ota_dc_gain` (23.8 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks) and `dac_unit_half_width` by `calibration_dac_weight` (0.713). The last also moves the model's DAC steps from 9.96 and -10.98 mV to 7.12 and -7.85 mV (block runs at tt with 1.7 pF on the OTA side, ETF at 45 C, commit 2bf1242). In the residual runs the model, with the parameters of its block runs at the same corner, read the same conversion count as the transistors at every corner (59, 54, 52 and 63) and a weighted calibration count 1 to 5 below theirs (839 against 841 at tt, 794 against 799 at ss_hot). In the three mismatch samples the counts differed by up to 2 and W by up to 9, and the agreement was 0.177, 0.037 and 0.040 deg; there the comparator's block run draws its own mismatch (section Channel model).
+The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.2 deg rms of noise beside the noiseless residual. The planted faults were caught in the same run: `reset_pmos_gate` by `ota_dc_gain` (23.8 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks), `dac_unit_half_width` by `calibration_dac_weight` (0.713 at ss_cold) and, in the core configuration, `ring_tie_via` by LVS. In the residual runs the model, with the parameters of its block runs at the same corner, read the transistors' conversion count at tt and ff_cold (58 and 62) and one count less at ss_hot and ss_cold (51 against 52, 49 against 50), and a weighted calibration count 2 to 4 below theirs (828 against 831 at tt).
 
-Every locked channel run of the 04abfbd run finished, as in the runs of d111eea and 7da2875. With 1.7 pF on the OTA side (commit 2bf1242) the run at tt, 0 C and 0.8 mV stopped with a timestep too small in the controller clock's window, and the `startup` bench at ss_cold and one yield sample stopped too, so the capacitors went back to 0.7 pF (`doc/failures.md`). The core now has switched hold capacitors instead, which take no state at the reconnection after hold (section Layout). On that core the rows `cm_phase_margin_hold` and `hold_gain` come from `signoff sim` runs of `cmfb_loop` and `model_params` at each corner, and no channel run and no CI run has been made on it yet, so the other figures of the table stand for the 0.7 pF core. The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); in their last run, at commit d111eea with a load that lacked the integrator's 4 pF of CM capacitance per side, sample 2 of 20 stopped with a timestep too small and the other 19 gave a sigma of 4.83 mV and a mean of +0.78 mV. The figures of the drawn core, extracted, are in the section Layout below.
+The residual decks of ss_hot and ss_cold stopped once each with a timestep too small, and the bench repeated them with the step marks moved by 0.3 ns (`channel_reruns`), which finished; the stops and the rate stand in `signoff/pending` (`doc/stops.md`). The eight span points of `etf_temp` 20, 45, 80 and 105 C at 0.8 and 1.6 mV (tt) ran in one `signoff sim` pass of commit 504d58b, whose channel deck is the one of 60ef6f5: all finished without a repeat, at +0.258, +0.009, +0.144 and -0.080 deg (`doc/runs.md`). The CPU of the run is over its budget (`run_cost` in `signoff/pending`, `doc/run_cost.md`). The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); their last run, at commit d111eea on a lighter load than the integrator's, gave a sigma of 4.83 mV and a mean of +0.78 mV over 19 of 20 samples, the twentieth having stopped with a timestep too small.
 
 The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
 

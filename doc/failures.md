@@ -80,6 +80,7 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Timestep too small in the controller clock's window (open).** With 1.7 pF on the OTA side, the CI run of commit 2bf1242 (`.ci/run` on a clean clone) stopped the channel run at tt, 0 C and 0.8 mV at 82.9326 us with the step cut to 6.25e-21 s and "trouble with node ibias", as in the stops of the comparator clock. The stop lies 12.6 ns after the comparator clock's rise and about 5 ns before the controller clock's, where the clock block's second ramp (ramp_ctl) reaches its inverter and the controller's clock, the cosimulation and every control line switch next. The step marks end at 927 ns, so nothing bounds the step there. The other ten channel runs of that CI run finished. The candidate fix extends the marks at 1 ns from 928 to 960 ns, which covers the controller clock at every corner (13 to 31 ns after the comparator clock). The stopping deck, run with ngspice alone with those marks and stopped at 100 us, passed 82.93 us, but it took 895 time points a microsecond against 783 without them (14 % more), which the CI time has no room for, and one deck that passes a stop proves little. It is not in the channel bench yet.
 - **Span point stopped inside the marks (open).** On the 0.7 pF core the span point at tt with the ETF at 45 C and 0.8 mV stopped at 235.922 us with a timestep too small, inside the comparator clock's marks (commit 6b83669). The same deck, run again with ngspice alone and the clock block's and the comparator's nodes saved, stopped at the same time after the same 181,502 points. The comparator clock had risen at about 920.7 ns into the period, the latch had decided on 1.8 mV by 921.3 ns, and at the last accepted point (921.61 ns, 78 ps after the one before) the set node stood at 0.75 V and the set-reset latch had begun to flip. The step that failed carried that flip and the comparator's output. So a stop can start at any fast regenerative flip that one step spans, not only at the clock block's ramp, and the marks, which bound the step to about 0.4 ns, make such a step rarer without ruling it out. Two circuit changes were judged on the clock-and-comparator decks without marks (tt, the seven inputs of the former `make stops`, 300 periods), where the kept circuit stops five of seven. With 10 fF on each node of the comparator's latch the 2.2 kHz deck stopped at 128.92 us. With MIM loads in place of the clock block's two MOS gate loads, sized to give 3.09 to 9.58 ns and 12.9 to 39.9 ns over the four corners (clocks bench), two of the first five decks stopped, at 107.918 and 171.918 us. Neither change was kept.
 - **Antenna diodes as Newton clamps.** The traced stops run away to NaN because nothing limits the node voltages inside the kit's PSP103 devices, while ngspice's built-in diodes limit their own junction voltage between iterations. The kit's antenna diodes (dantenna to vss and dpantenna to vdd, 0.78 um x 0.78 um) on 24 nodes of the clock block and the comparator were meant to bound those iterates. In the 2.2 kHz clock-and-comparator deck at tt without marks the transient instead stalled at 326.7 ns, the first reference's edge, and had not moved after 20 minutes of CPU, where the deck without them finished 300 us in about 6 minutes. The diodes were dropped.
+- **Repeat of a stopped run never ran.** In the CI run of commit 991cfed (`.ci/run` on a clean clone, exit 2 after 4,895 s) two of the four corner residual runs, ss_hot among them, failed with "ngspice exited with 1" and no repeat, so `model_residual` and `channel_reruns` had no value there and `residual` failed. ngspice in batch mode exits with 1 after a stop when the deck has no control section, as the channel deck has none, and the log check read the exit status before it looked for the stop, so it never raised the stop that starts the repeat. The check now reads a stop first, whatever the exit status, and a test runs it through a stand-in ngspice that prints a stop and exits with 1 (`tests/test_model_params.py`). With the fix, the residual decks of ss_hot and ss_cold at commit 60ef6f5 stopped at 258.925 us and 233.936 us, as in CI, and both repeats finished (`doc/stops.md`).
 - **Stop rate on small decks (open).** The decks of `make stops` (`doc/stops.md`) hold the clock block, the comparator on the integrator, the demodulator's and the integrator's logic with their switches and the controller's bridges, at the channel bench's tolerances and marks. None of 5,600 decisions over the four corners stopped (seed set 1, decks 0 to 13 of each corner), and none of 800 further decisions at tt without marks, with itl4 = 4, at reltol = 1e-2, at ngspice's own floors or with inputs within 30 uV of balance. A decision costs about 5 s of CPU, so the set of 20,000 decisions takes about 100,000 s, and ten stops at the channel's rate would take about 300,000 s. The decks cannot judge a remedy until they stop as the channel does.
 
 ## Model parameters

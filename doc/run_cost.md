@@ -72,6 +72,21 @@ The residual run at tt (mid-span, 0.8 mV) on the hold-capacitor core, as the ben
 | weighted calibration count W | 830 | 831 |
 | calibrated error | +0.112 deg | +0.075 deg |
 
+In the CI run of 60ef6f5 the same tt residual run gave the same counts (601,762, 37,250 and 82,105 iterations; count 58, W 831, +0.075 deg) in 1,170 s of CPU for the channel deck and 68 s and 23 s for the block runs, 1,261 s in all. The CPU seconds of the table were read on a machine loaded by eight to thirteen ngspice runs and took about 2.7 times as long an iteration as CI's.
+
 The gear run was made by `signoff sim` at the residual point with `--at`, which skips the block runs, so its block-run counts come from `signoff sim signoff/channel.toml model_params --corner tt` on the same core. The row `run_iterations` caps the trapezoidal run's count plus 10 % (793,229) at tt.
 
-The cut of a quarter is what the step control gives at the accuracy that the calibration needs. The budget of 900 s of CPU a run, its block runs included, would need about a quarter of the old iterations in all, and the profile above shows why it is out of reach without a new demodulator: the logic edges of the drawn demodulator and the clock block set most of the remaining points, and loosening their resolution moved the calibration's steps beyond 0.15 % at ss_hot. The run cost therefore stands in `signoff/pending`.
+## The CI run
+
+`.ci/run` on a clean clone of 60ef6f5 with an empty HOME, under `/usr/bin/time -v`, took 16,844 s of user and 117 s of system CPU and 55 min 1 s of wall time on 8 cores, against the budget of 13,000 s. Its channel runs took about 15,200 s of it:
+
+| Channel runs | CPU each (channel deck + block runs) |
+|---|---|
+| residual at tt and the three mismatch samples | 1,160 to 1,173 + 91 to 93 s |
+| the four points of `function_typical` (no block runs) | 1,146 to 1,155 s |
+| residual at ff_cold | 1,214 + 92 s |
+| residual at ss_hot and ss_cold, each stopped once and repeated | 2,006 and 2,067 + 87 and 94 s |
+
+Without the two repeats, about 2,000 s, the CI run would have taken about 15,000 s. The channel deck took 1.94 ms of CPU a Newton iteration and the block runs 0.76 ms, so at today's mix a run of 900 s holds about 515,000 iterations, 71 % of today's 721,117.
+
+The cut of a quarter is what the step control gives at the accuracy that the calibration needs. The budget of 900 s of CPU a run, its block runs included, would need about 71 % of today's iterations, or 54 % of the 953,777 of gear with a 5 ns cap, and the profile above shows why it is out of reach without a new demodulator: the logic edges of the drawn demodulator and the clock block set most of the remaining points, and loosening their resolution moved the calibration's steps beyond 0.15 % at ss_hot. The run cost therefore stands in `signoff/pending`.

@@ -9,8 +9,12 @@ Each CI run is `.ci/run` on a clean clone of the named commit with an empty HOME
 | d111eea | 1 h 30 min | 41,462 s | every locked channel run finished; two stale pending rows ended it FAIL, mended by the next commits |
 | 2bf1242 | 1 h 42 min | 42,319 s | 1.7 pF OTA-side capacitors: the channel run at tt, 0 C, 0.8 mV stopped in the controller clock's window, `startup` stopped at ss_cold and one yield sample failed its operating point; the capacitors went back to 0.7 pF |
 | 04abfbd | 1 h 39 min | about 42,000 s | core SIGNOFF PASS; channel 28 of 29 rows met, `cm_phase_margin_hold` pending; channel decks 3,306 to 3,526 s of CPU each, block runs about 290 s and 70 s |
+| 991cfed | 1 h 22 min (exit 2 after 4,895 s) | not recorded | hold-capacitor core, trapezoidal rule with a 10 ns cap: core SIGNOFF PASS; channel FAIL, because two corner residual runs, ss_hot among them, stopped and exited with 1 without their repeat (`doc/failures.md`) |
+| 60ef6f5 | 55 min 1 s | 16,844 s user, 117 s system | core SIGNOFF PASS, channel SIGNOFF PASS; the residual decks of ss_hot and ss_cold stopped and their repeats finished; channel decks 1,146 to 1,214 s of CPU each, 2,006 and 2,067 s at ss_hot and ss_cold with their repeats, block runs 66 to 72 s and 21 to 23 s |
 
 In the run of 04abfbd the four points of `function_typical` converted at mid-span, because the command bench put the run's ETF point before the deck's own default (`doc/failures.md`). `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on a5afb67, which mends that, gave +0.201 deg at 0 C and +0.019 deg at 125 C at both amplitudes (0.7 pF core).
+
+The CPU of 60ef6f5 was measured with `/usr/bin/time -v` around `.ci/run` on a clean clone with an empty HOME, while three more channel runs (the pass of 60ef6f5 below) shared the eight cores for its first 50 minutes. Its channel decks took about 1.9 ms of CPU a Newton iteration, where the runs of 504d58b and eebdede below, on a machine loaded by eight to thirteen ngspice runs and the stop instrument, took about 5.2 ms for the same decks and counts; their CPU seconds are therefore not comparable with CI's, and the counts are.
 
 ## Channel runs outside CI
 
@@ -23,6 +27,7 @@ In the run of 04abfbd the four points of `function_typical` converted at mid-spa
 | 504d58b | eight span points (20, 45, 80, 105 C at 0.8 and 1.6 mV, tt) in one `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=20,45,80,105 --at etf_mv=0.8,1.6 -j 8`, hold-capacitor core, trapezoidal rule | all eight finished without a repeat; calibrated errors +0.258 (20 C), +0.009 (45 C), +0.144 (80 C) and -0.080 deg (105 C), the same at both amplitudes (counts 35, 48, 68 and 81, W 831); 594,480 to 602,388 Newton iterations and 3,014 to 3,066 s of CPU each, eight runs sharing eight cores with three more ngspice runs |
 | 504d58b | residual point at tt with the block runs and the model (`bench/channel_run.py` through signoff's header and netlist), hold-capacitor core | count 58, W 831, error +0.075 deg, agreement 0.110 deg, `hold_gain` 0.9835; `run_iterations` 721,117 (`doc/run_cost.md`) |
 | eebdede | residual point at tt (`--at`), hold-capacitor core, gear with a 5 ns cap | count 58, W 830, error +0.112 deg; 811,880 Newton iterations, 4,315 s of CPU |
+| 60ef6f5 | residual points of ss_hot, ss_cold and ff_cold (`signoff sim signoff/channel.toml channel --corner ss_hot,ss_cold,ff_cold --samples 0 --at etf_temp=62.5 --at etf_mv=0.8 -j 3`), hold-capacitor core, trapezoidal rule | ss_hot stopped at 258.925 us and ss_cold at 233.936 us, as in CI, and both repeats finished: +0.462 deg (ss_hot, count 52, W 779), +0.321 deg (ss_cold, count 50, W 769), +0.099 deg (ff_cold, count 62, W 858, no stop); 560,488, 604,377 and 622,238 Newton iterations in the decks that finished |
 
 ## Core benches on the hold-capacitor core
 

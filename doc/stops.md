@@ -1,6 +1,6 @@
 # Timestep stops
 
-The channel transient sometimes stops with a timestep too small, about once in 6,000 comparator decisions over the channel runs made so far. A stop always starts where one time step spans a regenerative flip of the clocked logic: the clock block's ramp crossing its inverter, the comparator's StrongARM and set-reset latch, and the logic that follows the controller clock.
+The channel transient sometimes stops with a timestep too small, about once in 6,000 comparator decisions over the channel runs with gear and a 5 ns cap, and twice in about 5,000 decisions with the trapezoidal rule and a 10 ns cap (section Stops in channel runs). A stop always starts where one time step spans a regenerative flip of the clocked logic: the clock block's ramp crossing its inverter, the comparator's StrongARM and set-reset latch, and the logic that follows the controller clock.
 
 ## How a run stops
 
@@ -16,6 +16,20 @@ Newton failures that end with a finite iterate are common and harmless: in the s
 
 - The step marks of `bench/step_marks.inc` bound the step to about 0.4 ns at the first reference's rise (326 to 330 ns) and around the comparator clock at every corner (916 to 927 ns).
 - A channel deck that stops is repeated once with every mark moved by 0.3 ns, at the same tolerances, and the bench prints `channel_reruns`. A stop of the repeat fails the run. A repeat doubles that run's CPU.
+
+## Stops in channel runs
+
+Channel runs on the hold-capacitor core with the trapezoidal rule and a 10 ns cap (commits 504d58b to 60ef6f5):
+
+| Run | Channel runs | Stops | Where (into the period) | Repeat |
+|---|---|---|---|---|
+| eight span points at tt, `signoff sim` on 504d58b | 8 | 0 | | |
+| residual point at tt with its block runs, 504d58b | 1 | 0 | | |
+| CI of 991cfed | 11 | 2 corner residual runs, ss_hot among them | not kept | none: the bench read ngspice's exit status of 1 before the stop (`doc/failures.md`) |
+| residual points of ss_hot, ss_cold and ff_cold, `signoff sim` on 60ef6f5 | 3 | 2 | ss_hot at 258.925 us (925 ns, comparator clock); ss_cold at 233.936 us (936 ns, controller clock) | both finished |
+| CI of 60ef6f5 | 11 | 2, the same decks at the same times | as above | both finished |
+
+The stops repeat exactly in the same deck, so the four stops of 60ef6f5 are two stops seen twice: 2 in the 19 distinct channel decks above (about 5,000 decisions), both at the ss corners, none in the 17 decks at tt and ff_cold. The CI of 991cfed ran the same decks as that of 60ef6f5. The stop rate at the ss corners has not been measured apart from these decks. A deck that ends with an error prints ngspice's transient counts twice over (the stopped ss_hot deck printed 1,079,166 transient iterations against 539,593 in all), so the counts of a stopped deck are read from its total; the bench prints the counts of the repeat.
 
 ## Remedies tried
 
@@ -95,6 +109,8 @@ With gear and the 5 ns cap a deck took about 5 s of CPU a decision, against abou
 | the same with the integrator | 2.6 s |
 | the same with the demodulator | 4.0 s |
 | the same with both (the stop-rate deck) | 5.0 s |
+
+These CPU figures were taken on the machine loaded by these runs and others, where the channel decks of the same days took about 5.2 ms of CPU a Newton iteration. In the CI run of 60ef6f5 the channel decks took about 1.9 ms an iteration (`doc/runs.md`), so the decks would likely cost less there; they were not run under CI's load.
 
 The whole set therefore takes about 100,000 s of CPU, about 9 hours on three cores.
 
