@@ -191,10 +191,10 @@ whose test is not met or not built stands in ``signoff/pending``.
        the steps deck the same, a quarter fewer Newton iterations at the same
        accuracy (``doc/run_cost.md``). The budget of 900 s a run and
        13,000 s for CI is not met (pending ``run_cost``): the CI run of
-       60ef6f5 took 16,961 s of CPU and 55 min on 8 cores, and its tt
-       residual run 1,261 s with its block runs.
+       ad0a712 took 15,696 s of CPU and 44 min on 8 cores, and its tt
+       residual run 1,156 s with its block runs.
      - The bench prints its counts, and row ``run_iterations`` caps them at
-       tt (721,117 in the CI run of 60ef6f5). CPU figures in
+       tt (721,117 in the CI runs of 60ef6f5 and ad0a712). CPU figures in
        ``doc/run_cost.md`` and ``doc/runs.md``.
    * - G2
      - A stop can start at any regenerative flip: a Newton attempt across the

@@ -14,7 +14,7 @@ A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Curre
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 60ef6f5 (2026-12-21, 55 min of wall time and 16,961 s of CPU on 8 cores), whose `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` both ended SIGNOFF PASS. The view says what was simulated: "extracted" is the drawn core's reduced extraction (Magic's capacitance netlist with each device's fingers merged, section Layout), with the other blocks as schematics with estimated wire loads; "schematic" is the schematic alone; "model" is the channel's real-number model with its parameters from block runs on the extracted core. `signoff`'s own table labels every transistor figure of the channel "schematic", because it counts only its own extractions and the reduced netlist is the project's (its header says so). A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named. The same figures, with the model's sweeps and plots, are in `doc/datasheet.md`.
+Every figure below comes from `.ci/run` on a clean clone of commit 60ef6f5 (2026-12-21, 55 min of wall time and 16,961 s of CPU on 8 cores), whose `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` both ended SIGNOFF PASS. The CI run of ad0a712, which changes only documents, gave every figure again, row for row, in 44 min and 15,696 s of CPU on an otherwise idle machine (`doc/runs.md`). The view says what was simulated: "extracted" is the drawn core's reduced extraction (Magic's capacitance netlist with each device's fingers merged, section Layout), with the other blocks as schematics with estimated wire loads; "schematic" is the schematic alone; "model" is the channel's real-number model with its parameters from block runs on the extracted core. `signoff`'s own table labels every transistor figure of the channel "schematic", because it counts only its own extractions and the reduced netlist is the project's (its header says so). A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named. The same figures, with the model's sweeps and plots, are in `doc/datasheet.md`.
 
 | Row | Limit | Figure | View | State |
 |---|---|---|---|---|

@@ -87,6 +87,6 @@ The gear run was made by `signoff sim` at the residual point with `--at`, which 
 | residual at ff_cold | 1,214 + 92 s |
 | residual at ss_hot and ss_cold, each stopped once and repeated | 2,006 and 2,067 + 87 and 94 s |
 
-Without the two repeats, about 2,000 s, the CI run would have taken about 15,000 s. The channel deck took 1.94 ms of CPU a Newton iteration and the block runs 0.76 ms, so at today's mix a run of 900 s holds about 515,000 iterations, 71 % of today's 721,117.
+Without the two repeats, about 2,000 s, the CI run would have taken about 15,000 s. The CI run of ad0a712, the same decks on a machine running nothing else, took 15,586 s of user and 110 s of system CPU in 44 min 15 s, with the same figures and the same two repeats; its channel runs took 14,033 s, the tt residual run 1,060 s for the channel deck and 96 s for the block runs. The channel deck took 1.94 ms of CPU a Newton iteration and the block runs 0.76 ms, so at today's mix a run of 900 s holds about 515,000 iterations, 71 % of today's 721,117.
 
 The cut of a quarter is what the step control gives at the accuracy that the calibration needs. The budget of 900 s of CPU a run, its block runs included, would need about 71 % of today's iterations, or 54 % of the 953,777 of gear with a 5 ns cap, and the profile above shows why it is out of reach without a new demodulator: the logic edges of the drawn demodulator and the clock block set most of the remaining points, and loosening their resolution moved the calibration's steps beyond 0.15 % at ss_hot. The run cost therefore stands in `signoff/pending`.
