@@ -321,16 +321,21 @@ class ParametersTest(unittest.TestCase):
 class CommandTest(unittest.TestCase):
     """The command with a stand-in for ngspice that prints a case log"""
 
+    @staticmethod
+    def fake_ngspice(folder, log_name, status):
+        """A stand-in ngspice in folder/bin that prints a case log and exits with status; the PATH that finds it"""
+        fake = folder / "bin" / "ngspice"
+        fake.parent.mkdir()
+        fake.write_text(f"#!/bin/sh\ncat {CASES / log_name}\nexit {status}\n")
+        fake.chmod(0o755)
+        return f"{fake.parent}{os.pathsep}{os.environ.get('PATH', '')}"
+
     def run_with(self, log_name, status=0):
         with tempfile.TemporaryDirectory() as folder:
             folder = pathlib.Path(folder)
             (folder / "header.spice").write_text("* tt\n.param vdd=1.2\n")
             (folder / "cells.spice").write_text("* cells\n")
-            fake = folder / "bin" / "ngspice"
-            fake.parent.mkdir()
-            fake.write_text(f"#!/bin/sh\ncat {CASES / log_name}\nexit {status}\n")
-            fake.chmod(0o755)
-            path = f"{fake.parent}{os.pathsep}{os.environ.get('PATH', '')}"
+            path = self.fake_ngspice(folder, log_name, status)
             arguments = ["--header", str(folder / "header.spice"), "--netlist", str(folder / "cells.spice"), "--folder", str(folder / "run")]
             with mock.patch.dict(os.environ, {"PATH": path}), contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()) as errors:
                 status = model_params.main(arguments)
@@ -358,11 +363,7 @@ class CommandTest(unittest.TestCase):
         # the real ngspice prints the stop and exits with 1 in batch mode
         with tempfile.TemporaryDirectory() as folder:
             folder = pathlib.Path(folder)
-            fake = folder / "bin" / "ngspice"
-            fake.parent.mkdir()
-            fake.write_text(f"#!/bin/sh\ncat {CASES / 'stopped.log'}\nexit 1\n")
-            fake.chmod(0o755)
-            path = f"{fake.parent}{os.pathsep}{os.environ.get('PATH', '')}"
+            path = self.fake_ngspice(folder, "stopped.log", 1)
             with mock.patch.dict(os.environ, {"PATH": path, "SPICE_USERINIT_DIR": str(folder)}), \
                     contextlib.redirect_stdout(io.StringIO()):
                 with self.assertRaises(model_params.TimestepStop) as caught:
