@@ -12,6 +12,7 @@ Each CI run is `.ci/run` on a clean clone of the named commit with an empty HOME
 | 991cfed | 1 h 22 min (exit 2 after 4,895 s) | not recorded | hold-capacitor core, trapezoidal rule with a 10 ns cap: core SIGNOFF PASS; channel FAIL, because two corner residual runs, ss_hot among them, stopped and exited with 1 without their repeat (`doc/failures.md`) |
 | 60ef6f5 | 55 min 1 s | 16,844 s user, 117 s system | core SIGNOFF PASS, channel SIGNOFF PASS; the residual decks of ss_hot and ss_cold stopped and their repeats finished; channel decks 1,146 to 1,214 s of CPU each, 2,006 and 2,067 s at ss_hot and ss_cold with their repeats, block runs 66 to 72 s and 21 to 23 s |
 | ad0a712 | 44 min 15 s | 15,586 s user, 110 s system | the same figures as 60ef6f5, row for row, on a machine running nothing else; the same two ss decks stopped at the same times and their repeats finished; channel decks 1,047 to 1,089 s of CPU each, 1,856 and 1,917 s at ss_hot and ss_cold with their repeats, block runs 93 to 101 s; the channel runs took 14,033 s in all |
+| 864804a | 44 min 31 s | 15,307 s user, 109 s system | documents only since ad0a712: the same figures row for row, core and channel SIGNOFF PASS, the same two ss decks stopped and repeated |
 
 In the run of 04abfbd the four points of `function_typical` converted at mid-span, because the command bench put the run's ETF point before the deck's own default (`doc/failures.md`). `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on a5afb67, which mends that, gave +0.201 deg at 0 C and +0.019 deg at 125 C at both amplitudes (0.7 pF core).
 
