@@ -11,8 +11,8 @@ Xclock clk clock_source vdd 0 sg13g2_buf_1
 Xdut vdd_comparator 0 inp inn clk comp comparator
 Xload controller_in comp vdd 0 sg13g2_buf_1
 
-* integrator model: 10 pF differential, 1 pF per side to ground
-Cdiff inp inn 10p
+* integrator model: 13 pF differential, 1 pF per side to ground
+Cdiff inp inn 13p
 Cp inp 0 1p
 Cn inn 0 1p
 Edifference difference 0 inp inn 1

@@ -28,9 +28,9 @@ Cw_comp comp 0 5f
 Cw_inp inp 0 8f
 Cw_inn inn 0 8f
 
-* integrator seen by the comparator: 2 x 5 pF across the outputs, and per side
+* integrator seen by the comparator: 2 x 6.5 pF across the outputs, and per side
 * 4 pF of CM compensation and about 0.3 pF of OTA output wiring and devices
-Cint inp inn 10p
+Cint inp inn 13p
 Cota_p inp 0 4.3p
 Cota_n inn 0 4.3p
 

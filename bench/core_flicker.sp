@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vsource src 0 0.75
 Vgate gate 0 dc 0.33 ac 0
 Vdrain drain_bias 0 0.3
-XMP1 drain gate src src sg13_lv_pmos w=120u l=0.5u ng=12
+XMP1 drain gate src vdd sg13_lv_pmos w=360u l=0.5u ng=36
 Rload drain drain_bias 100 noisy=0
 
 .control

@@ -26,8 +26,8 @@ xw6 inn 0 cparasitic c=8f
 xw7 clk_cmp 0 cparasitic c=8f
 xw8 comp 0 cparasitic c=5f
 
-* integrator seen by the comparator: 2 x 5 pF across, 4 pF of CM compensation and about 0.3 pF of OTA output wiring and devices per side
-cint inp inn 10p
+* integrator seen by the comparator: 2 x 6.5 pF across, 4 pF of CM compensation and about 0.3 pF of OTA output wiring and devices per side
+cint inp inn 13p
 cside_p inp 0 4.3p
 cside_n inn 0 4.3p
 

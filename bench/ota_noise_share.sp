@@ -48,9 +48,10 @@ Ccmp_n outn 0 20f
 * input-referred density at 1 MHz
 * ngspice 45 may mis-sum PSP's channel and edge flicker terms, so the
 * core_flicker bench compares the .noise drain current of one input device
-* (120/0.5 um at 65 uA) with PSP's own operating-point sid and sfl. They agree
-* within 1e-5 at 1 kHz and 1 MHz at all four corners (schematic), and the edge
-* term sfledge is zero in these models, so nothing is mis-summed here.
+* (360/0.5 um, its well at vdd, 9 to 97 uA) with PSP's own operating-point
+* sid and sfl. They agree within 1e-4 at 1 kHz and 1 MHz at all four
+* corners (schematic), and the edge term sfledge is zero in these models, so
+* nothing is mis-summed here.
 noise v(outp,outn) Vin dec 20 10k 10meg 1
 setplot noise1
 let at_1mhz = abs(frequency - 1e6) lt 1e3

@@ -36,6 +36,11 @@ Xint vdd 0 oa ob outp outn chop hold int_rst vcm_out integrator
 Ccmp_p outp 0 20f
 Ccmp_n outn 0 20f
 
+* Start the operating point with gmin stepping. A direct Newton start ran into
+* NaN in 1 of 100 samples at ss_cold, and ngspice 45's OSDI devices then carry
+* the NaN into every later step, so that sample had no operating point at all.
+.options noopiter
+
 .control
 op
 

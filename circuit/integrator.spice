@@ -84,8 +84,8 @@ XMN6 outp int_rst outn vss sg13_lv_nmos w=2u l=1u ng=1 $ long channel; 7.3 kOhm 
 XMP6 outp rst_n outn vdd sg13_lv_pmos w=4u l=1u ng=1 $ as XMN6
 
 * integrating capacitors
-XC1 outp outn cap_cmim w=57.7u l=57.7u $ 5 pF; the anti-parallel pair balances the bottom-plate load
-XC2 outn outp cap_cmim w=57.7u l=57.7u $ as XC1
+XC1 outp outn cap_cmim w=65.8u l=65.8u $ 6.5 pF, scaled with the input pair's gm to keep the step per period; the anti-parallel pair balances the bottom-plate load
+XC2 outn outp cap_cmim w=65.8u l=65.8u $ as XC1
 
 * common-mode compensation
 * These sit on the capacitor side, because any capacitor on the OTA side of the

@@ -3,8 +3,10 @@
 
 * input pair and tail
 XMP1 tail vbp_tail vdd vdd sg13_lv_pmos w=130u l=1u ng=13 $ 13 tail units of 10 uA; 10 um fingers, because wider single fingers model badly
-XMP2 fa inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ gm about 1.1 mS at 65 uA; 60 um2 for flicker and offset
-XMP3 fb inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ as XMP2
+* The pair's n-well sits at vdd. Its body effect lifts the wide pair's vsg, which
+* with the well at the tail left it 10 mV from triode at ff, 1.32 V and 125 C.
+XMP2 fa inp tail vdd sg13_lv_pmos w=360u l=0.5u ng=36 $ weak inversion for gm 1.2 mS at 65 uA at ss 125 C; 180 um2 for flicker (ota_noise_share bench, schematic)
+XMP3 fb inn tail vdd sg13_lv_pmos w=360u l=0.5u ng=36 $ as XMP2
 
 * NMOS sinks
 XMN1 fa vbn_sink vss vss sg13_lv_nmos w=120u l=2u ng=16 $ 16 sink units of 5 uA; wide for vdss 0.18 V at ss 125 C (yield bench, schematic)

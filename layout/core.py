@@ -88,7 +88,7 @@ flatten(CELLS, "core", PORTS, "", DEVICES)
 
 # placement, bottom row first
 # A unit is (device, fingers). A dummy is ("dummy", fingers, finger width, length, net).
-# Matched pairs are interleaved A B B A; the input pair runs A B B A A B B A.
+# Matched pairs are interleaved A B B A; the input pair repeats that three times.
 def pair(first, second, fingers):
     return [(first, fingers), (second, fingers), (second, fingers), (first, fingers)]
 
@@ -140,9 +140,9 @@ ROWS = [
     ("p", "vdd", [dummy("xota.xmp10", "vdd")] + pair("xota.xmp10", "xota.xmp11", 6)
      + pair("xota.xmp12", "xota.xmp13", 4) + [dummy("xota.xmp12", "vdd")]
      + [("xota.xmp14", 6), ("xota.xmp15", 6)]),
-    # input pair in its own well, tied to the tail
-    ("p", "xota.tail", [dummy("xota.xmp2", "xota.tail")] + pair("xota.xmp2", "xota.xmp3", 3)
-     + pair("xota.xmp2", "xota.xmp3", 3) + [dummy("xota.xmp2", "xota.tail")]),
+    # input pair, its well at vdd
+    ("p", "vdd", [dummy("xota.xmp2", "vdd")] + pair("xota.xmp2", "xota.xmp3", 6)
+     + pair("xota.xmp2", "xota.xmp3", 6) + pair("xota.xmp2", "xota.xmp3", 6) + [dummy("xota.xmp2", "vdd")]),
     # tail source and booster pairs
     ("p", "vdd", [("xota.xmp1", 13), ("xota.xmp4", 1), ("xota.xmp7", 1)]
      + [("xota.xmp5", 3), ("xota.xmp6", 3), ("xota.xmp9", 3), ("xota.xmp8", 3)]),
