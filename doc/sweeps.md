@@ -61,6 +61,12 @@ The mismatch sweep ran `make swing JOBS=2` with the same deck, and it was stoppe
 
 The worst sample leaves a margin of 43.67 mV. Its outn stayed between +2.2 and +41.3 mV from vcm_out, and its output CM error reached 21.8 mV, against 9.6 mV without mismatch, so about half of that swing is the CM error of the sample. The next largest are sample 41 (35.06 mV) and sample 52 (32.85 mV).
 
+After the input pair was widened to 360/0.5 um and the integrating capacitors grew to 6.5 pF (commit d0ffc02), `signoff sim bench/sweeps.toml swing --corner ss_hot --samples 0` on the extracted core gave the figures below. The mismatch sweep was not run again.
+
+| Run | swing_mv | swing_margin_mv | state_peak_mv | cm_peak_mv | ones_first, ones_second |
+|---|---|---|---|---|---|
+| ss_hot, no mismatch, d0ffc02 | 24.28 | 60.72 | 39.52 | 18.86 | 8.0, 9.0 |
+
 ## Saturation margins during a conversion
 
 The margin bench (`bench/swing_margin.sp`) runs the same closed loop from `bench/swing.inc` on the schematic core, because its device probes name the schematic's instances, which the extraction renumbers. It saves vds and vdss of the 29 OTA devices and prints, for each, the smallest vds - vdss over periods 3 to 25, and `margin_mv`, the smallest of these less the 50 mV that the headroom budget keeps. A negative `margin_mv` means that a device came closer to the edge of saturation than the budget allows.
@@ -74,6 +80,29 @@ The margin bench (`bench/swing_margin.sp`) runs the same closed loop from `bench
 | standard deviation | 12.3 |
 
 Every sample misses the 50 mV budget, and in 98 of them the smallest margin belongs to an output cascode (XMP12 in 70, XMP13 in 28), in two to a PMOS source (XMP10). In sample 20 both cascodes reach vds - vdss = -20 mV, so they leave saturation. The dip is a switching transient: every minimum falls about 1.6 ns after ref1 rises, where the choppers steer the current. In a run without mismatch at ss_hot, XMP12 has 71 mV before that edge, 6 mV at 416.4 ns, 78 mV 2 ns later and 93 to 101 mV over the rest of the period, and it stays below 50 mV for about 0.3 ns at an edge. Outside the edges the budget holds. The residual and the integrator's steps, which the channel rows hold, include these dips, and no row measures the margin during the edge.
+
+### Cause of the dip
+
+The chopper drivers turn the incoming switch set on before the outgoing set turns off, so that the current never floats. When the incoming P switches (demodulator XMP1 to XMP4, 16/0.13 um) turn on, they draw their channel and overlap charge from pa, pb, qa and qb, which the overlap shorts together. All four fall by 73 to 78 mV together until the outgoing set turns off about 0.45 ns later and returns its charge. By hand that is about 0.1 pC for the two switches of a set on about 1.3 pF. qa and qb are the sources of the output cascodes, so XMP12 and XMP13 lose that much vds. These figures come from the margin bench's loop at ss_hot without mismatch, on the schematic before and after commit d0ffc02, run again with the node voltages written out (and once with a 0.05 ns step). The N switches lift sa and sb by about 15 mV in the same way, which the N cascodes XMN3 and XMN4 see.
+
+Once the P dip is gone, the limit is the swing of the OTA outputs. At 1.6 mV and ss_hot (commit d0ffc02, periods 3 to 7) they move from -54 to +48 mV around vcm_out, while the integrator outputs move by at most 20 mV. The difference is the drop of the chopped output current across the swap switches (7.4 kOhm at ss 0 C), and it grew with the input pair's gm.
+
+### Attempts
+
+Each attempt ran the margin bench on a copy of commit d0ffc02 with the change, at ss_hot on the schematic, with `signoff sim bench/sweeps.toml swing_margin --corner ss_hot --samples 0 --schematic` and, where a seed column is filled, the same with `--samples 5`. The worst device is the one of the run without mismatch.
+
+| Attempt | Change | margin_mv, no mismatch | Worst device | Worst of seeds 1 to 5 |
+|---|---|---|---|---|
+| none | commit d0ffc02 | -57.3 | XMP13 | -73.4 (seed 4) |
+| 1 | charge dummies on qa and qb, 16/0.13 um with source and drain tied, gated by nx and ny | -36.0 | XMP13 | |
+| 2 | P switches halved to 8/0.13 um | -31.9 | XMP13 | |
+| 3 | attempt 2 and 1 pF cap_cmim from qa and from qb to vdd | -3.2 | XMN3 | |
+| 4 | attempt 3 and the swap switches doubled (4/1 um NMOS, 8/1 um PMOS) | +3.8 | XMN3 | -12.0 (seed 3) |
+| 5 | attempt 4 and vfold 10 mV lower (XR4 93.15 um, XR5 6.35 um) | +9.4 | XMP13 | -6.7 (seed 4) |
+
+The dummies of attempt 1 do little, because nx rises 0.25 ns before px falls and ny falls 0.1 ns before py rises, while the nodes take about a nanosecond to recover. In a run with the node voltages written out, their charge arrived as a separate rise of 50 mV and a dip of 45 mV rather than cancelling the switches'. Halving the switches halves the dip, and the capacitors lift XMP13's smallest vds - vdss from 18 to 53 mV. After attempt 3 the N cascodes limit, where the OTA output swings lowest. Attempt 4 cuts the swap switches' drop, and attempt 5 moves 10 mV of headroom from the sinks to the N cascodes.
+
+None of these changes is in the design. Attempts 3 to 5 change devices of the demodulator and the integrator, add two capacitors to the drawn core and move vfold. They would need the channel rows run again, hold_gain above all (0.9822 against 0.98 at ff_cold), and they still miss the 50 mV margin over five seeds.
 
 ## Model sweeps
 
