@@ -81,6 +81,8 @@ The margin bench (`bench/swing_margin.sp`) runs the same closed loop from `bench
 
 Every sample misses the 50 mV budget, and in 98 of them the smallest margin belongs to an output cascode (XMP12 in 70, XMP13 in 28), in two to a PMOS source (XMP10). In sample 20 both cascodes reach vds - vdss = -20 mV, so they leave saturation. The dip is a switching transient: every minimum falls about 1.6 ns after ref1 rises, where the choppers steer the current. In a run without mismatch at ss_hot, XMP12 has 71 mV before that edge, 6 mV at 416.4 ns, 78 mV 2 ns later and 93 to 101 mV over the rest of the period, and it stays below 50 mV for about 0.3 ns at an edge. Outside the edges the budget holds. The residual and the integrator's steps, which the channel rows hold, include these dips, and no row measures the margin during the edge.
 
+`make swing-margin JOBS=3` on commit d0ffc02 (ss_hot, seeds 1 to 100) read all 100 samples, with no run failed. Their worst margin_mv is -81.1 mV (sample 57), the mean -56.3 mV and the standard deviation 12.1 mV. In every sample the smallest margin belongs to an output cascode, XMP12 in 50 and XMP13 in 50, so the wider pair's larger output swing adds about 11 mV to the miss of the 100 seeds before it.
+
 ### Cause of the dip
 
 The chopper drivers turn the incoming switch set on before the outgoing set turns off, so that the current never floats. When the incoming P switches (demodulator XMP1 to XMP4, 16/0.13 um) turn on, they draw their channel and overlap charge from pa, pb, qa and qb, which the overlap shorts together. All four fall by 73 to 78 mV together until the outgoing set turns off about 0.45 ns later and returns its charge. By hand that is about 0.1 pC for the two switches of a set on about 1.3 pF. qa and qb are the sources of the output cascodes, so XMP12 and XMP13 lose that much vds. These figures come from the margin bench's loop at ss_hot without mismatch, on the schematic before and after commit d0ffc02, run again with the node voltages written out (and once with a 0.05 ns step). The N switches lift sa and sb by about 15 mV in the same way, which the N cascodes XMN3 and XMN4 see.
