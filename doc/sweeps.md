@@ -65,7 +65,7 @@ After the input pair was widened to 360/0.5 um and the integrating capacitors gr
 
 | Run | swing_mv | swing_margin_mv | state_peak_mv | cm_peak_mv | ones_first, ones_second |
 |---|---|---|---|---|---|
-| ss_hot, no mismatch, d0ffc02 | 24.28 | 60.72 | 39.52 | 18.86 | 8.0, 9.0 |
+| ss_hot, no mismatch, d0ffc02 | 23.20 | 61.80 | 40.47 | 19.29 | 8.0, 9.0 |
 
 ## Saturation margins during a conversion
 
