@@ -30,14 +30,7 @@ XR3 vcm_out vss vss rhigh w=0.5u l=100u $ as XR2
 XR4 vdd vfold vss rhigh w=0.5u l=92u $ taps 0.268 and 0.208 of vdd, mid-way in the fold and input headroom
 XR5 vfold tp_div vss rhigh w=0.5u l=7.5u $ as XR4
 XR6 tp_div vss vss rhigh w=0.5u l=26u $ as XR4
-XMP4 tp_tail vbp_tail vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA amplifier tail; low gm for a slow dominant pole
-XMP5 tp_drive vcm_tp tp_tail vdd sg13_lv_pmos w=10u l=1u ng=1 $ inputs near 0.25 V in weak inversion
-XMP6 tp_mirror tp_div tp_tail vdd sg13_lv_pmos w=10u l=1u ng=1 $ as XMP5
-XMN7 tp_mirror tp_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 $ mirror load
-XMN8 tp_drive tp_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 $ as XMN7
-XMN9 vdd tp_drive vcm_tp vss sg13_lv_nmos w=20u l=4u ng=2 $ follower; long and wide for a low gate voltage at ss 0 C
-XMN10 vcm_tp vbn_sink vss vss sg13_lv_nmos w=7.5u l=2u ng=1 $ 5 uA follower bias, one sink unit
-XC1 tp_drive vss cap_cmim w=26u l=26u $ 1 pF dominant pole, well below the follower pole
+Xregulator vdd vss tp_div vcm_tp vcm_tp vbp_tail vbn_sink tp_regulator
 
 * wire loads
 XW1 vbn_sink vss cparasitic c=20f
@@ -46,3 +39,17 @@ XW3 vbp_casc vss cparasitic c=10f
 XW4 vcm_tp vss cparasitic c=20f
 XW5 vfold vss cparasitic c=10f
 .ends bias
+
+* thermopile common-mode regulator
+* sense and out are one node in bias. They are separate ports so that a bench
+* can open the loop at the follower's output.
+.subckt tp_regulator vdd vss reference sense out vbp_tail vbn_sink
+XMP4 tp_tail vbp_tail vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1 uA amplifier tail; low gm for a slow dominant pole
+XMP5 tp_drive sense tp_tail vdd sg13_lv_pmos w=10u l=1u ng=1 $ inputs near 0.25 V in weak inversion
+XMP6 tp_mirror reference tp_tail vdd sg13_lv_pmos w=10u l=1u ng=1 $ as XMP5
+XMN7 tp_mirror tp_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 $ mirror load
+XMN8 tp_drive tp_mirror vss vss sg13_lv_nmos w=2u l=4u ng=1 $ as XMN7
+XMN9 vdd tp_drive out vss sg13_lv_nmos w=20u l=4u ng=2 $ follower; long and wide for a low gate voltage at ss 0 C
+XMN10 out vbn_sink vss vss sg13_lv_nmos w=7.5u l=2u ng=1 $ 5 uA follower bias, one sink unit
+XC1 tp_drive vss cap_cmim w=26u l=26u $ 1 pF dominant pole, well below the follower pole
+.ends tp_regulator
