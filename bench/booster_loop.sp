@@ -59,24 +59,24 @@ Iprobe_b 0 boost_b dc 0 ac 0
 * rounded to 1 fF. The booster nets sit on the OTA side of the break. The a
 * and b nets of each pair run side by side, so their coupling stays a
 * capacitor between them.
-XW1 boost_a 0 cparasitic c=87f
+XW1 boost_a 0 cparasitic c=86f
 XW2 boost_b 0 cparasitic c=87f
-XW3 boost_a boost_b cparasitic c=79f
-XW4 ga 0 cparasitic c=82f
-XW5 gb 0 cparasitic c=81f
-XW6 ga gb cparasitic c=47f
+XW3 boost_a boost_b cparasitic c=78f
+XW4 ga 0 cparasitic c=80f
+XW5 gb 0 cparasitic c=80f
+XW6 ga gb cparasitic c=46f
 XW7 ga oa cparasitic c=6f
 XW8 gb ob cparasitic c=7f
 XW9 ga sa cparasitic c=6f
 XW10 gb sb cparasitic c=6f
-XW11 fa 0 cparasitic c=143f
-XW12 fb 0 cparasitic c=143f
-XW13 fa fb cparasitic c=129f
-XW14 sa 0 cparasitic c=59f
-XW15 sb 0 cparasitic c=58f
-XW16 sa sb cparasitic c=50f
-XW17 xota.boost_mirror_a 0 cparasitic c=91f
-XW18 xota.boost_mirror_b 0 cparasitic c=91f
+XW11 fa 0 cparasitic c=142f
+XW12 fb 0 cparasitic c=142f
+XW13 fa fb cparasitic c=128f
+XW14 sa 0 cparasitic c=58f
+XW15 sb 0 cparasitic c=57f
+XW16 sa sb cparasitic c=49f
+XW17 xota.boost_mirror_a 0 cparasitic c=94f
+XW18 xota.boost_mirror_b 0 cparasitic c=94f
 XW19 xota.boost_mirror_a xota.boost_mirror_b cparasitic c=80f
 XW20 xota.boost_tail_a 0 cparasitic c=50f
 XW21 xota.boost_tail_b 0 cparasitic c=50f

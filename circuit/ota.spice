@@ -19,16 +19,16 @@ XMN4 ob gb sb vss sg13_lv_nmos w=120u l=2u ng=12 $ as XMN3
 * sits mid-way between the sink and cascode saturation limits at every corner.
 * The demodulator steers each booster output to the cascode gate that its sink
 * drain is connected to, so booster offsets are chopped with the sinks.
-XMP4 boost_tail_a vbp_tail vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ half a tail unit, 5 uA; the lower gm keeps the boost loop's crossover below its parasitic poles (booster_loop bench, schematic)
-XMP5 boost_a fa boost_tail_a vdd sg13_lv_pmos w=15u l=2u ng=3 $ its offset is chopped, so the width only splits the headroom between tail and pair; narrow for a light gate load on fa
-XMP6 boost_mirror_a vfold boost_tail_a vdd sg13_lv_pmos w=15u l=2u ng=3 $ as XMP5
-XMN5 boost_mirror_a boost_mirror_a vss vss sg13_lv_nmos w=2u l=2u ng=1 $ moderate inversion keeps the pair drains apart from its tail; short for a mirror pole well above the boost loop's crossover
-XMN6 boost_a boost_mirror_a vss vss sg13_lv_nmos w=2u l=2u ng=1 $ as XMN5
-XMP7 boost_tail_b vbp_tail vdd vdd sg13_lv_pmos w=5u l=1u ng=1 $ as XMP4
-XMP8 boost_b fb boost_tail_b vdd sg13_lv_pmos w=15u l=2u ng=3 $ as XMP5
-XMP9 boost_mirror_b vfold boost_tail_b vdd sg13_lv_pmos w=15u l=2u ng=3 $ as XMP5
-XMN7 boost_mirror_b boost_mirror_b vss vss sg13_lv_nmos w=2u l=2u ng=1 $ as XMN5
-XMN8 boost_b boost_mirror_b vss vss sg13_lv_nmos w=2u l=2u ng=1 $ as XMN5
+XMP4 boost_tail_a vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ one tail unit, 10 uA
+XMP5 boost_a fa boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ its offset is chopped, so the width only splits the headroom between tail and pair
+XMP6 boost_mirror_a vfold boost_tail_a vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
+XMN5 boost_mirror_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ moderate inversion keeps the pair drains apart from its tail
+XMN6 boost_a boost_mirror_a vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
+XMP7 boost_tail_b vbp_tail vdd vdd sg13_lv_pmos w=10u l=1u ng=1 $ as XMP4
+XMP8 boost_b fb boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
+XMP9 boost_mirror_b vfold boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
+XMN7 boost_mirror_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
+XMN8 boost_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
 
 * PMOS sources and cascodes
 XMP10 pa cm_ctrl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ 16 uA at 1.6 times the CMFB diode; short to keep the CM loop's gate load small
