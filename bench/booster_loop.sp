@@ -62,9 +62,9 @@ Iprobe_b 0 boost_b dc 0 ac 0
 XW1 boost_a 0 cparasitic c=86f
 XW2 boost_b 0 cparasitic c=87f
 XW3 boost_a boost_b cparasitic c=78f
-XW4 ga 0 cparasitic c=80f
-XW5 gb 0 cparasitic c=80f
-XW6 ga gb cparasitic c=46f
+XW4 ga 0 cparasitic c=140f
+XW5 gb 0 cparasitic c=140f
+XW6 ga gb cparasitic c=97f
 XW7 ga oa cparasitic c=6f
 XW8 gb ob cparasitic c=7f
 XW9 ga sa cparasitic c=6f

@@ -31,6 +31,8 @@ XMP8 boost_b fb boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
 XMP9 boost_mirror_b vfold boost_tail_b vdd sg13_lv_pmos w=30u l=2u ng=3 $ as XMP5
 XMN7 boost_mirror_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
 XMN8 boost_b boost_mirror_b vss vss sg13_lv_nmos w=4u l=4u ng=1 $ as XMN5
+XC1 ga vss cap_cmim w=26u l=26u $ 1 pF on each cascode gate holds each boost loop's crossover near 4 MHz, below the mirror and fold poles, for 63.4 deg at ss 0 C (booster_loop bench, schematic)
+XC2 gb vss cap_cmim w=26u l=26u $ as XC1
 
 * PMOS sources and cascodes
 XMP10 pa cm_ctrl vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ 16 uA at 1.6 times the CMFB diode; short to keep the CM loop's gate load small

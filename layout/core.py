@@ -148,7 +148,7 @@ ROWS = [
      + [("xota.xmp5", 3), ("xota.xmp6", 3), ("xota.xmp9", 3), ("xota.xmp8", 3)]),
 ]
 
-CAPACITORS = ["xint.xc3", "xint.xc1", "xint.xc2", "xint.xc4", "xint.xc5", "xint.xc6"]
+CAPACITORS = ["xint.xc3", "xint.xc1", "xint.xc2", "xint.xc4", "xint.xc5", "xint.xc6", "xota.xc1", "xota.xc2"]
 
 LAYOUT = db.Layout()
 LAYOUT.dbu = 0.001
