@@ -3,6 +3,11 @@
 .include circuit/channel.spice
 .include bench/etf.inc
 
+* Bound the step at the clock edges with the channel bench's marks. Without them
+* the tt run of the core with the booster capacitors stopped with a timestep too
+* small at 10.937 us, at the clock block's comparator ramp.
+.include bench/step_marks.inc
+
 * supply ramp and reference currents
 vdd vdd 0 pwl(0 0 1u {vdd})
 ibias_high vdd ibias_high dc 10u
