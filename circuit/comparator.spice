@@ -1,10 +1,22 @@
-* StrongARM comparator
+* StrongARM comparator with preamplifier
 .subckt comparator vdd vss inp inn clk comp
+
+* preamplifier
+* The pair stays on in both clock phases, so its large gate presents a constant
+* load to the integrator, and the StrongARM's switched gate charge reaches the
+* integrator only through the pair's overlap capacitance.
+XA0 amp_tail vdd vss vss sg13_lv_nmos w=0.5u l=4u $ long triode tail, about 13 uA at tt, for an input lag of 2.5 to 5.4 ns
+XA1 amp_n inp amp_tail vss sg13_lv_nmos w=30u l=1u $ 30 um2 for about 1 mV of pair offset, wide for weak inversion
+XA2 amp_p inn amp_tail vss sg13_lv_nmos w=30u l=1u $ 30 um2 for about 1 mV of pair offset, wide for weak inversion
+XA3 amp_n amp_n vdd vdd sg13_lv_pmos w=2u l=1u $ diode load, long for a small share of the offset
+XA4 amp_p amp_p vdd vdd sg13_lv_pmos w=2u l=1u $ diode load, long for a small share of the offset
+XA5 amp_n amp_p vdd vdd sg13_lv_pmos w=1.2u l=1u $ 0.6 of the diode, raises the gain to about 8 without hysteresis
+XA6 amp_p amp_n vdd vdd sg13_lv_pmos w=1.2u l=1u $ 0.6 of the diode, raises the gain to about 8 without hysteresis
 
 * input pair and tail
 XM0 tail clk vss vss sg13_lv_nmos w=2u l=0.13u $ short tail switch, fast discharge
-XM1 drain_p inp tail vss sg13_lv_nmos w=4u l=0.5u $ mid-length for low threshold at 0.54 V, area for offset
-XM2 drain_n inn tail vss sg13_lv_nmos w=4u l=0.5u $ mid-length for low threshold at 0.54 V, area for offset
+XM1 drain_p amp_p tail vss sg13_lv_nmos w=4u l=0.5u $ mid-length for low threshold at the preamplifier's output level
+XM2 drain_n amp_n tail vss sg13_lv_nmos w=4u l=0.5u $ mid-length for low threshold at the preamplifier's output level
 
 * regenerative latch
 XM3 latch_p latch_n drain_p vss sg13_lv_nmos w=1u l=0.13u $ fast regeneration
