@@ -5,7 +5,7 @@
 * The pair stays on in both clock phases, so its large gate presents a constant
 * load to the integrator, and the StrongARM's switched gate charge reaches the
 * integrator only through the pair's overlap capacitance.
-XA0 amp_tail vdd vss vss sg13_lv_nmos w=0.5u l=4u $ long triode tail, about 13 uA at tt, for an input lag of 2.5 to 5.4 ns
+XA0 amp_tail vdd vss vss sg13_lv_nmos w=0.5u l=4u $ long triode tail, about 13 uA at tt, for an input lag of 2.4 to 5.4 ns
 XA1 amp_n inp amp_tail vss sg13_lv_nmos w=30u l=1u $ 30 um2 for about 1 mV of pair offset, wide for weak inversion
 XA2 amp_p inn amp_tail vss sg13_lv_nmos w=30u l=1u $ 30 um2 for about 1 mV of pair offset, wide for weak inversion
 XA3 amp_n amp_n vdd vdd sg13_lv_pmos w=2u l=1u $ diode load, long for a small share of the offset
