@@ -141,3 +141,25 @@ To find a setting that stops these decks at all, other settings ran at tt from d
 | the same with inputs from 30 nV to 30 uV (`--span 3e-5`) | 100 | 0 | 568 s |
 
 The clock-and-comparator deck of the former `make stops`, at tt with its 3.14 kHz, 2 mV input, 1 pF on each comparator input and no marks, stopped at 111.918 us on its 111th comparator clock, as it had before. `tests/cases/stops/stopped.log` is its log, run with the stop-rate deck's count lines and cut short of the operating point's table. The stop-rate deck at tt finished 700 decisions without marks under the settings above. The two differ in the comparator's input load (1 pF through 1 kOhm against the integrator's 2 x 5 pF and 4 pF a side), in the demodulator, the integrator and the bridges, and in the start (vdd at its full value against the supply ramp). Which of these keeps the stop-rate decks from stopping was not run. The instrument is not ready, because the set has not stopped ten times.
+
+### With the preamplified comparator
+
+The same decks (seed set 1, decks 0 to 13 of each corner, 100 decisions a deck) ran again on commit e8891d4, whose comparator puts a static preamplifier in front of the StrongARM latch (`circuit/comparator.spice`, 32 transistors against 25). They used the script's defaults of that commit, which are the channel bench's trapezoidal rule, a 10 ns cap and the step marks, and the hold-capacitor integrator, so they differ from the runs above in more than the comparator. Four to seven other ngspice runs shared the machine's eight cores. The command was `make stops JOBS=3 STOPS_ARGS="--decks 14 --out /tmp/cmp/stops"`.
+
+| Corner | Decks | Decisions | Stops | CPU | CPU a decision |
+|---|---|---|---|---|---|
+| tt | 14 (decks 0 to 13) | 1,400 | 0 | 2,675 s | 1.91 s |
+| ss_hot | 14 (decks 0 to 13) | 1,400 | 0 | 2,451 s | 1.75 s |
+| ss_cold | 14 (decks 0 to 13) | 1,372 | 1 | 2,533 s | 1.85 s |
+| ff_cold | 14 (decks 0 to 13) | 1,400 | 0 | 2,798 s | 2.00 s |
+| all | 56 | 5,572 | 1 | 10,456 s | 1.88 s |
+
+| Deck | Decisions | Stop | Window |
+|---|---|---|---|
+| ss_cold_013 | 72 | 72.9372 us, 937.2 ns into the period | controller clock |
+
+The deck ss_cold_013 was run again with ngspice alone and the clock block's and the comparator's nodes saved, and it stopped at the same time. Its 72nd decision came in a hold period with a balanced input, and the latch had decided by about 924.8 ns and settled by 927 ns. The last accepted point lay at 937.19 ns, 5.1 ns after the one before, where the clock block's ramp_ctl stood at 0.707 V and fell by about 27 mV/ns towards its inverter's threshold near vdd/2, behind which the controller clock, its buffer, the bridges and the registers switch. The step that failed therefore started with the comparator at rest and was heading into the controller clock's flip, beyond the step marks, which end at 927 ns. This is the stop of the controller clock's window that the channel runs have shown before (`doc/failures.md`).
+
+With the comparator of commit b77bb12 (the StrongARM alone) the same deck ss_cold_013 finished its 100 decisions, and deck tt_013 took 43,978 time points and 175.6 s of CPU, against 44,124 points and 174.8 s with the preamplifier (`python3 bench/stops.py --jobs 2 --corners tt,ss_cold --first 13 --decks 1 --comparator FILE`). On that deck the preamplifier's seven devices added 0.3 % of time points and no CPU that the machine's load could resolve.
+
+One stop in 5,572 decisions puts the rate between about one in 220,000 and one in 1,000 at 95 % confidence, which agrees with the channel's one in about 6,000 but cannot tell the two comparators apart. At about 1.9 s of CPU a decision the whole set of 20,000 decisions would take about 38,000 s, about 3.5 hours on three cores.
