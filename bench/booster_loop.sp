@@ -83,8 +83,10 @@ XW21 xota.boost_tail_b 0 cparasitic c=50f
 XW22 xota.boost_tail_a xota.boost_tail_b cparasitic c=47f
 
 * comparator inputs
-Ccmp_p outp 0 20f
-Ccmp_n outn 0 20f
+* The preamplifier's pair reads about 60 fF a side to ground and 100 fF across (tt, clock low).
+Ccmp_p outp 0 60f
+Ccmp_n outn 0 60f
+Ccmp outp outn 100f
 
 .control
 * booster a, voltage injection

@@ -46,8 +46,10 @@ Xbuf_rst int_rst low_in vdd 0 sg13g2_buf_1
 Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm_sense cm_ctrl vcm_out vbp_tail vbn_sink vbp_casc vfold core
 
 * comparator inputs
-Ccmp_p outp 0 20f
-Ccmp_n outn 0 20f
+* The preamplifier's pair reads about 60 fF a side to ground and 100 fF across (tt, clock low).
+Ccmp_p outp 0 60f
+Ccmp_n outn 0 60f
+Ccmp outp outn 100f
 
 * The detached capacitors float in hold, so 1 GOhm gives them a DC level.
 Rhold_p outp vcm_out {1e9 + (1 - hold_on)*1e15}

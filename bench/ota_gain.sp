@@ -38,8 +38,10 @@ Xbuf_rst int_rst low_in vdd 0 sg13g2_buf_1
 Xdut vdd 0 inp inn outp outn ref0 ref1 sel chop hold int_rst cm cm vcm_out vbp_tail vbn_sink vbp_casc vfold core
 
 * comparator inputs
-Ccmp_p outp 0 20f
-Ccmp_n outn 0 20f
+* The preamplifier's pair reads about 60 fF a side to ground and 100 fF across (tt, clock low).
+Ccmp_p outp 0 60f
+Ccmp_n outn 0 60f
+Ccmp outp outn 100f
 
 .control
 * gain against the voltage at the core inputs, so the servo drops out

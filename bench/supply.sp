@@ -3,6 +3,11 @@
 .include circuit/channel.spice
 .include bench/etf.inc
 
+* Bound the step at the clock edges with the channel bench's marks. Without them
+* the ss_cold run with the preamplified comparator stopped with a timestep too
+* small at 0.927 us, at the first comparator clock on the supply ramp.
+.include bench/step_marks.inc
+
 * channel supply with its reference current, drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdrive drive 0 pwl(0 0 1u {vdd})

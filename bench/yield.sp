@@ -33,8 +33,10 @@ Xdemod vdd 0 ref0 ref1 sel chop hold fa fb sa sb ga gb boost_a boost_b pa pb qa 
 Xint vdd 0 oa ob outp outn chop hold int_rst vcm_out integrator
 
 * comparator inputs
-Ccmp_p outp 0 20f
-Ccmp_n outn 0 20f
+* The preamplifier's pair reads about 60 fF a side to ground and 100 fF across (tt, clock low).
+Ccmp_p outp 0 60f
+Ccmp_n outn 0 60f
+Ccmp outp outn 100f
 
 * Start the operating point with gmin stepping. A direct Newton start ran into
 * NaN in 1 of 100 samples at ss_cold, and ngspice 45's OSDI devices then carry

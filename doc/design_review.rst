@@ -180,9 +180,12 @@ whose test is not met or not built stands in ``signoff/pending``.
    * - F4
      - The comparator's offset enters the residual at 1.6 mV.
      - minor
-     - None yet: 4.83 mV sigma over 19 samples at tt (``make
-       comparator-offset``).
-     - Row ``residual_mismatch``; the offset rows of ``bench/offset.toml``.
+     - A static preamplifier (30/1 um NMOS pair, gain about 8) ahead of the
+       StrongARM: 1.04 mV sigma over 20 of 20 samples at tt, against 4.83 mV
+       over 19 before (``make comparator-offset``, schematic, commit 3474398).
+     - Row ``residual_mismatch``; the offset rows of ``bench/offset.toml``;
+       ``comparator_lag`` there reads the input 2.4 to 5.4 ns before the
+       clock edge.
    * - G1
      - CI took about 42,000 s of CPU and a channel run 3,300 to 3,500 s, so a
        2-core machine could not finish CI in two hours.
@@ -228,8 +231,12 @@ whose test is not met or not built stands in ``signoff/pending``.
    * - G5
      - The output cascodes leave saturation for about 0.3 ns at ref1's edge.
      - minor
-     - Not mended yet.
-     - ``make swing-margin``: worst -70.4 mV of the 50 mV margin (pending).
+     - Cause found: the incoming P chopper switches draw their charge from
+       the cascode sources while both switch sets are on. Five attempts
+       (``doc/sweeps.md``) reached -6.7 mV over five seeds at best, and none
+       is in the design (pending ``swing_margin``).
+     - ``make swing-margin`` on commit d0ffc02: worst -81.1 mV of the 50 mV
+       margin over 100 seeds (schematic).
    * - G6
      - The model runs of O1 were never made.
      - minor
@@ -247,3 +254,16 @@ whose test is not met or not built stands in ``signoff/pending``.
        ``.ci/run``.
      - ``test_datasheet.PlotsTest`` writes the three plots from
        ``tests/cases/datasheet``.
+   * - G9
+     - The two cascode boosters and the ``vcm_tp`` regulator are feedback
+       amplifiers whose stability no bench showed.
+     - serious
+     - Loop-gain benches with Tian's probe: each booster broken at its output
+       before the gate chopper, with ``ota``, ``demod`` and ``integrator``
+       placed apart and the extracted wire loads typed in, and the regulator
+       as its own subcircuit in ``bias``, opened at the follower's output.
+       The boosters read 45.3 deg at ss_cold with the wider input pair, so
+       1 pF on each cascode gate now sets their crossover near 4 MHz.
+     - Rows ``booster_a_phase_margin``, ``booster_b_phase_margin`` and
+       ``regulator_phase_margin`` (at least 55 deg, every corner,
+       schematic).

@@ -17,7 +17,12 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **Floating hold capacitors.** With the hold capacitors left floating between holds, the operating point of `cmfb_loop` with hold off failed at ss_cold (gmin stepping, source stepping and the transient operating point all failed) with gates of 2/4 um and 3/6 um, and passed with 5/10 um. The capacitor nodes were reached only through switches that were off, and a 1 GOhm resistor to vss alone made the same deck pass (schematic core). The capacitors are now parked on vcm_out by minimum switches whenever the equalizer is off.
 - **Swap switches of 31 kOhm at ss 0 C.** They use the L = 1 um devices of the reset switch.
 - **Bench servo.** The operating point did not converge with an infinite-gain servo. The servo has a DC gain of one and is open above 1 Hz.
-- **Output cascodes leave saturation at ref1's edge (open).** In the closed-loop transient of the schematic core at ss_hot with the ETF at 1.6 mV (`make swing-margin`, 100 seeds), the PMOS output cascodes XMP12 and XMP13 came within 6 mV of vdss without mismatch and 20 mV past it in the worst seed, about 1.6 ns after ref1 rises, for about 0.3 ns. The choppers steer the current at that edge. Over the rest of the period they keep the 50 mV of the headroom budget. No circuit change has been made; the item stands in `signoff/pending` (`doc/sweeps.md`).
+- **Output cascodes leave saturation at ref1's edge (open).** In the closed-loop transient of the schematic core at ss_hot with the ETF at 1.6 mV (`make swing-margin`, 100 seeds), the PMOS output cascodes XMP12 and XMP13 came within 6 mV of vdss without mismatch and 20 mV past it in the worst seed, about 1.6 ns after ref1 rises, for about 0.3 ns. The choppers steer the current at that edge. Over the rest of the period they keep the 50 mV of the headroom budget. The incoming P chopper switches draw their charge from the cascode sources while both switch sets are on, and the wider input pair's swing made the worst of 100 seeds -81.1 mV. Five attempts on the switches, the cascode sources and the swap switches reached -6.7 mV over five seeds at best, and none is in the design; the item stands in `signoff/pending` (`doc/sweeps.md`).
+- **Wide input pair with its well at the tail.** The 360/0.5 um pair that cut the OTA's noise came within 10 mV of triode at ff, 1.32 V and 125 C, because its body followed the tail. The pair's n-well is now tied to vdd, which gave +8 mV at the crossed corner ff_hot without mismatch, against -40 mV with the well at the tail.
+- **Quieter PMOS sources.** PMOS sources at gm/ID 11 (24/1 um) saved 0.2 nV/rtHz at ss_hot but took 33 mV of XMP10's saturation margin, a second limit beside the output cascodes' dip, so the sources kept their 48/0.5 um.
+- **Cascode boosters near their poles.** The booster loops read 49.3 deg at ss_cold on the former input pair and 45.3 deg with the wider one, with the crossover at 7 to 10 MHz among the poles of the booster's mirror, the sink drain and the gate switch into the cascode gate. Half the booster current met 55 deg but moved calibration_dac_drift to 0.62 % at ss_hot, a 1/1 um mirror met it but left 7.5 mV of saturation margin in the yield bench, and 300 fF on the booster output gave 2 deg, because the gate switch isolates the gate. 1 pF on each cascode gate now holds the crossover near 4 MHz, for 63.4 deg at ss_cold.
+- **Yield operating point in NaN.** With the pair's well at vdd, one yield sample (ss_cold, seed 12) ran into NaN at the first Newton step of its operating point, from which ngspice 45 does not recover. The yield bench skips the plain Newton attempt (`.options noopiter`) and goes straight to gmin stepping. The operating points of the other samples did not change.
+- **Start-up bench stopped at the clock ramp.** With the booster capacitors, the start-up bench at tt stopped with a timestep too small at 10.937 us, at the clock block's comparator ramp. It now includes the channel bench's step marks, and all four corners finish.
 
 ## Comparator, clocks and calibration DAC
 
@@ -28,8 +33,9 @@ Each entry is a failure met while the first circuits were designed, with its cau
 - **DAC charge split.** The 55/45 split of the channel charge left about 0.04 fC after the half-size dummies. A current-free replica of the steering switches on the opposite input turns that residue into common mode.
 - **DAC leakage.** The long, low-threshold units leak about 1.3 nA into vcm_tp with dac_on low. This is a common-mode current and is left as it is.
 - **Offset bench started in a balanced latch.** With the comparator's clock high at the operating point, both latch nodes sat near mid-rail, and one of 20 mismatch samples stopped with a timestep too small at its second decision. The offset bench now starts with both references high, so the comparator is in reset at the operating point, and that sample finishes.
-- **Offset bench stops at a comparator clock (open).** With the reset start, one of 20 mismatch samples still stops with a timestep too small at a comparator clock: sample 18 at 31.9 us with ngspice's own floors, sample 14 at 24.9 us with vntol = 1e-4 and abstol = 1e-9, and, with the channel's step marks included, sample 2 at 29.92 us. The search holds the comparator's inputs at its threshold, so every decision starts from a near balance, and a step of up to 0.4 ns still spans the latch's regeneration. Each sample that finished in two runs gave the same offset within 0.04 mV. The 19 samples of the last run give a sigma of 4.83 mV and a mean of +0.78 mV. The two offset rows are reported rows without a limit, so `signoff run` prints them as not measured and they gate nothing.
+- **Offset bench stops at a comparator clock.** With the reset start, one of 20 mismatch samples still stops with a timestep too small at a comparator clock: sample 18 at 31.9 us with ngspice's own floors, sample 14 at 24.9 us with vntol = 1e-4 and abstol = 1e-9, and, with the channel's step marks included, sample 2 at 29.92 us. The search holds the comparator's inputs at its threshold, so every decision starts from a near balance, and a step of up to 0.4 ns still spans the latch's regeneration. Each sample that finished in two runs gave the same offset within 0.04 mV. The 19 samples of the last run give a sigma of 4.83 mV and a mean of +0.78 mV. The two offset rows are reported rows without a limit, so `signoff run` prints them as not measured and they gate nothing. With the preamplified comparator all 20 samples finish (1.04 mV sigma, `make comparator-offset` on commit 3474398).
 - **Bench rounding.** ngspice's `$&` prints six digits, which quantised the charge windows to 100 ps after 10 us (0.035 fC errors). The ideal share now uses the rounded window limits.
+- **Larger StrongARM pair.** A 16/1 um pair with 2/0.5 um latch NMOS would have brought the offset to about 2 mV, but the kick into the integrator rose from 0.15 to 1.19 mV, because the pair's gate charge switches with the clock. Cross-coupled dummies on the opposite drains gave 1.59 mV of kick, and clocked dummies with drain and latch equalizers 0.74 mV. A static preamplifier, whose pair never switches, now takes the offset to 1.04 mV sigma with 0.14 mV of kick at tt.
 
 ## Model and controller
 
