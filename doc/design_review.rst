@@ -194,10 +194,10 @@ whose test is not met or not built stands in ``signoff/pending``.
        the steps deck the same, a quarter fewer Newton iterations at the same
        accuracy (``doc/run_cost.md``). The budget of 900 s a run and
        13,000 s for CI is not met (pending ``run_cost``): the CI run of
-       ad0a712 took 15,696 s of CPU and 44 min on 8 cores, and its tt
-       residual run 1,156 s with its block runs.
+       c5771d3 took 16,782 s of CPU and 37 min on 8 cores, and its tt
+       residual run 1,410 s with its block runs.
      - The bench prints its counts, and row ``run_iterations`` caps them at
-       tt (721,117 in the CI runs of 60ef6f5 and ad0a712). CPU figures in
+       tt (721,117 in the CI run of 60ef6f5, 716,953 in that of c5771d3). CPU figures in
        ``doc/run_cost.md`` and ``doc/runs.md``.
    * - G2
      - A stop can start at any regenerative flip: a Newton attempt across the
@@ -264,6 +264,7 @@ whose test is not met or not built stands in ``signoff/pending``.
        as its own subcircuit in ``bias``, opened at the follower's output.
        The boosters read 45.3 deg at ss_cold with the wider input pair, so
        1 pF on each cascode gate now sets their crossover near 4 MHz.
-     - Rows ``booster_a_phase_margin``, ``booster_b_phase_margin`` and
-       ``regulator_phase_margin`` (at least 55 deg, every corner,
-       schematic).
+     - Rows ``booster_a_phase_margin`` and ``booster_b_phase_margin``
+       (63.4 deg at worst, ss_cold) and ``regulator_phase_margin`` (77.4 deg
+       at worst, ff_cold), at least 55 deg at every corner on the schematic,
+       in the CI run of c5771d3.

@@ -4,44 +4,46 @@ pamphasereadout is the readout channel of a thermal-diffusivity temperature sens
 
 ```
  bench                  channel (circuit/channel.spice)                                          controller (rtl/)
- ETF source ─4k─┬─ inp ─┬─► OTA ──► N/P current choppers ──► swap ──► outp ─┬─ 2 x 5 pF ─┬─► StrongARM ─ comp ─► count, correction
- (heater gated  │       │   ▲ DDA CMFB      ▲ ref mux, chop, hold   ▲ chop      outn ─┴── reset ─────┘                     sel, chop, hold, int_rst,
-  by heat_en)   │  inn ─┤                                                                                                 cal, dac_on, dac_code
+ ETF source ─4k─┬─ inp ─┬─► OTA ──► N/P current choppers ──► swap ──► outp ─┬─ 2 x 6.5 pF ─┬─► preamp, StrongARM ─ comp ─► count, correction
+ (heater gated  │       │   ▲ DDA CMFB      ▲ ref mux, chop, hold   ▲ chop      outn ─┴──── reset ─────┘                               sel, chop, hold, int_rst,
+  by heat_en)   │  inn ─┤                                                                                                           cal, dac_on, dac_code
           vcm_tp┘ ─4k─  └◄─ caldac (ref0·/ref1 and ref1·/ref0 windows, parked at vcm_tp)        clocks: NOR(ref0, ref1) + 5 ns, + 20 ns
 ```
 
-A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Current-mode choppers at the N and P cascode sources demodulate that current with one of two reference squares, and two anti-parallel 5 pF cap_cmim between the outputs integrate it. A StrongARM comparator decides once per period, about 5 ns after both references have fallen, and its bit selects the reference for the next period. The SystemVerilog controller counts the bits. Each conversion has two halves of 64 periods: between them the chopper polarity is inverted and the OTA's outputs are swapped onto the capacitors, so every current that arises after the choppers cancels while the integrator state keeps its sign.
+A PMOS-input folded-cascode OTA turns the thermopile voltage into current. Current-mode choppers at the N and P cascode sources demodulate that current with one of two reference squares, and two anti-parallel 6.5 pF cap_cmim between the outputs integrate it. A StrongARM comparator behind a static preamplifier decides once per period, about 5 ns after both references have fallen, and its bit selects the reference for the next period. The SystemVerilog controller counts the bits. Each conversion has two halves of 64 periods: between them the chopper polarity is inverted and the OTA's outputs are swapped onto the capacitors, so every current that arises after the choppers cancels while the integrator state keeps its sign.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 60ef6f5 (2026-12-21, 55 min of wall time and 16,961 s of CPU on 8 cores), whose `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` both ended SIGNOFF PASS. The CI run of ad0a712, which changes only documents, gave every figure again, row for row, in 44 min and 15,696 s of CPU on an otherwise idle machine (`doc/runs.md`). The view says what was simulated: "extracted" is the drawn core's reduced extraction (Magic's capacitance netlist with each device's fingers merged, section Layout), with the other blocks as schematics with estimated wire loads; "schematic" is the schematic alone; "model" is the channel's real-number model with its parameters from block runs on the extracted core. `signoff`'s own table labels every transistor figure of the channel "schematic", because it counts only its own extractions and the reduced netlist is the project's (its header says so). A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named. The same figures, with the model's sweeps and plots, are in `doc/datasheet.md`.
+Every figure below comes from `.ci/run` on a clean clone of commit c5771d3 (2026-12-22, 36 min 53 s of wall time and 16,782 s of CPU on 8 cores), whose `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` both ended SIGNOFF PASS (`doc/runs.md`). The view says what was simulated: "extracted" is the drawn core's reduced extraction (Magic's capacitance netlist with each device's fingers merged, section Layout), with the other blocks as schematics with estimated wire loads; "schematic" is the schematic alone; "model" is the channel's real-number model with its parameters from block runs on the extracted core. `signoff`'s own table labels every transistor figure of the channel "schematic", because it counts only its own extractions and the reduced netlist is the project's (its header says so). A range runs over the four corners (tt, ss_hot, ss_cold, ff_cold) unless corners are named. The same figures, with the model's sweeps and plots, are in `doc/datasheet.md`.
 
 | Row | Limit | Figure | View | State |
 |---|---|---|---|---|
-| residual | -0.75 to 0.75 deg at each corner | +0.075 (tt), +0.462 (ss_hot), +0.321 (ss_cold), +0.099 deg (ff_cold) | extracted | met |
-| residual_stretch | -0.5 to 0.5 deg, stretch | worst +0.462 deg (ss_hot) | extracted | met |
-| precal_error | reported, no limit | -1.55 (tt), -3.08 (ss_hot), -3.60 (ss_cold), -0.53 deg (ff_cold) | extracted | reported |
-| residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | +0.108, +0.259, +0.185 deg | extracted | met |
-| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.057 deg at 0 C and -0.115 deg at 125 C, at both amplitudes | extracted | met |
-| calibration_dac_drift | at most 0.5 % | 0.014 (ss_hot) to 0.499 % (ff_cold) | schematic DAC in the channel run | met |
-| model_agreement | at most 0.5 deg | 0.110 (tt), 0.107 (ss_hot), 0.107 (ss_cold), 0.073 deg (ff_cold) | model and extracted | met |
-| model_residual | reported, no limit | +0.185 (tt), +0.355 (ss_hot), +0.214 (ss_cold), +0.173 deg (ff_cold) | model | reported |
-| hold_gain | at least 0.98 | 0.9822 (ff_cold) to 0.9847 (ss_cold), 0.9835 at tt | extracted, block runs | met |
-| run_iterations | at most 793,229 at tt | 721,117 | extracted | met |
-| channel_reruns | reported, no limit | 0 (tt), 1 (ss_hot), 1 (ss_cold), 0 (ff_cold) | extracted | reported |
-| ota_noise | at most 15 nV/rtHz at 1 MHz | 9.37 to 12.79 nV/rtHz, worst ss_hot | extracted | met |
-| core_ota_noise | at most 15 nV/rtHz at 1 MHz (core configuration) | 9.37 to 12.79 nV/rtHz, worst ss_hot | extracted (Magic's netlist) | met |
-| ota_dc_gain | at least 50 dB at ss_hot | 80.2 dB | extracted | met |
-| cm_phase_margin | at least 55 deg | 98.6 (ff_cold) to 120.6 deg | extracted | met |
-| cm_phase_margin_hold | at least 55 deg, hold on | 69.1 (ff_cold), 75.9 (tt), 84.6 (ss_hot), 84.7 deg (ss_cold) | extracted | met |
-| startup | at most 50 mV | 1.00 to 3.81 mV, worst ff_cold | extracted | met |
+| residual | -0.75 to 0.75 deg at each corner | +0.029 (tt), +0.015 (ss_hot), +0.311 (ss_cold), -0.021 deg (ff_cold) | extracted | met |
+| residual_stretch | -0.5 to 0.5 deg, stretch | worst +0.311 deg (ss_cold) | extracted | met |
+| precal_error | reported, no limit | -0.78 (tt), -2.57 (ss_hot), -2.83 (ss_cold), +0.24 deg (ff_cold) | extracted | reported |
+| residual_mismatch | -0.75 to 0.75 deg in 3 samples at tt | +0.099, +0.029, +0.029 deg | extracted | met |
+| function_typical | -0.75 to 0.75 deg at 0 C and 125 C, 0.8 and 1.6 mV, tt | +0.009 deg at 0 C and +0.083 deg at 125 C, at both amplitudes | extracted | met |
+| calibration_dac_drift | at most 0.5 % | 0.111 (ss_cold) to 0.230 % (ff_cold); 0.48 % in mismatch sample 2 at tt | schematic DAC in the channel run | met |
+| model_agreement | at most 0.5 deg | 0.147 deg at every corner | model and extracted | met |
+| model_residual | reported, no limit | +0.176 (tt), +0.162 (ss_hot), +0.458 (ss_cold), +0.126 deg (ff_cold) | model | reported |
+| hold_gain | at least 0.98 | 0.9852 (ff_cold) to 0.9870 (ss_cold), 0.9861 at tt | extracted, block runs | met |
+| run_iterations | at most 793,229 at tt | 716,953 | extracted | met |
+| channel_reruns | reported, no limit | 0 at every corner | extracted | reported |
+| ota_noise | at most 15 nV/rtHz at 1 MHz | 6.94 to 9.70 nV/rtHz, worst ss_hot | extracted | met |
+| core_ota_noise | at most 15 nV/rtHz at 1 MHz (core configuration) | 6.94 to 9.70 nV/rtHz, worst ss_hot | extracted (Magic's netlist) | met |
+| ota_dc_gain | at least 50 dB at ss_hot | 82.8 dB | extracted | met |
+| cm_phase_margin | at least 55 deg | 100.4 (ff_cold) to 122.1 deg | extracted | met |
+| cm_phase_margin_hold | at least 55 deg, hold on | 68.8 (ff_cold), 76.3 (tt), 85.4 (ss_hot), 85.6 deg (ss_cold) | extracted | met |
+| booster_a_phase_margin, booster_b_phase_margin | at least 55 deg | 63.4 (ss_cold) to 67.2 deg (ss_hot) on both sides | schematic with extracted wire loads | met |
+| regulator_phase_margin | at least 55 deg, DAC idle and at 0.5 uA | 77.4 (ff_cold) to 82.3 deg | schematic | met |
+| startup | at most 50 mV | 1.24 to 4.77 mV, worst ff_cold | extracted | met |
 | low_voltage_yield | at least 0.99 of 100 samples at ss_cold and ss_hot | 1.00 at both | schematic | met |
-| supply_current | at most 0.6 mA at tt | 0.244 mA | extracted | met |
-| demodulator_sign | at least 5 mV | 15.9 (ss_hot) to 26.3 mV | extracted | met |
+| supply_current | at most 0.6 mA at tt | 0.257 mA | extracted | met |
+| demodulator_sign | at least 5 mV | 17.1 (ss_hot) to 29.0 mV | extracted | met |
 | controller_reset | no unknown output in reset | 0 | RTL | met |
 | caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | schematic | met |
 | calibration_dac_weight | 0.98 to 1.02 | 0.9969 (ss_cold) to 0.9985 | schematic | met |
-| comparator_delay | at most 10 ns | 0.82 to 2.18 ns, worst ss_cold | schematic | met |
+| comparator_delay | at most 10 ns | 0.77 to 2.27 ns, worst ss_cold | schematic | met |
 | clocks_sample | 3 to 10 ns | 3.64 (ff_cold) to 8.66 ns | schematic | met |
 | clocks_control | 10 to 50 ns | 13.2 (ff_cold) to 30.4 ns | schematic | met |
 | reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | schematic | met |
@@ -53,15 +55,16 @@ Every figure below comes from `.ci/run` on a clean clone of commit 60ef6f5 (2026
 | flow_setup_slack | at least 0 at the slow Liberty corner, 5 % derate | 0.554 ns | routed layout | met |
 | flow_hold_slack | at least 0 at the fast Liberty corner, 5 % derate | 0.097 ns | routed layout | met |
 | flow_route | no routing violation | 0 | routed layout | met |
-| phase_noise | at most 0.08 deg rms, 1 ms at 125 C | 0.0539 (tt) to 0.0542 deg rms | model | met (stretch 0.05 missed) |
-| calibrated_noise | reported, no limit | 0.205 deg rms, one calibrated 128-period conversion at 125 C | model | reported |
-| calibrated_noise_typical | reported, no limit | 0.165 deg rms, the same at 27 C | model | reported |
+| phase_noise | at most 0.08 deg rms, 1 ms at 125 C | 0.0487 deg rms at every corner | model | met |
+| phase_noise_stretch | at most 0.05 deg rms, stretch | 0.0487 deg rms at every corner | model | met |
+| calibrated_noise | reported, no limit | 0.172 (tt, ff_cold) and 0.178 deg rms (ss), one calibrated 128-period conversion at 125 C | model | reported |
+| calibrated_noise_typical | reported, no limit | 0.147 deg rms, the same at 27 C | model | reported |
 
-The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.2 deg rms of noise beside the noiseless residual. The planted faults were caught in the same run: `reset_pmos_gate` by `ota_dc_gain` (23.8 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks), `dac_unit_half_width` by `calibration_dac_weight` (0.713 at ss_cold) and, in the core configuration, `ring_tie_via` by LVS. In the residual runs the model, with the parameters of its block runs at the same corner, read the transistors' conversion count at tt and ff_cold (58 and 62) and one count less at ss_hot and ss_cold (51 against 52, 49 against 50), and a weighted calibration count 2 to 4 below theirs (828 against 831 at tt).
+The transient benches are noiseless, because ngspice's devices make no noise in a transient. The phase-noise rows are estimates from `.noise` densities on the model (section Phase noise), and one calibrated 128-period conversion carries about 0.17 deg rms of noise at 125 C beside the noiseless residual. The planted faults were caught in the same run: `reset_pmos_gate` by `ota_dc_gain` (26.2 dB at ss_hot), `correction_sign` by `controller_bench` (6 failed checks), `dac_unit_half_width` by `calibration_dac_weight` (0.713 at ss_cold) and, in the core configuration, `ring_tie_via` by LVS. In the residual runs the model, with the parameters of its block runs at the same corner, read a weighted calibration count 4 below the transistors' at every corner (849 against 853 at tt). The booster rows run on the schematic, because boost_a and boost_b are internal to the core: the bench places the OTA, the demodulator and the integrator apart and types in the wire loads of their extracted nets.
 
-The residual decks of ss_hot and ss_cold stopped once each with a timestep too small, and the bench repeated them with the step marks moved by 0.3 ns (`channel_reruns`), which finished; the stops and the rate stand in `signoff/pending` (`doc/stops.md`). The eight span points of `etf_temp` 20, 45, 80 and 105 C at 0.8 and 1.6 mV (tt) ran in one `signoff sim` pass of commit 504d58b, whose channel deck is the one of 60ef6f5: all finished without a repeat, at +0.258, +0.009, +0.144 and -0.080 deg (`doc/runs.md`). The CPU of the run is over its budget (`run_cost` in `signoff/pending`, `doc/run_cost.md`). The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); their last run, at commit d111eea on a lighter load than the integrator's, gave a sigma of 4.83 mV and a mean of +0.78 mV over 19 of 20 samples, the twentieth having stopped with a timestep too small.
+No channel deck of the run stopped. The stop rate stands in `signoff/pending` (`doc/stops.md`), and the CPU of the run is over its budget (`run_cost` there, `doc/run_cost.md`). The comparator's offset rows run outside CI (`make comparator-offset`, `bench/offset.toml`); their last run, at commit 3474398, gave a sigma of 1.04 mV and a mean of +0.09 mV over 20 of 20 samples at tt (schematic), against 4.83 mV over 19 samples for the StrongARM alone. The preamplifier reads the comparator's input 2.4 to 5.4 ns before the clock edge (`comparator_lag` in the same file).
 
-The OTA's noise at ss_hot is shared at 1 MHz as 27.9 % in each input device, 13.0 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.5 % in all else (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic`, 2026-12-20). The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
+The OTA's noise at ss_hot is shared at 1 MHz as 28.1 % in each input device, 12.9 % in each NMOS sink, 6.9 % in each PMOS source, under 0.01 % in the cascodes and 4.0 % in all else, 9.70 nV/rtHz in all (schematic without wire loads, `signoff sim signoff/channel.toml ota_noise_share --corner ss_hot --schematic` on commit c5771d3). The input devices are 360/0.5 um in weak inversion with their n-well at vdd, 1.22 mS each at ss_hot, and four times the former gate area for flicker. The `ota_noise_share` bench runs on the schematic only, because its probes name schematic devices, which the extracted netlist renumbers.
 
 ## Getting started
 
@@ -234,7 +237,7 @@ The planted fault `correction_sign` (`tests/faults/correction_sign.patch`) adds 
 
 ## Phase noise
 
-ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with the ideal loop's steps at mid-span and 0.8 mV, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included (rows `calibrated_noise` at 125 C and `calibrated_noise_typical` at 27 C). The run's `etf_temp` and `etf_mv` move the ETF, which `make noise-sweep` uses. The ideal steps stand in for the block runs' because the figure is the ratio of the noise to the ETF's demodulated slope, which the signal path's gain and small delays leave alone, and because the block runs would add about 6 minutes of CPU to each corner in CI. With the block runs' parameters (the bench of commit 2bf1242) the four corners read 0.0533 to 0.0544 deg rms at 125 C, against 0.0539 deg with the ideal steps at tt, and with the ETF's steps at 125 C instead of mid-span the same density gives 0.0538 deg. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core at tt and 125 C it is 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raises it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
+ngspice's devices make no noise in a transient, so the phase noise of the clocked channel is an estimate from `.noise` densities on the model. The `phase_noise` bench (`bench/phase_noise.py`) runs `.noise` of the extracted core at the corner (the deck `bench/ota_noise.sp`) and takes its input-referred density at 1 MHz. It adds the thermal noise of the thermopile's 8 kOhm at the run's temperature in power, treats the sum S as white, and draws one seeded normal sample a period with a standard deviation of sqrt(S / 2T), the noise of the input's mean over a period T when it is demodulated by a square of unit height. The model, with the ideal loop's steps at mid-span and 0.8 mV, then calibrates once and converts 400 times for 1000 periods, and the bench prints the rms of the decoded phase as `noise_deg`. It also runs 100 power-ups, each with its own seed, and prints the rms of the calibrated phase of one 128-period conversion as `calibrated_128_deg`, the calibration's noise included (rows `calibrated_noise` at 125 C and `calibrated_noise_typical` at 27 C). The run's `etf_temp` and `etf_mv` move the ETF, which `make noise-sweep` uses. The ideal steps stand in for the block runs' because the figure is the ratio of the noise to the ETF's demodulated slope, which the signal path's gain and small delays leave alone, and because the block runs would add about 6 minutes of CPU to each corner in CI. With the block runs' parameters (the bench of commit 2bf1242) the four corners read 0.0533 to 0.0544 deg rms at 125 C, against 0.0539 deg with the ideal steps at tt, and with the ETF's steps at 125 C instead of mid-span the same density gives 0.0538 deg. The density at 1 MHz stands for the bands around the drive's odd harmonics that the square demodulator folds down. On the extracted core of that date, with the former 120/0.5 um input pair, at tt and 125 C it was 12.7 nV/rtHz at 1 MHz, 11.8 at 3.2 MHz and 12.3 at 10 MHz, while flicker noise raised it to 21.8 nV/rtHz at 100 kHz, which the estimate leaves out (`.noise` of `bench/ota_noise.sp` read at those frequencies, 2026-12-20).
 
 ## Datasheet and long runs
 
@@ -261,7 +264,7 @@ The Python package `pamphase` holds the harmonic thermal-impedance model of the 
 
 ## Layout
 
-The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 237.1 um x 298.1 um (70,668 um2).
+The core (OTA, demodulator and integrator) is the drawn block. `layout/core.py` draws it as one cell with the kit's PCells (library SG13_dev), and `make layout` writes `build/layout/core.gds`, which is never committed. The script takes every device and its nets from `circuit/core.spice`, places the devices in eight rows and checks that every finger is placed exactly once, so the layout follows the schematic as it is. The core measures 245.2 um x 368.8 um (90,419 um2).
 
 ![Core layout](doc/core_layout.png)
 
@@ -269,19 +272,19 @@ The picture is written by `layout/plot.py` (`make doc/core_layout.png`).
 
 | Part | Arrangement |
 |---|---|
-| input pair | A B B A A B B A in units of three 10 um fingers, a dummy at each end, in its own n-well tied to the tail |
+| input pair | three A B B A groups in units of six 10 um fingers, a dummy at each end, in its own n-well tied to vdd |
 | NMOS sinks, NMOS cascodes | A B B A in units of half a device, a dummy at each end |
 | PMOS sources, PMOS cascodes | A B B A in units of half a device, dummies at the outer ends |
 | demodulator, integrator switches and logic | one NMOS row and one PMOS row for the logic and switches; the integrator's switches are placed at the end nearer the capacitors |
-| capacitors | one column of cap_cmim beside the routing: the integrator's XC3, XC1, XC2 and XC4, mirrored about the middle, then its hold capacitors XC5 and XC6 |
+| capacitors | one column of cap_cmim beside the routing: the integrator's XC3, XC1, XC2 and XC4, mirrored about the middle, then its hold capacitors XC5 and XC6 and the OTA's cascode-gate capacitors XC1 and XC2 |
 | guard rings | a p-tap ring tied to vss around each NMOS row, an n-tap ring in the well around each PMOS row |
 | ports | labelled on Metal3 |
 
 Each device unit takes its gate, drain and source on Metal2 to Metal3 tracks in the channel above or below its row, and nets that span channels meet on Metal4 spines between the rows and the capacitors. The differential nets (oa and ob, outp and outn, the hold capacitors' nodes and the OTA's internal pairs) run side by side between vss shields on tracks of equal length, because the CM loop bench reads a few femtofarads of imbalance between oa and ob (see `doc/failures.md`). oa and ob also keep an empty track on either side and a shield between them, because their wiring is charged from the integrator at each reconnection after hold. Each carries about 125 fF of extracted wiring, and the two differ by 3.3 fF.
 
-`signoff run signoff/core.toml` checks the layout with the kit's KLayout DRC deck, matches it with netgen after Magic's extraction, and simulates the row `core_ota_noise` on the extracted netlist (capacitance only). In the run of 2026-12-21 it passed: DRC clean, 163 devices and 19 ports matched, 6,789 fF of wiring capacitance, noise 9.37 to 12.79 nV/rtHz at 1 MHz (worst ss_hot, limit 15), and the planted fault `ring_tie_via` (rings drawn without their tie via) caught by LVS. `signoff extract signoff/core.toml core` writes the extracted netlist to `build/extracted/core.spice` in about 4 s.
+`signoff run signoff/core.toml` checks the layout with the kit's KLayout DRC deck, matches it with netgen after Magic's extraction, and simulates the row `core_ota_noise` on the extracted netlist (capacitance only). In the CI run of c5771d3 it passed: DRC clean, 165 devices and 19 ports matched, 7,134 fF of wiring capacitance, noise 6.94 to 9.70 nV/rtHz at 1 MHz (worst ss_hot, limit 15), and the planted fault `ring_tie_via` (rings drawn without their tie via) caught by LVS. `signoff extract signoff/core.toml core` writes the extracted netlist to `build/extracted/core.spice` in about 4 s.
 
-The channel configuration simulates a reduced form of the same extraction, because Magic's netlist has one transistor for each finger and 1,883 coupling capacitors, which made a channel run twice as slow as on the schematic. `make extracted` runs `signoff extract signoff/core.toml core` and then `layout/reduce.py`, which merges each device's fingers into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF to ground from both nets. The result, `build/extracted/core_reduced.spice`, has 157 transistors and 925 capacitors and keeps all of Magic's capacitance; `signoff` matches it against the schematic before it simulates it. On the 0.7 pF core its integrator steps differed from those of Magic's whole netlist by 0.8 % (tt, 30 us runs, `doc/failures.md`).
+The channel configuration simulates a reduced form of the same extraction, because Magic's netlist has one transistor for each finger and 1,883 coupling capacitors, which made a channel run twice as slow as on the schematic. `make extracted` runs `signoff extract signoff/core.toml core` and then `layout/reduce.py`, which merges each device's fingers into one transistor with their summed junction areas and folds coupling capacitors under 0.1 fF to ground from both nets. The result, `build/extracted/core_reduced.spice`, has 157 transistors and 933 capacitors and keeps all of Magic's capacitance; `signoff` matches it against the schematic before it simulates it. On the 0.7 pF core its integrator steps differed from those of Magic's whole netlist by 0.8 % (tt, 30 us runs, `doc/failures.md`).
 
 ## Open items and records
 

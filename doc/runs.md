@@ -13,6 +13,7 @@ Each CI run is `.ci/run` on a clean clone of the named commit with an empty HOME
 | 60ef6f5 | 55 min 1 s | 16,844 s user, 117 s system | core SIGNOFF PASS, channel SIGNOFF PASS; the residual decks of ss_hot and ss_cold stopped and their repeats finished; channel decks 1,146 to 1,214 s of CPU each, 2,006 and 2,067 s at ss_hot and ss_cold with their repeats, block runs 66 to 72 s and 21 to 23 s |
 | ad0a712 | 44 min 15 s | 15,586 s user, 110 s system | the same figures as 60ef6f5, row for row, on a machine running nothing else; the same two ss decks stopped at the same times and their repeats finished; channel decks 1,047 to 1,089 s of CPU each, 1,856 and 1,917 s at ss_hot and ss_cold with their repeats, block runs 93 to 101 s; the channel runs took 14,033 s in all |
 | 864804a | 44 min 31 s | 15,307 s user, 109 s system | documents only since ad0a712: the same figures row for row, core and channel SIGNOFF PASS, the same two ss decks stopped and repeated |
+| c5771d3 | 36 min 53 s | 16,656 s user, 126 s system | 360/0.5 um input pair, 6.5 pF, booster gate capacitors and the preamplified comparator: core and channel SIGNOFF PASS, no channel deck stopped; channel decks 1,226 to 1,333 s of CPU each with all eleven sharing the eight cores, tt residual run 1,410 s with its block runs (85 s and 35 s) |
 
 In the run of 04abfbd the four points of `function_typical` converted at mid-span, because the command bench put the run's ETF point before the deck's own default (`doc/failures.md`). `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on a5afb67, which mends that, gave +0.201 deg at 0 C and +0.019 deg at 125 C at both amplitudes (0.7 pF core).
 
@@ -28,6 +29,7 @@ The CPU of 60ef6f5 was measured with `/usr/bin/time -v` around `.ci/run` on a cl
 | 134b46e | residual point at tt (`--at etf_temp=62.5 --at etf_mv=0.8`), 0.7 pF core | 3,474 s of CPU, 269,110 time points, 58,840 rejected, 794,290 Newton iterations; count 59, W 841, error -0.039 deg |
 | 504d58b | eight span points (20, 45, 80, 105 C at 0.8 and 1.6 mV, tt) in one `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=20,45,80,105 --at etf_mv=0.8,1.6 -j 8`, hold-capacitor core, trapezoidal rule | all eight finished without a repeat; calibrated errors +0.258 (20 C), +0.009 (45 C), +0.144 (80 C) and -0.080 deg (105 C), the same at both amplitudes (counts 35, 48, 68 and 81, W 831); 594,480 to 602,388 Newton iterations and 3,014 to 3,066 s of CPU each, eight runs sharing eight cores with three more ngspice runs |
 | 504d58b | residual point at tt with the block runs and the model (`bench/channel_run.py` through signoff's header and netlist), hold-capacitor core | count 58, W 831, error +0.075 deg, agreement 0.110 deg, `hold_gain` 0.9835; `run_iterations` 721,117 (`doc/run_cost.md`) |
+| 1d1afa0 | residual point at the four corners (`--at etf_temp=62.5 --at etf_mv=0.8`, so without the block runs and the model), 360/0.5 um input pair, 6.5 pF, booster gate capacitors, preamplified comparator, `-j 4` | all four finished without a repeat; errors +0.029 (tt), +0.015 (ss_hot), +0.311 (ss_cold), -0.021 deg (ff_cold), precal -0.78, -2.57, -2.83, +0.24 deg; counts 61, 54, 53, 65 and W 853, 805, 790, 882; 568,583 to 624,957 Newton iterations (599,472 at tt); 1,076 to 1,180 s of CPU a deck; `calibration_dac_drift` 0.111 to 0.230 % |
 | eebdede | residual point at tt (`--at`), hold-capacitor core, gear with a 5 ns cap | count 58, W 830, error +0.112 deg; 811,880 Newton iterations, 4,315 s of CPU |
 | 60ef6f5 | residual points of ss_hot, ss_cold and ff_cold (`signoff sim signoff/channel.toml channel --corner ss_hot,ss_cold,ff_cold --samples 0 --at etf_temp=62.5 --at etf_mv=0.8 -j 3`), hold-capacitor core, trapezoidal rule | ss_hot stopped at 258.925 us and ss_cold at 233.936 us, as in CI, and both repeats finished: +0.462 deg (ss_hot, count 52, W 779), +0.321 deg (ss_cold, count 50, W 769), +0.099 deg (ff_cold, count 62, W 858, no stop); 560,488, 604,377 and 622,238 Newton iterations in the decks that finished |
 
