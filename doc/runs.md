@@ -14,6 +14,7 @@ Each CI run is `.ci/run` on a clean clone of the named commit with an empty HOME
 | ad0a712 | 44 min 15 s | 15,586 s user, 110 s system | the same figures as 60ef6f5, row for row, on a machine running nothing else; the same two ss decks stopped at the same times and their repeats finished; channel decks 1,047 to 1,089 s of CPU each, 1,856 and 1,917 s at ss_hot and ss_cold with their repeats, block runs 93 to 101 s; the channel runs took 14,033 s in all |
 | 864804a | 44 min 31 s | 15,307 s user, 109 s system | documents only since ad0a712: the same figures row for row, core and channel SIGNOFF PASS, the same two ss decks stopped and repeated |
 | c5771d3 | 36 min 53 s | 16,656 s user, 126 s system | 360/0.5 um input pair, 6.5 pF, booster gate capacitors and the preamplified comparator: core and channel SIGNOFF PASS, no channel deck stopped; channel decks 1,226 to 1,333 s of CPU each with all eleven sharing the eight cores, tt residual run 1,410 s with its block runs (85 s and 35 s) |
+| 8007214 | 39 min 43 s | 17,791 s user, 138 s system | records of c5771d3 and the booster rows' about text only: the same figures row for row, core and channel SIGNOFF PASS, no channel deck stopped |
 
 In the run of 04abfbd the four points of `function_typical` converted at mid-span, because the command bench put the run's ETF point before the deck's own default (`doc/failures.md`). `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on a5afb67, which mends that, gave +0.201 deg at 0 C and +0.019 deg at 125 C at both amplitudes (0.7 pF core).
 
