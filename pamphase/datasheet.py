@@ -67,6 +67,14 @@ def view(row):
     return "RTL and flow"
 
 
+def counted_from(row):
+    """Where a delay row counts from, read from its description ('X after Y (view)' gives ' after Y')"""
+    if row.get("unit") != "ns":
+        return ""
+    match = re.search(r"\safter ([^()]*?)\s*\([^()]*\)\s*$", row.get("about", ""))
+    return f" after {match[1]}" if match else ""
+
+
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -78,7 +86,7 @@ def limit_text(row):
         text = f"at most {high:g}{unit}"
     else:
         text = "reported"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    return text + counted_from(row) + (" (stretch)" if row.get("stretch") else "")
 
 
 def within(row, value):
@@ -177,7 +185,7 @@ PINS = """| Pin | Direction | Function |
 | sel, chop, hold, int_rst | input | demodulator and integrator controls from the controller |
 | dac_on, cal, code3..code0 | input | calibration DAC controls from the controller |
 | comp | output | comparator decision |
-| clk_ctl | output | controller clock, about 20 ns after both references fall |
+| clk_ctl | output | {clk_ctl} |
 | result[21:0], valid, ready, overrange | controller outputs | count - correction x N/128 with 8 fractional bits, its strobe, calibration done, count within two codes of 0 or N |"""
 
 CONDITIONS = """| Condition | Value |
@@ -204,6 +212,18 @@ def core_area(report):
 def by_corner(values, name):
     """{corner: value} of a row's corner runs, mismatch samples left out"""
     return {where.split(" ")[0]: value for where, value in values.get(name, []) if "sample" not in where}
+
+
+def controller_clock_text(values):
+    """The pin text of clk_ctl: the smallest and largest sum, at one corner, of the comparator
+    clock after the later reference falls (clocks_sample) and the controller clock after the
+    comparator clock (clocks_control)"""
+    sample, control = by_corner(values, "clocks_sample"), by_corner(values, "clocks_control")
+    if not sample or sample.keys() != control.keys():
+        raise DatasheetError(f"clocks_sample at {sorted(sample)} and clocks_control at {sorted(control)} "
+                             "do not give the controller clock at the same corners")
+    delays = [sample[corner] + control[corner] for corner in sample]
+    return f"controller clock, {min(delays):.3g} to {max(delays):.3g} ns after both references fall"
 
 
 def sweep_model(run):
@@ -237,6 +257,7 @@ def write(run, commit, output=ROOT / "doc", replaced=()):
     for row, folder, other in replaced:
         values = replace_rows(values, row, folder)
     rows = read_rows()
+    pins = PINS.format(clk_ctl=controller_clock_text(values))
     delays, curves, amplitudes = sweep_model(run)
     print("drawing the plots")
     plots.span(curves, transistor_points(values), output / "datasheet_span.png")
@@ -280,7 +301,7 @@ def write(run, commit, output=ROOT / "doc", replaced=()):
         "",
         "## Pins",
         "",
-        PINS,
+        pins,
         "",
         "## Performance",
         "",

@@ -65,6 +65,37 @@ class TableTest(unittest.TestCase):
             datasheet.transistor_points({"function_typical": [("tt", 0.1)]})
 
 
+class ClockTextTest(unittest.TestCase):
+
+    SAMPLE = {"name": "clocks_sample", "min": 3, "max": 10, "unit": "ns",
+              "about": "Comparator clock after the later reference falls (schematic)"}
+
+    def test_limit_says_where_a_delay_counts_from(self):
+        self.assertEqual(datasheet.limit_text(self.SAMPLE), "3 to 10 ns after the later reference falls")
+        # Only a delay row is counted from a point; a slack or a step is not
+        self.assertEqual(datasheet.limit_text({"min": 5, "unit": "mV", "about": "Step after the chop (schematic)"}),
+                         "at least 5 mV")
+        self.assertEqual(datasheet.limit_text({"min": 0, "unit": "ns", "about": "Worst setup slack, 5% derate"}),
+                         "at least 0 ns")
+
+    def test_controller_clock_sums_at_one_corner(self):
+        # The smallest and largest sums (16.8 at ff_cold, 39.1 at ss_hot) are not at the corners of
+        # either row's own extremes, and either order of the corners gives the same text
+        sample = [("tt", 5.0), ("ss_hot", 8.7), ("ff_cold", 3.6), ("ss_cold", 9.0)]
+        control = [("tt", 17.6), ("ss_hot", 30.4), ("ff_cold", 13.2), ("ss_cold", 12.0)]
+        for order in (1, -1):
+            values = {"clocks_sample": sample[::order], "clocks_control": control[::order]}
+            self.assertEqual(datasheet.controller_clock_text(values),
+                             "controller clock, 16.8 to 39.1 ns after both references fall")
+
+    def test_controller_clock_needs_both_rows_at_the_same_corners(self):
+        for values in ({"clocks_sample": [("tt", 5.0)]},
+                       {"clocks_sample": [("tt", 5.0), ("ss_hot", 8.7)], "clocks_control": [("tt", 17.6)]},
+                       datasheet.read_values(CASES / "values.csv")):
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.controller_clock_text(values)
+
+
 class ReplaceTest(unittest.TestCase):
 
     def test_row_from_another_run(self):

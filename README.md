@@ -44,8 +44,8 @@ Every figure below comes from `.ci/run` on a clean clone of commit c5771d3 (2026
 | caldac_charge | at most 0.05 fC per edge | 0.0064 to 0.0145 fC, worst ss_cold | schematic | met |
 | calibration_dac_weight | 0.98 to 1.02 | 0.9969 (ss_cold) to 0.9985 | schematic | met |
 | comparator_delay | at most 10 ns | 0.77 to 2.27 ns, worst ss_cold | schematic | met |
-| clocks_sample | 3 to 10 ns | 3.64 (ff_cold) to 8.66 ns | schematic | met |
-| clocks_control | 10 to 50 ns | 13.2 (ff_cold) to 30.4 ns | schematic | met |
+| clocks_sample | 3 to 10 ns after the later reference falls | 3.64 (ff_cold) to 8.66 ns | schematic | met |
+| clocks_control | 10 to 50 ns after the comparator clock | 13.2 (ff_cold) to 30.4 ns | schematic | met |
 | reset_switch | at most 15 kOhm | 2.50 to 7.95 kOhm, worst ss_hot | schematic | met |
 | thermopile_cm | 0.2 to 0.3 V | 0.219 (ss_hot) to 0.269 V | schematic | met |
 | thermopile_cm_load | at most 2 mV | 0.10 to 0.24 mV | schematic | met |
@@ -115,7 +115,7 @@ It runs 200 seeded decks of 100 comparator decisions at the four corners and pri
 | int_rst | input | shorts the integrator |
 | dac_on, cal, code3..code0 | input | DAC bias, DAC steering and DAC code (25 nA a step) |
 | comp | output | comparator decision, 1 when outp is above outn |
-| clk_ctl | output | controller clock, about 20 ns after both references fall |
+| clk_ctl | output | controller clock, 16.8 to 39.1 ns after both references fall |
 | outp, outn | output | integrator, for probing |
 
 Angles are given in degrees of the 1 MHz period with the drive's rising edge at 0. Both references are low from 329.5 deg to 477.5 deg, and the comparator's sample, the controller's clock and every control change fall in that window.
@@ -124,8 +124,10 @@ Angles are given in degrees of the 1 MHz period with the drive's rising edge at 
 |---|---|
 | ref0 rises, ref1 rises | 117.5, 149.5 |
 | ref0 falls, ref1 falls | 297.5, 329.5 |
-| comparator samples | about 331 |
-| controller clock, control changes | about 337 |
+| comparator samples | 330.8 (ff_cold) to 332.6 (ss_hot), 331.3 at tt |
+| controller clock, control changes | 335.5 (ff_cold) to 343.6 (ss_hot), 337.6 at tt |
+
+The comparator's sample is the row clocks_sample after ref1 falls, and the controller clock is clocks_sample plus clocks_control at the same corner (16.8 ns at ff_cold, 22.6 at tt, 29.8 at ss_cold, 39.1 at ss_hot), at 0.36 deg a nanosecond. The per-corner figures were read from `signoff sim signoff/channel.toml clocks --corner C` (schematic) on commit dc6f9dc, whose clock block is that of c5771d3 and whose extremes equal that run's rows.
 
 ## Controller
 

@@ -30,7 +30,7 @@ Every figure here comes from `signoff run signoff/channel.toml` on commit c5771d
 | sel, chop, hold, int_rst | input | demodulator and integrator controls from the controller |
 | dac_on, cal, code3..code0 | input | calibration DAC controls from the controller |
 | comp | output | comparator decision |
-| clk_ctl | output | controller clock, about 20 ns after both references fall |
+| clk_ctl | output | controller clock, 16.8 to 39.1 ns after both references fall |
 | result[21:0], valid, ready, overrange | controller outputs | count - correction x N/128 with 8 fractional bits, its strobe, calibration done, count within two codes of 0 or N |
 
 ## Performance
@@ -65,8 +65,8 @@ Every figure here comes from `signoff run signoff/channel.toml` on commit c5771d
 | calibration_dac_weight | 0.98 to 1.02 | 0.997 to 0.999, worst 0.997 (ss_cold) |  |  |  | met |
 | caldac_charge | at most 0.05 fC | 0.00639 to 0.0145, worst 0.0145 (ss_cold) |  |  |  | met |
 | comparator_delay | at most 10 ns | 0.772 to 2.27, worst 2.27 (ss_cold) |  |  |  | met |
-| clocks_sample | 3 to 10 ns | 3.64 to 8.66, worst 3.64 (ff_cold) |  |  |  | met |
-| clocks_control | 10 to 50 ns | 13.2 to 30.4, worst 13.2 (ff_cold) |  |  |  | met |
+| clocks_sample | 3 to 10 ns after the later reference falls | 3.64 to 8.66, worst 3.64 (ff_cold) |  |  |  | met |
+| clocks_control | 10 to 50 ns after the comparator clock | 13.2 to 30.4, worst 13.2 (ff_cold) |  |  |  | met |
 | cm_phase_margin_hold | at least 55 deg |  | 68.8 to 85.5, worst 68.8 (ff_cold hold_on=1) |  |  | met |
 | hold_gain | at least 0.98 |  | 0.985 to 0.987, worst 0.985 (ff_cold) |  |  | met |
 | reset_switch | at most 15 kOhm | 2.5 to 7.95, worst 7.95 (ss_hot) |  |  |  | met |
