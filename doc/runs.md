@@ -15,6 +15,7 @@ Each CI run is `.ci/run` on a clean clone of the named commit with an empty HOME
 | 864804a | 44 min 31 s | 15,307 s user, 109 s system | documents only since ad0a712: the same figures row for row, core and channel SIGNOFF PASS, the same two ss decks stopped and repeated |
 | c5771d3 | 36 min 53 s | 16,656 s user, 126 s system | 360/0.5 um input pair, 6.5 pF, booster gate capacitors and the preamplified comparator: core and channel SIGNOFF PASS, no channel deck stopped; channel decks 1,226 to 1,333 s of CPU each with all eleven sharing the eight cores, tt residual run 1,410 s with its block runs (85 s and 35 s) |
 | 8007214 | 39 min 43 s | 17,791 s user, 138 s system | records of c5771d3 and the booster rows' about text only: the same figures row for row, core and channel SIGNOFF PASS, no channel deck stopped |
+| 6938af6 | 1 h 11 min 57 s | 33,008 s user, 191 s system | the controller clock's documents and datasheet text only: core and channel SIGNOFF PASS, no channel deck stopped, the residual and model rows and the tt residual run's 716,953 Newton iterations as in c5771d3; on another 8-core machine (Xeon at 2.0 GHz), where each of the eleven channel decks got about 67 % of a core and took about 2,600 s of CPU (ps) and 3,800 to 3,900 s of wall time, so its CPU seconds are not comparable with the rows above |
 
 In the run of 04abfbd the four points of `function_typical` converted at mid-span, because the command bench put the run's ETF point before the deck's own default (`doc/failures.md`). `signoff sim signoff/channel.toml channel --corner tt --samples 0 --at etf_temp=0,125 --at etf_mv=0.8,1.6` on a5afb67, which mends that, gave +0.201 deg at 0 C and +0.019 deg at 125 C at both amplitudes (0.7 pF core).
 
