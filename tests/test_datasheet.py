@@ -79,8 +79,8 @@ class ClockTextTest(unittest.TestCase):
                          "at least 0 ns")
 
     def test_controller_clock_sums_at_one_corner(self):
-        # The smallest and largest sums (16.8 at ff_cold, 39.1 at ss_hot) are not at the corners of
-        # either row's own extremes, and either order of the corners gives the same text
+        # Sums at one corner give 16.8 (ff_cold) and 39.1 (ss_hot), where each row's own extremes
+        # summed would give 15.6 and 39.4; either order of the corners gives the same text
         sample = [("tt", 5.0), ("ss_hot", 8.7), ("ff_cold", 3.6), ("ss_cold", 9.0)]
         control = [("tt", 17.6), ("ss_hot", 30.4), ("ff_cold", 13.2), ("ss_cold", 12.0)]
         for order in (1, -1):
